@@ -1,0 +1,54 @@
+# taygeta-sense: the access sequencer's builds. Included by the top Makefile
+# (paths are relative to the project root, where make runs).
+#
+#   make seq-lib    Verilator library of rtl/seq_cosim.sv for ngspice's d_cosim
+#                   (ngspice vlnggen), written to $(SEQ_LIB)
+#   make seq-test   self-checking bench tb/seq_tb.sv under Icarus at two
+#                   parameter sets; prints "failures = N", exits non-zero if N > 0
+#
+# Both need only the tools on PATH (ngspice, verilator, g++, iverilog); they
+# read and write nothing under HOME.
+
+SEQ_DIR     ?= build/seq
+SEQ_LIB     := $(SEQ_DIR)/seq_cosim.so
+SEQ_RTL     := rtl/seq.sv rtl/seq_cosim.sv
+SEQ_TB      := tb/seq_tb.sv
+# parameter sets of the bench: TAU:SETTLE (the default, and a wide PSG pulse)
+SEQ_TB_SETS ?= 1:100 3:37
+
+.PHONY: seq-lib seq-test
+
+seq-lib: $(SEQ_LIB)
+
+# vlnggen names its output after the first argument ending in .v, and builds
+# in the current directory: give it a .v link to the wrapper inside
+# $(SEQ_DIR), and parse every file as SystemVerilog (-sv). No -march flags.
+$(SEQ_LIB): $(SEQ_RTL)
+	@rm -rf $(SEQ_DIR)/seq_cosim_obj_dir $(SEQ_DIR)/seq_cosim.so
+	@mkdir -p $(SEQ_DIR)
+	ln -sf $(CURDIR)/rtl/seq_cosim.sv $(SEQ_DIR)/seq_cosim.v
+	cd $(SEQ_DIR) && HOME=$(CURDIR)/$(SEQ_DIR) ngspice vlnggen -- -sv -Wall \
+	    --top-module seq_cosim $(CURDIR)/rtl/seq.sv seq_cosim.v > vlnggen.log 2>&1 \
+	    || { tail -30 vlnggen.log; exit 1; }
+	@test -f $(SEQ_LIB) || { tail -30 $(SEQ_DIR)/vlnggen.log; echo "seq-lib: $(SEQ_LIB) not built"; exit 1; }
+	@echo "seq-lib: $(SEQ_LIB)"
+
+seq-test: $(SEQ_RTL) $(SEQ_TB)
+	@mkdir -p $(SEQ_DIR)
+	@total=0; \
+	for set in $(SEQ_TB_SETS); do \
+	  tau=$${set%%:*}; settle=$${set##*:}; \
+	  log=$(SEQ_DIR)/seq_tb_tau$$tau.log; \
+	  if iverilog -g2012 -P seq_tb.TAU=$$tau -P seq_tb.SETTLE=$$settle \
+	       -o $(SEQ_DIR)/seq_tb_tau$$tau $(SEQ_TB) rtl/seq.sv > $$log 2>&1 \
+	     && vvp -n $(SEQ_DIR)/seq_tb_tau$$tau >> $$log 2>&1; then :; fi; \
+	  n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log | tail -1); \
+	  if [ -z "$$n" ]; then n=1; echo "seq_tb TAU=$$tau: no result (see $$log)"; tail -5 $$log; fi; \
+	  grep '^FAIL' $$log | head -20; \
+	  c=$$(sed -n 's/^checks = \([0-9][0-9]*\)$$/\1/p' $$log | tail -1); \
+	  echo "tau$${tau}_checks = $${c:-0}"; \
+	  echo "tau$${tau}_failures = $$n"; \
+	  total=$$((total + n)); \
+	done; \
+	echo "failures = $$total"; \
+	test $$total -eq 0

@@ -1,0 +1,246 @@
+// taygeta-sense access sequencer.
+//
+// One read or write is 7 + TAU periods of CLK, c0..c7 (c3 lasts TAU periods);
+// every step is taken on a rising CLK edge and every control output is a
+// register (glitch-free). Period index p of an operation:
+//   c0 = 0, c1 = 1, c2 = 2, c3 = 3 .. 2+TAU, c4 = 3+TAU, c5 = 4+TAU,
+//   c6 = 5+TAU, c7 = 6+TAU.
+//   c0  PRE falls, on the edge that samples REQ (WE and DIN captured with it)
+//   c1  BST rises
+//   c2  WL rises
+//   c3  PSG high for TAU periods
+//   c4  PSG falls, SAE rises (the slice gates SAE on the PSG line, R9);
+//       on a write WE_COL rises (c4..c6)
+//   c5  DOUT (read) or DIN (write) captured into DOUT_Q; RES and SAP rise
+//   c6  WL falls
+//   c7  BST falls while the latch holds; WE_COL is already low
+//   end of c7: SAE, SAP, RES fall and PRE rises (idle).
+// A REQ is taken on an idle edge with RDY high. RDY is low during an
+// operation, so a REQ held high starts the next operation after one idle
+// (precharge) period: one operation every 8 + TAU periods.
+//
+// Wake: PD falls -> PD_INT falls and the clock gate opens on the next low
+// phase of CLK; the reset is released on the second gated edge; on the next
+// edge GEN_EN, GEN_FAST, PUMP_EN and PRE rise together. GEN_FAST falls SETTLE
+// periods later. RDY rises on the first edge at which the SETTLE count has
+// elapsed and VPP_OK has been high on two edges; afterwards RDY follows VPP_OK
+// at every idle edge. RDY and the VPP_OK synchroniser are cleared
+// asynchronously while VPP_OK is low (a CLK stopped in idle with a decaying
+// VPP cannot leave a stale RDY).
+//
+// Power-down: PD (synchronised, two edges) is taken on the edge that ends an
+// operation, or on any idle edge; PD has priority over a REQ.
+// Once the first synchroniser stage has seen PD, RDY falls and no new REQ is
+// taken, so a PD raised during an operation is taken at its end or on the
+// first or second idle edge after it, even with REQ held high.
+// On that edge every output goes low (PRE too) and PD_INT rises; the clock
+// gate closes in the following low phase of CLK. A PD pulse that falls again
+// before the operation ends clears the synchroniser and is never taken.
+// PD_INT (not the PD pin) drives the pd input of every analog block.
+//
+// Clock gate: GCLK = CLK & cg_en, cg_en a latch with reset (D = 1, enable
+// = CLK low and PD low, reset = slp). On power-down entry slp takes pd_st on
+// the falling GCLK edge, when CLK is already low, and clears cg_en: the last
+// gated pulse is whole. In power-down the latch enable is static low (PD
+// high) and slp holds cg_en reset, so with CLK running at the pin only the
+// inputs of two static gates toggle: no latch, flop or clock buffer of the
+// sequencer sees the pin clock (R4). When PD falls, pd_st and slp clear at
+// once and cg_en sets in the next low phase of CLK: the first gated pulse is
+// a whole CLK high phase.
+//
+// Supply power-up: if cg_en comes up low, the sequencer is held in reset with
+// PD_INT high until PD falls; if it comes up high, the state runs to idle (at
+// most 2^PW periods) and then takes PD if PD is high.
+
+module seq #(
+  parameter int TAU    = 1,    // PSG width, CLK periods
+  parameter int SETTLE = 100   // periods from wake for VBLP/VPSG (0.4 us at 4 ns)
+) (
+  input  logic clk,
+  input  logic pd,
+  input  logic req,
+  input  logic we,
+  input  logic din,
+  input  logic vpp_ok,
+  input  logic dout,
+  output logic rdy,
+  output logic dout_q,
+  output logic pump_en,
+  output logic gen_en,
+  output logic gen_fast,
+  output logic pre,
+  output logic res,
+  output logic bst,
+  output logic wl,
+  output logic psg,
+  output logic sae,
+  output logic sap,
+  output logic we_col,
+  output logic pd_int,
+  output logic gclk            // gated clock (stopped in power-down), for the slice's pump
+);
+
+  localparam int C4 = 3 + TAU;
+  localparam int C5 = 4 + TAU;
+  localparam int C6 = 5 + TAU;
+  localparam int C7 = 6 + TAU;
+  localparam int PW = $clog2(C7 + 1);
+  localparam int SW = $clog2(SETTLE + 1);
+
+  logic take_pd;   // PD is taken on this edge
+
+  // ---------------------------------------------------------------- clock gate
+  // pd_st : power-down taken; set on a gated rising edge, cleared while PD is low.
+  // slp   : pd_st moved to the following falling edge of GCLK (CLK is low then);
+  //         it clears cg_en, closing the gate, and holds it closed in power-down.
+  // cg_en : the gate's enable, a latch with reset: D = 1, transparent while CLK
+  //         is low and PD is low, reset by slp. In power-down (PD high) its enable
+  //         is static low and slp holds it reset; when PD falls slp clears and
+  //         cg_en sets in the next low phase of CLK, never inside a high phase.
+  logic pd_st;
+  logic slp;
+  logic cg_en;
+  logic cg_g;
+
+  always_ff @(posedge gclk or negedge pd) begin
+    if (!pd)       pd_st <= 1'b0;
+    else if (take_pd) pd_st <= 1'b1;
+  end
+
+  always_ff @(negedge gclk or negedge pd) begin
+    if (!pd) slp <= 1'b0;
+    else     slp <= pd_st;
+  end
+
+  assign cg_g = ~clk & ~pd;
+
+  always_latch begin
+    if (slp)       cg_en = 1'b0;
+    else if (cg_g) cg_en = 1'b1;
+  end
+
+  assign gclk   = clk & cg_en;
+  assign pd_int = pd_st | ~cg_en;   // pd_st moves first, cg_en second, both the same way: no glitch
+
+  // ------------------------------------------------------- reset synchroniser
+  // Asserted asynchronously with PD_INT, released on the second gated edge.
+  logic [1:0] rs;
+  logic       rst_n;
+
+  always_ff @(posedge gclk or posedge pd_int) begin
+    if (pd_int) rs <= 2'b00;
+    else        rs <= {rs[0], 1'b1};
+  end
+  assign rst_n = rs[1];
+
+  // --------------------------------------------------------- PD synchroniser
+  logic pd_s1, pd_s2;
+
+  always_ff @(posedge gclk or negedge pd) begin
+    if (!pd) begin
+      pd_s1 <= 1'b0;
+      pd_s2 <= 1'b0;
+    end else begin
+      pd_s1 <= 1'b1;
+      pd_s2 <= pd_s1;
+    end
+  end
+
+  // ----------------------------------------------------- VPP_OK synchroniser
+  // vok_s1 and RDY form the two-edge synchroniser; both are cleared
+  // asynchronously while VPP_OK is low (case B, R10).
+  logic vok_s1;
+  logic vok_clr;
+
+  assign vok_clr = ~vpp_ok | ~rst_n;
+
+  always_ff @(posedge gclk or posedge vok_clr) begin
+    if (vok_clr) vok_s1 <= 1'b0;
+    else         vok_s1 <= 1'b1;
+  end
+
+  // ------------------------------------------------------------ state
+  logic          busy;     // an operation runs
+  logic [PW-1:0] p;        // period index within the operation
+  logic          we_r, din_r;
+  logic          awake;    // out of reset, not in power-down
+  logic [SW-1:0] cnt;      // settle count
+
+  logic          last, start;
+  logic          busy_n, awake_n, we_n, settled_n;
+  logic [PW-1:0] p_n;
+  logic [SW-1:0] cnt_n;
+
+  assign last    = busy && (p == PW'(C7));
+  assign take_pd = pd_s2 && (!busy || last);
+  assign start   = !busy && awake && rdy && req && !pd_s1 && !take_pd;  // a pending PD blocks a REQ
+
+  always_comb begin
+    awake_n = !take_pd;
+    if (take_pd)      busy_n = 1'b0;
+    else if (start)   busy_n = 1'b1;
+    else if (last)    busy_n = 1'b0;
+    else              busy_n = busy;
+    if (busy && !last) p_n = p + 1'b1;
+    else               p_n = '0;
+    we_n = start ? we : we_r;
+    if (take_pd)                           cnt_n = '0;
+    else if (awake && cnt != SW'(SETTLE))  cnt_n = cnt + 1'b1;
+    else                                   cnt_n = cnt;
+    settled_n = (cnt_n == SW'(SETTLE));
+  end
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy     <= 1'b0;
+      p        <= '0;
+      we_r     <= 1'b0;
+      din_r    <= 1'b0;
+      awake    <= 1'b0;
+      cnt      <= '0;
+      dout_q   <= 1'b0;
+      pump_en  <= 1'b0;
+      gen_en   <= 1'b0;
+      gen_fast <= 1'b0;
+      pre      <= 1'b0;
+      res      <= 1'b0;
+      bst      <= 1'b0;
+      wl       <= 1'b0;
+      psg      <= 1'b0;
+      sae      <= 1'b0;
+      sap      <= 1'b0;
+      we_col   <= 1'b0;
+    end else begin
+      busy     <= busy_n;
+      p        <= p_n;
+      awake    <= awake_n;
+      cnt      <= cnt_n;
+      if (start) begin
+        we_r  <= we;
+        din_r <= din;
+      end
+      if (take_pd)
+        dout_q <= 1'b0;
+      else if (busy_n && p_n == PW'(C5))
+        dout_q <= we_r ? din_r : dout;
+      pump_en  <= awake_n;
+      gen_en   <= awake_n;
+      gen_fast <= awake_n && !settled_n;
+      pre      <= awake_n && !busy_n;
+      bst      <= busy_n && p_n >= PW'(1)  && p_n <= PW'(C6);
+      wl       <= busy_n && p_n >= PW'(2)  && p_n <= PW'(C5);
+      psg      <= busy_n && p_n >= PW'(3)  && p_n <  PW'(C4);
+      sae      <= busy_n && p_n >= PW'(C4);
+      res      <= busy_n && p_n >= PW'(C5);
+      sap      <= busy_n && p_n >= PW'(C5);
+      we_col   <= busy_n && we_n && p_n >= PW'(C4) && p_n <= PW'(C6);
+    end
+  end
+
+  // RDY: second stage of the VPP_OK synchroniser; low during an operation.
+  always_ff @(posedge gclk or posedge vok_clr) begin
+    if (vok_clr) rdy <= 1'b0;
+    else         rdy <= awake_n && !busy_n && settled_n && vok_s1 && !pd_s1;
+  end
+
+endmodule
