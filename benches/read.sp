@@ -82,7 +82,7 @@ Xbrep grep grep brep 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3
 + v(xcol.xcore.xcell.sn)=0
 
 .options method=gear
-.save v(vdd) i(vdd) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q) v(rdy)
+.save v(vdd) i(vdd) v(xcol.vblp) v(xcol.res) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q) v(rdy)
 + v(xcol.bl) v(xcol.blb) v(xcol.xcore.sa) v(xcol.xcore.sab) v(xcol.bst) v(xcol.psg) v(xcol.sae)
 + v(xcol.wl) v(xcol.vpp) v(xcol.vpsg) v(xcol.xcore.xcell.sn) v(grep) v(brep)
 

@@ -28,15 +28,17 @@
 Xpump gclk pump_en vpp vpp_ok vdd vss pump
 Xgen  gen_en gen_fast vblp vpsg vpp vdd vss vgen
 
-* ---- level-shifting drivers: VDD commands onto VPP and VPSG lines
+* ---- level-shifting drivers: VDD commands onto VPP and VPSG lines (RES is a
+* VDD line, below: at VPP the high SA node shares down into the bitline and
+* the restore of a 0 stalls at 1.62 V cold)
 Xdwl  wl_c  pd wl  vpp  vdd vss wldrv
 Xdpre pre_c pd pre vpp  vdd vss wldrv
-Xdres res_c pd res vpp  vdd vss wldrv
 Xdpsg psg_c pd psg vpsg vdd vss wldrv
 
-* ---- VDD-domain drivers. BST swings to VBLP (VDD/2) only, so that the boost
+* ---- VDD-domain drivers: RES, SAP, WE, SAE and BST. BST swings to VBLP (VDD/2) only, so that the boost
 * capacitor is still inverted when PSG rises (second review, case 1).
 XdBST bst_c pd bst vblp vdd vss coldrv
+XdRES res_c pd res vdd  vdd vss coldrv
 XdSAP sap_c pd sap vdd  vdd vss coldrv
 XdWE  we_c  pd we  vdd  vdd vss coldrv
 XdSAE sae_c psg pd sae vdd vss saegate
