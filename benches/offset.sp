@@ -86,7 +86,7 @@ Ccp sp bl 5f
 Ccn sn blb 5f
 
 .options method=gear
-.save v(bl) v(blb) v(xcore.sa) v(xcore.sab) v(sae)
+.save v(vdd) v(bl) v(blb) v(xcore.sa) v(xcore.sab) v(sae)
 
 .control
 set num_threads=1
@@ -134,9 +134,11 @@ foreach k 1 2 3 4 5 6 7 8 9
   let db0 = 1e3
   let db1 = 1e3
   let dsa = 1e3
-  meas tran db0 find v(bl)-v(blb) at=8.9n
-  meas tran db1 find v(bl)-v(blb) at=10n
-  meas tran dsa find v(xcore.sa)-v(xcore.sab) at=20n
+  let dblv = v(bl) - v(blb)
+  let dsav = v(xcore.sa) - v(xcore.sab)
+  meas tran db0 find dblv at=8.9n
+  meas tran db1 find dblv at=10n
+  meas tran dsa find dsav at=20n
   if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dsa > 1e2 )
     echo "offset: a measure failed in trial $&ntr"
     let nfail = nfail + 1

@@ -28,6 +28,6 @@ The issue asked for these in a reStructuredText file; the project keeps its revi
 3. Restore unchecked: held. RES at VDD; read does two reads after each write and takes
    v1_loss_mv and v0_rise_mv after every read (28 mV and 12 mV at tt).
 4. PD cuts a running operation: held. Sequencer output pd_int drives every block's pd;
-   tb/seq_tb.sv raises and pulses PD in each step.
+   tb/seq_tb.sv raises PD in each step of an operation (case A).
 5. Stale RDY after CLK stops: held. RDY and the vpp_ok synchroniser clear asynchronously while
    vpp_ok is low; tb/seq_tb.sv stops CLK in idle.
