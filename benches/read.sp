@@ -75,8 +75,8 @@ Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_
 * at the BST high level (VDD/2), body at 0: its gate-source voltage is the boost
 * capacitor's inversion threshold at that body bias.
 Vbrep brep 0 {vdd/2}
-Ibrep 0 grep {10n*4/3}
-Xbrep grep grep brep 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3
+Ibrep 0 grep {10n*4/2}
+Xbrep grep grep brep 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 
 .ic v(xcol.vpp)={vdd+2.0} v(xcol.vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
 + v(xcol.xcore.xcell.sn)=0

@@ -22,7 +22,7 @@ The issue asked for these in a reStructuredText file; the project keeps its revi
 
 1. Boost capacitor out of inversion: held. BST to VDD/2 fixes it in the core block bench
    (c3 +461 mV, c4 -446 mV at tt); read prints boost_inv_c3_mv/boost_inv_c4_mv, but in the slice
-   BST is not lifted (c4 +389 mV): still open, listed (review-case-1).
+   BST is not lifted (c4 +394 mV): still open, listed (review-case-1).
 2. Extraction drops bitline wire: held; the core is not drawn. Rule written in
    cells/column.spice; listed (review-case-2).
 3. Restore unchecked: held. RES at VDD; read does two reads after each write and takes
