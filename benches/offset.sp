@@ -5,9 +5,9 @@ taygeta-sense offset: input-referred offset of the sense core by bisection on a 
 * their drain junctions, 85 fF of wire to ground, and 10 fF between BL and BLB.
 * Rails are ideal sources at the levels the slice regulates: VBLP = VDD/2,
 * VPP = VDD + 2.0, VPSG = VDD/2 + 1.3. PRE and PSG come through the real
-* level-shifting driver (wldrv) on VPP and VPSG, BST through the column's VDD
-* driver (coldrv) on the VBLP rail, SAE through saegate (SAE only once the PSG
-* line is low). RES, SAP and WE stay low: the n-pair on SA/SAB takes the decision.
+* level-shifting driver (wldrv) on VPP and VPSG, SAE through saegate (SAE only
+* once the PSG line is low); BST is an ideal step to VDD/2. RES, SAP and WE
+* stay low: the n-pair on SA/SAB takes the decision.
 *
 * One sense cycle (a trial), CLK steps of 4 ns as in the slice:
 *   c0 (1 ns)  PRE falls: BL/BLB float at VBLP, SA/SAB at VDD
@@ -19,10 +19,10 @@ taygeta-sense offset: input-referred offset of the sense core by bisection on a 
 * The decision is the sign of SA - SAB 3 ns after the SAE command (SA high is
 * the decision for BL above BLB, a read of 1).
 *
-* Method: bisection on the step amplitude a, 7 trials (one transient each,
+* Method: bisection on the step amplitude a, 8 trials (one transient each,
 * `alter` of a DC source between them, the same mismatch sample throughout).
 * The search starts from [-A, +A], with A chosen so that the imposed signal
-* spans about +-45 mV; each trial measures the bitline differential that its
+* spans about +-47 mV; each trial measures the bitline differential that its
 * step imposed (BL - BLB just after the step less just before it), so the
 * figure does not depend on the coupling ratio. If the search ends at an edge
 * of the range that no trial tested, that edge is run once to check that the
@@ -31,7 +31,7 @@ taygeta-sense offset: input-referred offset of the sense core by bisection on a 
 * Figure:
 *   vos_mv  the imposed bitline differential V(BL) - V(BLB) at which the latch
 *           decision flips, in mV, signed: the middle of the last bracket
-*           (resolution about 0.7 mV). Positive: the core needs BL that much
+*           (resolution about 0.4 mV). Positive: the core needs BL that much
 *           above BLB to read a 1. It holds the whole core's offset, the
 *           precharge release, the Q pair, the boost capacitors and the latch.
 * Also printed: vos_res_mv (the width of the last bracket), ntrials.
@@ -54,14 +54,17 @@ Vdin din  0 0
 
 * ---- VDD-level commands (ideal, 100 ps edges)
 Vprec pre_c 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-Vbstc bst_c 0 pwl(0 0 5n 0 5.1n {vdd})
 Vpsgc psg_c 0 pwl(0 0 13n 0 13.1n {vdd} 17n {vdd} 17.1n 0)
 Vsaec sae_c 0 pwl(0 0 17n 0 17.1n {vdd})
+
+* BST: ideal, 0 to VDD/2 (the VBLP level) with a 150 ps edge, as in
+* benches/blocks/core.sp. (The column's coldrv on the VBLP rail does not lift
+* the boost capacitors: its pfets, body at VDD, source at VDD/2, stay nearly off.)
+Vbst bst 0 pwl(0 0 5n 0 5.15n {vdd/2})
 
 * ---- drivers as in the slice
 Xdpre pre_c pd pre vpp  vdd vss wldrv
 Xdpsg psg_c pd psg vpsg vdd vss wldrv
-XdBST bst_c pd bst vblp vdd vss coldrv
 XdSAE sae_c psg pd sae vdd vss saegate
 
 * ---- the sense core
@@ -86,15 +89,13 @@ Ccp sp bl 5f
 Ccn sn blb 5f
 
 .options method=gear
-.save v(vdd) v(bl) v(blb) v(xcore.sa) v(xcore.sab) v(sae)
+.save v(bl) v(blb) v(xcore.sa) v(xcore.sab)
 
 .control
 set num_threads=1
-let vd = 0
-let vh = 0
-* Amplitude range: the coupling ratio is about 5 fF / 170 fF at tt, so A = 1.5 V
-* spans about +-45 mV on the bitlines; each trial measures what it imposed.
-let alim = 1.5
+* Amplitude range: the coupling ratio is about 5 fF / 180 fF at tt, so A = 1.3 V
+* spans about +-47 mV on the bitlines; each trial measures what it imposed.
+let alim = 1.3
 let lo = -alim
 let hi = alim
 * imposed differential (V) of the trials at lo and hi; 1e3 = not run yet
@@ -102,18 +103,13 @@ let dlo = 1e3
 let dhi = 1e3
 let ntr = 0
 let nfail = 0
-let ratio = 0
-let dec = 0
-let dimp = 0
-let amid = 0
-* One trial: a = amid; sets dec (1: SA high, read of 1; 0: SA low) and dimp.
-* Written out as a loop over a fixed count of bisection steps, then up to one
-* check of an untested edge.
-foreach k 1 2 3 4 5 6 7 8 9
+* Eight bisection trials, then at most one check of an edge of the range that
+* no trial has run (only when every decision went the same way); the tenth
+* pass only leaves the loop.
+foreach k 1 2 3 4 5 6 7 8 9 10
   let amid = (lo + hi)/2
   let edge = 0
-  if $k > 7
-    * after 7 steps: check an edge only if the bracket still touches an untested one
+  if $k > 8
     if ( dlo > 1e2 ) & ( lo < -alim + 1e-6 )
       let amid = lo
       let edge = -1
@@ -126,11 +122,11 @@ foreach k 1 2 3 4 5 6 7 8 9
       end
     end
   end
+  * one sense cycle at amplitude amid
   alter vamp dc = $&amid
   tran 20p 20n
   let ntr = ntr + 1
-  let vd = v(vdd)[0]
-  let vh = vd/2
+  * a failed measure keeps its preset 1e3, which no real value reaches
   let db0 = 1e3
   let db1 = 1e3
   let dsa = 1e3
@@ -144,30 +140,35 @@ foreach k 1 2 3 4 5 6 7 8 9
     let nfail = nfail + 1
     break
   end
+  * the differential that this trial's step imposed on the bitlines
   let dimp = db1 - db0
+  * decision: 1 = SA above SAB (a read of 1), 0 = SA below SAB (a read of 0);
+  * the n-only latch regenerates slowly, but its sign is set early
   let dec = 0
   if dsa > 0
     let dec = 1
   end
-  if abs(dsa) < vh
-    echo "offset: trial $&ntr left the latch unresolved (SA - SAB = $&dsa V)"
+  if abs(dsa) < 1e-3
+    echo "offset: trial $&ntr: the latch has hardly moved (SA - SAB = $&dsa V); its sign is taken"
   end
   if edge = -1
-    if dec = 0
-      echo "offset: the decision at the low edge of the range is still a read of 0"
+    * every trial read 1, so the flip must lie above the low edge: it must read 0
+    if dec = 1
+      echo "offset: the low edge of the range still reads 1: the offset lies below it"
       let nfail = nfail + 1
     end
     let dlo = dimp
   end
   if edge = 1
-    if dec = 1
-      echo "offset: the decision at the high edge of the range is still a read of 1"
+    * every trial read 0, so the high edge must read 1
+    if dec = 0
+      echo "offset: the high edge of the range still reads 0: the offset lies above it"
       let nfail = nfail + 1
     end
     let dhi = dimp
   end
   if edge = 0
-    * a read of 1 means the flip lies below this amplitude
+    * a read of 1 puts the flip below this amplitude, a read of 0 above it
     if dec = 1
       let hi = amid
       let dhi = dimp
@@ -175,22 +176,14 @@ foreach k 1 2 3 4 5 6 7 8 9
       let lo = amid
       let dlo = dimp
     end
-    if abs(amid) > 1e-3
-      let ratio = dimp/amid
-    end
   end
 end
 if nfail > 0
   echo "offset: $&nfail failure(s)"
   quit 1
 end
-* an edge that no trial ran takes the measured coupling ratio
-if dlo > 1e2
-  let dlo = ratio*lo
-end
-if dhi > 1e2
-  let dhi = ratio*hi
-end
+* both edges of the last bracket have been run (the first trial is at a = 0 and
+* an untested range edge was checked above), so dlo and dhi are measured values
 let vos_mv = (dlo + dhi)/2*1e3
 let vos_res_mv = abs(dhi - dlo)*1e3
 let ntrials = ntr

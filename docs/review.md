@@ -11,7 +11,7 @@ will bring it. Figures are from `signoff sim signoff/taygeta.toml read --corner 
 | R4 CLK gated at the pin in power-down | seq bench (tb/seq_tb.sv, 0 failures); sequencer's share of energy and PD current not counted (pending seq-energy, seq-pd). |
 | R5 DOUT gated by pd | cells/sa.spice DOUT = NOR(SAB, pd); pd bench not written yet (pending pd_current). |
 | R6 VPSG within 20 mV across a PSG edge | read: vpsg_droop_mv 23 mV at tt (above the 20 mV target; no row yet). |
-| R7 Q sized for offset | cells/bctp.spice sizes; offset bench not written yet (pending offset_sigma). |
+| R7 Q sized for offset | offset: vos_mv sigma 4.7-5.6 mV over 40 seeds at each of the five corners (limit 8 mV), from `signoff sim` of the offset bench; BST there comes from an ideal step because the slice BST driver does not lift (docs/failures.md). Not yet rerun inside a full `signoff run`. |
 | R8 Cs = 25 fF | cells/cell1t1c.spice MIM 3.4 x 3.4 um. |
 | R9 SAE only after PSG is low | column.spice saegate; read: t_psg_sae_ns 0.42 ns at tt. |
 | R10 RDY follows vpp_ok | seq bench (tb/seq_tb.sv). In the slice vpp_ok drops during operations (pending). |
