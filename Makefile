@@ -1,40 +1,57 @@
 # taygeta-sense: make targets. Sign-off is the installed `signoff` command;
 # these targets build what its benches need and call it.
-SHELL     := /bin/bash
-CONFIG    := signoff/taygeta.toml
-CORNER    ?= tt
-SEED      ?= 1
-CORNERS   := tt,ss_cold,ff_hot,sf_cold,fs_hot
-PYTHON    ?= python3
+SHELL      := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+CONFIG     := signoff/taygeta.toml
+LIMITS     := signoff/taygeta.limits.toml
+CORNER     ?= tt
+SEED       ?= 1
+CORNERS    := tt,ss_cold,ff_hot,sf_cold,fs_hot
+POINTS     := --at vdd=1.62,1.98 --at temp=-40,85
+PYTHON     ?= python3
+RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
+READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors
 
-.PHONY: all read corners mismatch wake pd pump offset retention test signoff pytest \
+.PHONY: all read corners mismatch print-runs wake pd pump offset retention test signoff pytest \
         column-layout tau-window readme clean
 
 all: read
 
 include mk/seq.mk
 
-# The slice's benches run the sequencer through d_cosim: build its library first.
+# the corner's own supply and temperature only; the figures come from that run's log
 read: seq-lib
-	signoff sim $(CONFIG) read --corner $(CORNER) | tee build/read.$(CORNER).log
-	$(PYTHON) scripts/figures.py build/read.$(CORNER).log read \
-	  dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors
+	@mkdir -p build
+	signoff sim $(CONFIG) read --corner $(CORNER) --samples 0 \
+	  $$($(PYTHON) scripts/corner_point.py $(LIMITS) $(CORNER)) | tee build/read.$(CORNER).log
+	@logs=($(call RUNS,read)/*/run.log); \
+	  [ $${#logs[@]} -eq 1 ] && [ -f "$${logs[0]}" ] || { echo "make read: no single run log" >&2; exit 1; }; \
+	  echo "read at $(CORNER) ($${logs[0]}):"; \
+	  $(PYTHON) scripts/figures.py "$${logs[0]}" $(READ_FIGS) && \
+	  grep -qx 'bit_errors = 0' "$${logs[0]}" || { echo "make read: the read failed at $(CORNER)" >&2; exit 1; }
 
-# Process corners, each at both supply and both temperature ends.
+# every process corner at both supply and both temperature ends; the read's figures at each point
 corners: seq-lib
-	signoff sim $(CONFIG) read --corner $(CORNERS) --at vdd=1.62,1.98 --at temp=-40,85 \
-	  | tee build/corners.log
+	@mkdir -p build
+	signoff sim $(CONFIG) read --corner $(CORNERS) $(POINTS) --samples 0 | tee build/corners.log
+	@$(MAKE) -s print-runs BENCH=read FIGS="$(READ_FIGS)"
 
-# The read with one mismatch draw (seed SEED) across the corners.
+# the same with mismatch drawn from seed SEED (two samples, signoff's least), through the
+# project's read_mismatch row
 mismatch: seq-lib
-	signoff sim $(CONFIG) read --corner $(CORNERS) --at vdd=1.62,1.98 --at temp=-40,85 \
-	  --at MC_MM_SWITCH=1 --seed $(SEED) | tee build/mismatch.$(SEED).log
+	@mkdir -p build
+	signoff sim $(CONFIG) read --corner $(CORNERS) $(POINTS) --samples 2 --seed $(SEED) \
+	  | tee build/mismatch.$(SEED).log
+	@$(MAKE) -s print-runs BENCH=read FIGS="$(READ_FIGS)"
 
-wake: seq-lib
-	signoff sim $(CONFIG) wake --corner $(CORNER)
+print-runs:
+	@bad=0; for log in $(call RUNS,$(BENCH))/*/run.log; do \
+	  echo "$(BENCH) at $$(basename $$(dirname $$log)):"; \
+	  $(PYTHON) scripts/figures.py "$$log" $(FIGS) || bad=1; \
+	done; exit $$bad
 
-pd: seq-lib
-	signoff sim $(CONFIG) pd --corner $(CORNER)
+wake pd: seq-lib
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 pump offset retention:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -47,10 +64,11 @@ tau-window:
 	@echo "make tau-window: the column model and its tau-window sweep are not built yet; see signoff/pending." >&2
 	@exit 1
 
-# The README's test command: the whole sign-off, then the project's own scripts' tests.
+# the README's test command: the whole sign-off, then the project's own scripts' tests
 test: signoff pytest
 
 signoff: seq-lib
+	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make test: sign-off did not end SIGNOFF PASS or OPEN" >&2; exit 1; }
@@ -58,9 +76,10 @@ signoff: seq-lib
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Regenerates the README's table from the last signoff run (spec/values.csv).
+# the README's results: signoff's own table of the last `signoff run`
 readme:
-	$(PYTHON) scripts/readme_table.py spec/values.csv README.md
+	$(PYTHON) scripts/readme_table.py build/signoff/taygeta/spec/table.md README.md \
+	  $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

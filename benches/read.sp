@@ -1,47 +1,52 @@
 taygeta-sense read: the slice with its sequencer writes and reads the critical cell
-* The whole schematic slice (cells/column.spice) with the sequencer through
-* d_cosim (benches/seq.inc; `make seq-lib` first). CLK 250 MHz. The internal
-* rails start at their regulated levels (VPP, VBLP, VPSG), since `wake` covers
-* the start from zero; the sequencer still goes through its wake order.
-* REQ is held high until the pattern ends, so operations follow one another
-* as RDY allows (one every 36 ns while it stays up):
-*   op 0 write 1, op 1 read, op 2 read, op 3 write 0, op 4 read, op 5 read.
-* Each write is followed by two reads, so a checked read also depends on the
-* restore of the read before it (second review, case 3). The lumped rows hold
-* the data that opposes a read of 1 on BL (cells/column.spice).
+* the whole schematic slice (cells/column.spice) with the sequencer through d_cosim
+* (benches/seq.inc; make seq-lib first), clk 250 mhz. vpp, vblp and vpsg start at their
+* regulated levels, since wake covers the start from zero; the sequencer still runs its wake
+* order. req stays high until the pattern ends, so operations follow one another as rdy allows
+* (one every 36 ns): op 0 write 1, ops 1 and 2 read, op 3 write 0, ops 4 and 5 read. two reads
+* after each write, so a checked read also rests on the restore of the read before it. the
+* lumped rows hold the data that opposes a read of 1 on bl. the run stops 40 ns after req has
+* fallen (the pattern is over), or at 2.5 us.
 *
-* Figures (signed so that the right polarity is positive; the worst read):
-*   bit_errors   wrong dout_q after the four reads, plus missing operations
-*   dvsa0_mv dvsa1_mv  SA-node differential at the SAE edge (SAE at VDD/2)
-*   dvbl0_mv dvbl1_mv  bitline differential as the PSG command rises
-*   t_access_ns  WL command (VDD/2) to DOUT at VDD/2 on a read of 1, or to the
-*                low SA node at VDD/2 on a read of 0 (DOUT does not move then)
-*   v1_loss_mv   VDD less the storage node 1 ns after the wordline has fallen
-*                (VDD/2 on the line), after the write of 1 and after each read of it
-*   v0_rise_mv   the storage node at the same point after the write of 0 and its reads
-*   energy_pj    all charge from VDD over the four reads, times VDD, over four
-*   vsa_boost_v  the boosted SA level as PSG rises (lowest)
-*   vpsg_droop_mv  VPSG before the PSG edge less its lowest value in the pulse (R6)
-*   t_psg_sae_ns   PSG line at VDD/2 falling to SAE at VDD/2 rising (R9; > 0)
-*   boost_inv_c3_mv, boost_inv_c4_mv  SA less BST less the boost capacitor's
-*                threshold at PSG rise and just before PSG falls, for a read of
-*                0 (second review, case 1: > 0 is inverted, < 0 is depleted)
-*   vpp_v        VPP as the first operation starts
+* figures (the worst over the reads; signal figures signed so that the right polarity is positive)
+*   bit_errors        wrong dout_q after a read, a read with no valid dout, or a read not run
+*   sequence_errors   operations not run, or not started one idle period after the one before
+*                     (delayed by rdy)
+*   dvsa0_mv dvsa1_mv sa-node differential at the sae edge; dvbl0_mv dvbl1_mv bitline
+*                     differential as the psg command rises
+*   t_access_ns       wl command to dout at vdd/2 on a read of 1, to the low sa node at vdd/2
+*                     on a read of 0 (dout does not move then)
+*   v1_loss_mv        vdd less the storage node 1 ns after wl has fallen, after the write of 1
+*   v1_restore_mv     the same after each read of 1; v0_restore_mv: the highest storage node
+*                     after each read of 0; v0_write_mv after the write of 0
+*   energy_pj         all vdd charge over the four reads, times vdd, over four
+*   bst_c1_mv         |vdd/2 - bst| at the end of c1 (bst on its level within c1)
+*   vsa_boost_v       the boosted sa level as psg rises; sa_boost_mv: that level less vdd
+*   vblp_err_mv       |vblp - vdd/2| as each operation starts
+*   vpsg_err_mv       |vpsg - (vblp + v_gs of a replica of q at iqref)| as psg rises
+*   vpsg_droop_mv     vpsg before the psg edge less its lowest value in the pulse (r6)
+*   t_psg_sae_ns      psg line at vdd/2 falling to sae at vdd/2 rising (r9)
+*   m_inv_mv          both sa nodes less bst less the boost capacitor's threshold as psg rises:
+*                     > 0 inverted
+*   m_sat_mv          both sa nodes less (psg - threshold of q) through the pulse: > 0 saturated
+*   m_dep_mv          bst + the boost capacitor's threshold less the lower sa node just before
+*                     the psg line leaves vpsg: > 0 the signal node is depleted
+*   vpp_head_mv       vpp less vdd less the access device's threshold at v_sb = vdd, lowest over
+*                     the pattern (a full vdd is written with >= 300 mv)
+* thresholds are constant-current (100 na*w/l) values of replicas biased at the slice's own
+* nodes through ideal buffers, so that the replicas load nothing.
 
 .include benches/seq.inc
 .include cells/column.spice
 
-.param tck=4n
+.param tck=4n iqref=2u
 Vdd  vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1.9n {tck})
-* PD falls at 10 ns: the sequencer leaves power-down, RDY rises 100 periods later.
 Vpd  pd  0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
-* ---- the pattern: a one-hot chain stepped by each rise of PRE (the wake, then
-* the end of each operation). WE and DIN are taken with REQ on the edge that
-* starts an operation and DIN drives the column write through c4..c6, so both
-* change only as PRE rises, between operations. State k holds operation k's
-* WE and DIN; state 6 drops REQ. Bench logic, 100 ps on every bridge.
+* the pattern: a one-hot chain stepped by each rise of pre (the wake, then the end of each
+* operation); we and din change only then, between operations. state k holds operation
+* k-1's we and din; state 7 drops req. 100 ps on every bridge
 apre [pre_c] [pre_d] pat_adc
 as0 s_in pre_d NULL NULL s0 NULL pat_ff1
 as1 s0 pre_d NULL NULL s1 NULL pat_ff0
@@ -51,19 +56,19 @@ as4 s3 pre_d NULL NULL s4 NULL pat_ff0
 as5 s4 pre_d NULL NULL s5 NULL pat_ff0
 as6 s5 pre_d NULL NULL s6 NULL pat_ff0
 as7 s6 pre_d NULL NULL s7 NULL pat_ff0
-as8 s7 pre_d NULL NULL s8 NULL pat_ff0
 azero s_in pat_zero
-* s0 is the state before the wake; operation k runs in state k+1
 awe [s1 s4] we_d pat_or
 adin [s1 s2 s3] din_d pat_or
 areq s7 req_d pat_inv
-apat [we_d din_d req_d] [we din req] pat_dac
+aend req_d end_d pat_late
+apat [we_d din_d req_d end_d] [we din req run] pat_dac
 .model pat_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model pat_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model pat_ff1 d_dff ic=1 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
 .model pat_ff0 d_dff ic=0 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
 .model pat_or d_or rise_delay=100p fall_delay=100p
 .model pat_inv d_inverter rise_delay=100p fall_delay=100p
+.model pat_late d_buffer rise_delay=100p fall_delay=40n
 .model pat_zero d_pulldown
 
 Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
@@ -71,69 +76,114 @@ Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_
 Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c din dout vpp_ok
 + vdd 0 column
 
-* Replica of the boost capacitor (W/L as in bctp) as a diode at 10 nA*W/L, source
-* at the BST high level (VDD/2), body at 0: its gate-source voltage is the boost
-* capacitor's inversion threshold at that body bias.
-Vbrep brep 0 {vdd/2}
-Ibrep 0 grep {10n*4/2}
-Xbrep grep grep brep 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+* replicas at the slice's nodes, through ideal buffers. boost capacitor (w=4 l=2), source at bst:
+* its inversion threshold at v_sb = v_bst
+Ebst bstc 0 xcol.bst 0 1
+Ibc 0 gbc {100n*4/2}
+Xbc gbc gbc bstc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+* q (w=4.2 l=1.3), source at vblp: its threshold, and its v_gs at iqref (the vpsg target)
+Eblp blpc 0 xcol.vblp 0 1
+Iqt 0 gqt {100n*4.2/1.3}
+Xqt gqt gqt blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+Iqr 0 gqr {iqref}
+Xqr gqr gqr blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+* access device (w=0.42 l=0.5), source at vdd: its threshold at v_sb = vdd
+Iat vdd gat {100n*0.42/0.5}
+Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 
 .ic v(xcol.vpp)={vdd+2.0} v(xcol.vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
 + v(xcol.xcore.xcell.sn)=0
 
 .options method=gear
-.save v(vdd) i(vdd) v(xcol.vblp) v(xcol.res) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q) v(rdy)
+.save v(vdd) i(vdd) v(req) v(run) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q)
 + v(xcol.bl) v(xcol.blb) v(xcol.xcore.sa) v(xcol.xcore.sab) v(xcol.bst) v(xcol.psg) v(xcol.sae)
-+ v(xcol.wl) v(xcol.vpp) v(xcol.vpsg) v(xcol.xcore.xcell.sn) v(grep) v(brep)
++ v(xcol.wl) v(xcol.vpp) v(xcol.vblp) v(xcol.vpsg) v(xcol.xcore.xcell.sn)
++ v(gbc) v(bstc) v(gqt) v(gqr) v(blpc) v(gat)
 
 .control
 set num_threads=1
-tran 20p 840n
-* A failed meas keeps a vector's old value: each measure is preset to -1 (a
-* time or level it can never take here) and checked.
+stop when v(run) < 0.1
+tran 20p 2500n
+* a failed meas keeps a vector's old value: each is preset to a value it cannot take and checked
 let nfail = 0
 let vd = v(vdd)[0]
 let vh = vd/2
 let tk = 36e-9
+let tend = time[length(time) - 1]
 let dbl = v(xcol.bl) - v(xcol.blb)
 let dsa = v(xcol.xcore.sa) - v(xcol.xcore.sab)
-let vinv = v(xcol.xcore.sa) - v(xcol.bst) - (v(grep) - v(brep))
+let vtbc = v(gbc) - v(bstc)
+let vtq = v(gqt) - v(blpc)
+let minsa = (v(xcol.xcore.sa) + v(xcol.xcore.sab) - abs(v(xcol.xcore.sa) - v(xcol.xcore.sab)))/2
+let vtgt = v(gqr)
+let ninv = minsa - v(xcol.bst) - vtbc
+let nsat = minsa - v(xcol.psg) + vtq
+let nhead = v(xcol.vpp) - v(gat)
 
-* ---- the operations' start times: PRE falls on the edge that starts each
-let ts = -1
-meas tran ts when v(pre_c)=$&vh fall=1
-if ts < 0
-  echo "read: no operation started"
-  quit 1
-end
-let seqerr = 0
+* the operations: pre falls on the first edge of each; an operation lasts 32 ns and the next
+* starts one idle period (4 ns) after it ends
 let tstart = vector(7)
+let seqerr = 0
+let nop = 0
 foreach k 1 2 3 4 5 6
   let tsk = -1
   let tek = -1
   meas tran tsk when v(pre_c)=$&vh fall=$k
-  meas tran tek when v(pre_c)=$&vh rise=1 td=$&tsk
-  if ( tsk < 0 ) | ( abs(tek - tsk - 32e-9) > 0.5e-9 )
+  if tsk > 0
+    meas tran tek when v(pre_c)=$&vh rise=1 td=$&tsk
+  end
+  if ( tsk < 0 ) | ( tek < 0 )
     let seqerr = seqerr + 1
+  else
+    let nop = nop + 1
+    if abs(tek - tsk - 32e-9) > 0.5e-9
+      let seqerr = seqerr + 1
+    end
+    if $k > 1
+      let tprev = tstart[$k - 1]
+      if ( tprev > 0 ) & ( abs(tsk - tprev - tk) > 0.5e-9 )
+        let seqerr = seqerr + 1
+      end
+    end
   end
   let tstart[$k] = tsk
 end
-let vppv = -1
-meas tran vppv find v(xcol.vpp) at=$&ts
+if tstart[1] < 0
+  echo "read: no operation started"
+  quit 1
+end
+let vblperr = 0
+foreach k 1 2 3 4 5 6
+  let t0 = tstart[$k]
+  if t0 > 0
+    let vb = -1
+    meas tran vb find v(xcol.vblp) at=$&t0
+    if vb < 0
+      let nfail = nfail + 1
+    end
+    if abs(vb - vh)*1e3 > vblperr
+      let vblperr = abs(vb - vh)*1e3
+    end
+  end
+end
 
-* ---- the reads: ops 1 and 2 hold a 1, ops 4 and 5 a 0
+* the reads: ops 1 and 2 hold a 1, ops 4 and 5 a 0
 let berr = 0
-let dvsa1 = 1e3
-let dvsa0 = 1e3
-let dvbl1 = 1e3
-let dvbl0 = 1e3
+let dvsa1 = 1e4
+let dvsa0 = 1e4
+let dvbl1 = 1e4
+let dvbl0 = 1e4
 let tacc = 0
-let vboost = 1e3
+let vboost = 1e4
 let droop = 0
-let gap = 1e3
+let gap = 1e4
 let ereads = 0
-let inv3 = -1e3
-let inv4 = 1e3
+let nread = 0
+let minv = 1e4
+let msat = 1e4
+let mdep = 1e4
+let bstc1 = -1e4
+let vpsgerr = 0
 foreach k 1 2 4 5
   let t0 = tstart[$k + 1]
   let bit = 1
@@ -142,131 +192,229 @@ foreach k 1 2 4 5
     let bit = 0
     let s = -1
   end
-  let twl = -1
-  let tpsg = -1
-  let tpsgf = -1
-  let tsae = -1
-  let tdo = -1
-  let tw = t0 + 1e-9
-  meas tran twl when v(wl_c)=$&vh rise=1 td=$&tw
-  let tw = t0 + 2e-9
-  meas tran tpsg when v(psg_c)=$&vh rise=1 td=$&tw
-  meas tran tpsgf when v(xcol.psg)=$&vh fall=1 td=$&tpsg
-  meas tran tsae when v(xcol.sae)=$&vh rise=1 td=$&tpsg
-  if bit = 1
-    meas tran tdo when v(dout)=$&vh rise=1 td=$&twl
-  else
-    meas tran tdo when v(xcol.xcore.sa)=$&vh fall=1 td=$&twl
-  end
-  if ( twl < 0 ) | ( tpsg < 0 ) | ( tpsgf < 0 ) | ( tsae < 0 )
-    echo "read: op $k has no WL, PSG or SAE edge"
-    let nfail = nfail + 1
-  end
-  if tdo < 0
-    echo "read: op $k: data never valid"
+  if ( t0 < 0 ) | ( t0 + tk > tend )
+    echo "read: op $k did not run"
     let berr = berr + 1
-    let tdo = t0 + tk
-  end
-  meas tran dsak find dsa at=$&tsae
-  meas tran dblk find dbl at=$&tpsg
-  meas tran vsak find v(xcol.xcore.sa) at=$&tpsg
-  meas tran vpsg0 find v(xcol.vpsg) at=$&tpsg
-  meas tran vpsgm min v(xcol.vpsg) from=$&tpsg to=$&tpsgf
-  let tq = t0 + 22e-9
-  meas tran qk find v(dout_q) at=$&tq
-  let qbit = 0
-  if qk > vh
-    let qbit = 1
-  end
-  if qbit <> bit
-    let berr = berr + 1
-  end
-  let dsam = s*dsak*1e3
-  let dblm = s*dblk*1e3
-  if bit = 1
-    if dsam < dvsa1
-      let dvsa1 = dsam
-    end
-    if dblm < dvbl1
-      let dvbl1 = dblm
-    end
   else
-    if dsam < dvsa0
-      let dvsa0 = dsam
+    let nread = nread + 1
+    let twl = -1
+    let tpsg = -1
+    let tpsgf = -1
+    let tsae = -1
+    let tdo = -1
+    let tw = t0 + 1e-9
+    meas tran twl when v(wl_c)=$&vh rise=1 td=$&tw
+    let tw = t0 + 2e-9
+    meas tran tpsg when v(psg_c)=$&vh rise=1 td=$&tw
+    if ( twl < 0 ) | ( tpsg < 0 )
+      echo "read: op $k has no wl or psg command"
+      let nfail = nfail + 1
+    else
+      meas tran tpsgf when v(xcol.psg)=$&vh fall=1 td=$&tpsg
+      meas tran tsae when v(xcol.sae)=$&vh rise=1 td=$&tpsg
+      if bit = 1
+        meas tran tdo when v(dout)=$&vh rise=1 td=$&twl
+      else
+        meas tran tdo when v(xcol.xcore.sa)=$&vh fall=1 td=$&twl
+      end
+      if ( tpsgf < 0 ) | ( tsae < 0 )
+        echo "read: op $k has no psg fall or sae edge"
+        let nfail = nfail + 1
+      else
+        if ( tdo < 0 ) | ( tdo > t0 + 24e-9 )
+          echo "read: op $k: data not valid by the capture edge"
+          let berr = berr + 1
+          let tdo = t0 + 20e-9
+        end
+        let dsak = 1e4
+        let dblk = 1e4
+        let vsak = -1
+        let vpsg0 = -1
+        let vpsgm = -1
+        let vbst1 = -1
+        let vtgtk = -1
+        let vpsgk = -1
+        meas tran dsak find dsa at=$&tsae
+        meas tran dblk find dbl at=$&tpsg
+        meas tran vsak find v(xcol.xcore.sa) at=$&tpsg
+        meas tran vpsg0 find v(xcol.vpsg) at=$&tpsg
+        meas tran vtgtk find vtgt at=$&tpsg
+        meas tran vpsgm min v(xcol.vpsg) from=$&tpsg to=$&tpsgf
+        let tc1 = t0 + 2*4e-9 - 0.1e-9
+        meas tran vbst1 find v(xcol.bst) at=$&tc1
+        if ( abs(dsak) > 1e3 ) | ( abs(dblk) > 1e3 ) | ( vsak < 0 ) | ( vpsg0 < 0 ) | ( vpsgm < 0 ) | ( vbst1 < -0.5 ) | ( vtgtk < 0 )
+          echo "read: op $k: a level measure failed"
+          let nfail = nfail + 1
+        end
+        * the margins: inverted as psg rises, saturated through the pulse (from the psg line at
+        * 90 % of its swing to its fall through vdd/2), depleted just before the line leaves vpsg
+        let mi = 1e4
+        let ms = 1e4
+        let md = -1e4
+        let tsat0 = -1
+        let v90 = 0.9*vpsg0
+        meas tran tsat0 when v(xcol.psg)=$&v90 rise=1 td=$&tpsg
+        let tdep = -1
+        let v95 = vpsg0 - 0.05
+        meas tran tdep when v(xcol.psg)=$&v95 fall=1 td=$&tsat0
+        meas tran mi find ninv at=$&tpsg
+        if ( tsat0 > 0 ) & ( tdep > tsat0 )
+          meas tran ms min nsat from=$&tsat0 to=$&tdep
+          meas tran md find ninv at=$&tdep
+        end
+        if ( mi > 1e3 ) | ( ms > 1e3 ) | ( md < -1e3 )
+          echo "read: op $k: a margin measure failed"
+          let nfail = nfail + 1
+        end
+        if mi*1e3 < minv
+          let minv = mi*1e3
+        end
+        if ms*1e3 < msat
+          let msat = ms*1e3
+        end
+        if -md*1e3 < mdep
+          let mdep = -md*1e3
+        end
+        let tq = t0 + 22e-9
+        let qk = -1
+        meas tran qk find v(dout_q) at=$&tq
+        if qk < -0.5
+          let nfail = nfail + 1
+        end
+        let qbit = 0
+        if qk > vh
+          let qbit = 1
+        end
+        if qbit <> bit
+          let berr = berr + 1
+        end
+        let dsam = s*dsak*1e3
+        let dblm = s*dblk*1e3
+        if bit = 1
+          if dsam < dvsa1
+            let dvsa1 = dsam
+          end
+          if dblm < dvbl1
+            let dvbl1 = dblm
+          end
+        else
+          if dsam < dvsa0
+            let dvsa0 = dsam
+          end
+          if dblm < dvbl0
+            let dvbl0 = dblm
+          end
+        end
+        if (tdo - twl)*1e9 > tacc
+          let tacc = (tdo - twl)*1e9
+        end
+        if vsak < vboost
+          let vboost = vsak
+        end
+        if (vpsg0 - vpsgm)*1e3 > droop
+          let droop = (vpsg0 - vpsgm)*1e3
+        end
+        if (tsae - tpsgf)*1e9 < gap
+          let gap = (tsae - tpsgf)*1e9
+        end
+        if abs(vh - vbst1)*1e3 > bstc1
+          let bstc1 = abs(vh - vbst1)*1e3
+        end
+        if abs(vpsg0 - vtgtk)*1e3 > vpsgerr
+          let vpsgerr = abs(vpsg0 - vtgtk)*1e3
+        end
+        let te = t0 + tk
+        let qread = 1
+        meas tran qread integ i(vdd) from=$&t0 to=$&te
+        if qread > 0
+          let nfail = nfail + 1
+        end
+        let ereads = ereads - qread*vd
+      end
     end
-    if dblm < dvbl0
-      let dvbl0 = dblm
-    end
-  end
-  if (tdo - twl)*1e9 > tacc
-    let tacc = (tdo - twl)*1e9
-  end
-  if vsak < vboost
-    let vboost = vsak
-  end
-  if (vpsg0 - vpsgm)*1e3 > droop
-    let droop = (vpsg0 - vpsgm)*1e3
-  end
-  if (tsae - tpsgf)*1e9 < gap
-    let gap = (tsae - tpsgf)*1e9
-  end
-  let te = t0 + tk
-  meas tran qread integ i(vdd) from=$&t0 to=$&te
-  let ereads = ereads - qread*vd
-  if $k = 4
-    meas tran inv3 find vinv at=$&tpsg
-    let tc4 = tpsgf - 0.3e-9
-    meas tran inv4 find vinv at=$&tc4
   end
 end
 
-* ---- stored levels 1 ns after the wordline line has fallen through VDD/2
+* stored levels 1 ns after the wordline has fallen through vdd/2
 let v1loss = 0
-let v0rise = 0
+let v1rest = 0
+let v0write = -1e4
+let v0rest = -1e4
 foreach k 0 1 2 3 4 5
   let t0 = tstart[$k + 1]
-  let twf = -1
-  meas tran twf when v(xcol.wl)=$&vh fall=1 td=$&t0
-  if twf < 0
-    echo "read: op $k: the wordline never fell"
-    let nfail = nfail + 1
-  end
-  let tsn = twf + 1e-9
-  meas tran vsn find v(xcol.xcore.xcell.sn) at=$&tsn
-  if $k < 3
-    if (vd - vsn)*1e3 > v1loss
-      let v1loss = (vd - vsn)*1e3
+  if ( t0 > 0 ) & ( t0 + tk < tend )
+    let twf = -1
+    meas tran twf when v(xcol.wl)=$&vh fall=1 td=$&t0
+    if twf < 0
+      echo "read: op $k: the wordline never fell"
+      let nfail = nfail + 1
+    else
+      let tsn = twf + 1e-9
+      let vsn = -1
+      meas tran vsn find v(xcol.xcore.xcell.sn) at=$&tsn
+      let l1 = (vd - vsn)*1e3
+      let l0 = vsn*1e3
+      if $k = 0
+        let v1loss = l1
+      end
+      if ( $k = 1 ) | ( $k = 2 )
+        if l1 > v1rest
+          let v1rest = l1
+        end
+      end
+      if $k = 3
+        let v0write = l0
+      end
+      if $k > 3
+        if l0 > v0rest
+          let v0rest = l0
+        end
+      end
     end
-  else
-    if vsn*1e3 > v0rise
-      let v0rise = vsn*1e3
-    end
   end
+end
+let vhead = 1e4
+if nop > 0
+  let ta = tstart[1]
+  meas tran vhead min nhead from=$&ta to=$&tend
+  let vhead = vhead*1e3
 end
 
 if nfail > 0
   echo "read: $&nfail measure(s) failed"
   quit 1
 end
-let bit_errors = berr + seqerr
-let energy = ereads/4*1e12
-let inv3m = inv3*1e3
-let inv4m = inv4*1e3
+let bit_errors = berr
+let energy = 0
+if nread = 4
+  let energy = ereads/4*1e12
+  echo "energy_pj = $&energy"
+else
+  echo "read: energy not taken: only $&nread reads ran"
+end
+let sab = (vboost - vd)*1e3
+echo "nreads = $&nread"
 echo "dvbl1_mv = $&dvbl1"
 echo "dvbl0_mv = $&dvbl0"
 echo "vsa_boost_v = $&vboost"
+echo "sa_boost_mv = $&sab"
+echo "bst_c1_mv = $&bstc1"
+echo "vblp_err_mv = $&vblperr"
+echo "vpsg_err_mv = $&vpsgerr"
 echo "vpsg_droop_mv = $&droop"
 echo "t_psg_sae_ns = $&gap"
-echo "boost_inv_c3_mv = $&inv3m"
-echo "boost_inv_c4_mv = $&inv4m"
-echo "vpp_v = $&vppv"
-echo "v0_rise_mv = $&v0rise"
+echo "m_inv_mv = $&minv"
+echo "m_sat_mv = $&msat"
+echo "m_dep_mv = $&mdep"
+echo "vpp_head_mv = $&vhead"
+echo "v1_restore_mv = $&v1rest"
+echo "v0_write_mv = $&v0write"
+echo "v0_restore_mv = $&v0rest"
 echo "sequence_errors = $&seqerr"
 echo "dvsa0_mv = $&dvsa0"
 echo "dvsa1_mv = $&dvsa1"
 echo "t_access_ns = $&tacc"
 echo "v1_loss_mv = $&v1loss"
-echo "energy_pj = $&energy"
 echo "bit_errors = $&bit_errors"
 .endc
 .end

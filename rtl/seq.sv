@@ -12,8 +12,8 @@
 //   c4  PSG falls, SAE rises (the slice gates SAE on the PSG line, R9);
 //       on a write WE_COL rises (c4..c6)
 //   c5  DOUT (read) or DIN (write) captured into DOUT_Q; RES and SAP rise
-//   c6  WL falls
-//   c7  BST falls while the latch holds; WE_COL is already low
+//   c6  the restore goes on (two periods of restore, R14)
+//   c7  WL and BST fall while the latch holds; WE_COL is already low
 //   end of c7: SAE, SAP, RES fall and PRE rises (idle).
 // A REQ is taken on an idle edge with RDY high. RDY is low during an
 // operation, so a REQ held high starts the next operation after one idle
@@ -21,10 +21,11 @@
 //
 // Wake: PD falls -> PD_INT falls and the clock gate opens on the next low
 // phase of CLK; the reset is released on the second gated edge; on the next
-// edge GEN_EN, GEN_FAST, PUMP_EN and PRE rise together. GEN_FAST falls SETTLE
-// periods later. RDY rises on the first edge at which the SETTLE count has
-// elapsed and VPP_OK has been high on two edges; afterwards RDY follows VPP_OK
-// at every idle edge. RDY and the VPP_OK synchroniser are cleared
+// edge GEN_EN, GEN_FAST, PUMP_EN and PRE rise together. VPSG is fed from VPP
+// and can settle only after it (R23), so the SETTLE count starts on the first
+// edge after VPP_OK has been seen high (awake), and GEN_FAST stays high until
+// it ends. RDY rises with the end of the count (VPP_OK high on two edges by
+// then); afterwards RDY follows VPP_OK at every idle edge. RDY and the VPP_OK synchroniser are cleared
 // asynchronously while VPP_OK is low (a CLK stopped in idle with a decaying
 // VPP cannot leave a stale RDY).
 //
@@ -54,7 +55,7 @@
 
 module seq #(
   parameter int TAU    = 1,    // PSG width, CLK periods
-  parameter int SETTLE = 100   // periods from wake for VBLP/VPSG (0.4 us at 4 ns)
+  parameter int SETTLE = 100   // periods from the first VPP_OK for VBLP/VPSG (0.4 us at 4 ns)
 ) (
   input  logic clk,
   input  logic pd,
@@ -164,7 +165,7 @@ module seq #(
   logic [PW-1:0] p;        // period index within the operation
   logic          we_r, din_r;
   logic          awake;    // out of reset, not in power-down
-  logic [SW-1:0] cnt;      // settle count
+  logic [SW-1:0] cnt;      // settle count, from the first VPP_OK
 
   logic          last, start;
   logic          busy_n, awake_n, we_n, settled_n;
@@ -185,7 +186,8 @@ module seq #(
     else               p_n = '0;
     we_n = start ? we : we_r;
     if (take_pd)                           cnt_n = '0;
-    else if (awake && cnt != SW'(SETTLE))  cnt_n = cnt + 1'b1;
+    else if (awake && (vok_s1 || cnt != '0) && cnt != SW'(SETTLE))
+                                           cnt_n = cnt + 1'b1;
     else                                   cnt_n = cnt;
     settled_n = (cnt_n == SW'(SETTLE));
   end
@@ -228,7 +230,7 @@ module seq #(
       gen_fast <= awake_n && !settled_n;
       pre      <= awake_n && !busy_n;
       bst      <= busy_n && p_n >= PW'(1)  && p_n <= PW'(C6);
-      wl       <= busy_n && p_n >= PW'(2)  && p_n <= PW'(C5);
+      wl       <= busy_n && p_n >= PW'(2)  && p_n <= PW'(C6);
       psg      <= busy_n && p_n >= PW'(3)  && p_n <  PW'(C4);
       sae      <= busy_n && p_n >= PW'(C4);
       res      <= busy_n && p_n >= PW'(C5);

@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
-"""Print named figures from the output of `signoff sim` or from a bench's run.log.
+"""Print named figures from one bench run's log (`name = value`, one a line).
 
-`signoff sim` prints one line a run, `BENCH CORNER: name=value, name=value`;
-a bench's own log has one figure a line, `name = value`.  Every figure asked
-for must be found in every run, or the script exits non-zero: a missing
-figure is never printed as zero.
+Usage: figures.py RUN_LOG NAME [NAME ...]
+
+Every figure asked for must be in the log, or the script exits non-zero: a
+missing or unparsed figure is never printed as zero.
 """
 import re
 import sys
 
-SUMMARY = re.compile(r"^(?P<bench>[\w.-]+) (?P<where>[^:]+): (?P<body>.*)$")
-ONE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>[-+0-9.eEinfaINF]+)\s*$")
+ONE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 UNITS = {"_mv": "mV", "_ns": "ns", "_pj": "pJ", "_ua": "uA", "_v": "V", "_ms": "ms", "_pct": "%"}
@@ -23,64 +22,39 @@ def unit(name):
     return ""
 
 
-def parse_number(text):
-    text = text.strip()
-    if not NUMBER.match(text):
-        raise ValueError(f"not a number: {text!r}")
-    return float(text)
-
-
-def parse_summary(lines, bench):
-    """Runs of BENCH from `signoff sim` output: a list of (where, {name: value})."""
-    runs = []
-    for line in lines:
-        m = SUMMARY.match(line.strip())
-        if not m or m.group("bench") != bench:
-            continue
-        figures = {}
-        for item in m.group("body").split(", "):
-            if "=" not in item:
-                raise ValueError(f"unparsed item {item!r} in: {line.strip()}")
-            name, value = item.split("=", 1)
-            figures[name.strip()] = parse_number(value)
-        runs.append((m.group("where").strip(), figures))
-    return runs
-
-
 def parse_log(lines):
-    """Figures of one bench log, `name = value` a line; the last value of a name wins."""
+    """Figures of one bench log; the last value of a name wins. A figure line whose
+    value is not a number is an error (ngspice's own `meas` lines have more fields
+    and are not figure lines)."""
     figures = {}
     for line in lines:
         m = ONE.match(line)
-        if m:
-            figures[m.group("name")] = parse_number(m.group("value"))
+        if not m:
+            continue
+        value = m.group("value")
+        if not NUMBER.match(value):
+            raise ValueError(f"unparsed figure line: {line.strip()!r}")
+        figures[m.group("name")] = float(value)
     return figures
 
 
 def main(argv):
-    if len(argv) < 3:
-        print("usage: figures.py LOG BENCH NAME [NAME ...]", file=sys.stderr)
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
         return 2
-    path, bench, names = argv[0], argv[1], argv[2:]
+    path, names = argv[0], argv[1:]
     with open(path) as f:
-        lines = f.read().splitlines()
-    try:
-        runs = parse_summary(lines, bench)
-    except ValueError as e:
-        print(f"figures.py: {path}: {e}", file=sys.stderr)
-        return 1
-    if not runs:
-        print(f"figures.py: no run of bench {bench} in {path}", file=sys.stderr)
-        return 1
-    missing = 0
-    for where, figures in runs:
-        print(f"{bench} at {where}:")
-        for name in names:
-            if name not in figures:
-                print(f"  {name:14s} MISSING", file=sys.stderr)
-                missing += 1
-            else:
-                print(f"  {name:14s} {figures[name]:g} {unit(name)}")
+        try:
+            figures = parse_log(f.read().splitlines())
+        except ValueError as e:
+            print(f"figures.py: {path}: {e}", file=sys.stderr)
+            return 1
+    missing = [n for n in names if n not in figures]
+    for name in names:
+        if name in figures:
+            print(f"  {name:14s} {figures[name]:g} {unit(name)}".rstrip())
+    for name in missing:
+        print(f"figures.py: {path}: {name} MISSING", file=sys.stderr)
     return 1 if missing else 0
 
 

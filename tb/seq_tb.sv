@@ -185,7 +185,7 @@ module seq_tb;
       tag = $sformatf("%s c-index %0d", name, k);
       check({tag, ": pre"},    pre,    1'b0);
       check({tag, ": bst"},    bst,    k >= 1  && k <= C6);
-      check({tag, ": wl"},     wl,     k >= 2  && k <= C5);
+      check({tag, ": wl"},     wl,     k >= 2  && k <= C6);
       check({tag, ": psg"},    psg,    k >= 3  && k <  C4);
       check({tag, ": sae"},    sae,    k >= C4);
       check({tag, ": res"},    res,    k >= C5);
@@ -272,13 +272,15 @@ module seq_tb;
       check({name, ": no operation before RDY"}, wl, 1'b0);
     end
     check_true($sformatf("%s: wake edge is the 3rd gated edge (got %0d)", name, e_gen), e_gen == 3);
-    check_true($sformatf("%s: gen_fast falls SETTLE=%0d periods after gen_en (got %0d)", name, SETTLE, e_fast - e_gen),
-               seen_fast_fall && e_fast - e_gen == SETTLE);
+    // the settle count starts on the first edge after VPP_OK was sampled high
+    // with the sequencer awake (R23); GEN_FAST falls and RDY rises as it ends
     begin
-      int exp_rdy;
-      exp_rdy = (e_gen + SETTLE > e_vok2) ? e_gen + SETTLE : e_vok2;
-      check_true($sformatf("%s: RDY rises at edge %0d (settle %0d, vpp_ok two edges %0d), got %0d",
-                           name, exp_rdy, e_gen + SETTLE, e_vok2, e_rdy), e_rdy == exp_rdy);
+      int e_cnt0;
+      e_cnt0 = (e_gen > e_vok2 - 1) ? e_gen : e_vok2 - 1;
+      check_true($sformatf("%s: gen_fast falls SETTLE=%0d periods after the count starts at edge %0d (got edge %0d)",
+                           name, SETTLE, e_cnt0, e_fast), seen_fast_fall && e_fast == e_cnt0 + SETTLE);
+      check_true($sformatf("%s: RDY rises at edge %0d (count from %0d), got %0d",
+                           name, e_cnt0 + SETTLE, e_cnt0, e_rdy), e_rdy == e_cnt0 + SETTLE);
     end
     @(negedge clk);
     op({name, " first write"}, 1'b1, wbit);

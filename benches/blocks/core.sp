@@ -9,7 +9,7 @@ sense core alone: write 1, read, read, write 0, read, read at CLK = 4 ns
 * RES high level = vres = VDD (see Q_r in bctp.spice: at VPP the 0 restore stalls at 1.62 V cold).
 * One operation = 8 periods c0..c7, then one idle period (PRE high): 36 ns; op k starts at 8 + 36k ns.
 * c0 PRE falls; c1 BST rises; c2 WL rises; c3 PSG rises for tau = 4 ns; c4 PSG falls and SAE rises
-* 0.75 ns later (R9), WE with DIN on a write; c5 RES and SAP rise; c6 WL falls; c7 BST falls;
+* 0.75 ns later (R9), WE with DIN on a write; c5 RES and SAP rise; c7 WL and BST fall;
 * end of c7 SAE, SAP, RES, WE fall and PRE rises 0.2 ns after them. Edges 150 ps.
 .param vpp=3.9 vpsg=2.2 vbsthi={vdd/2} vres={vdd}
 .param tr=150p
@@ -19,7 +19,7 @@ VBLP vblp 0 {vdd/2}
 VPD pd 0 0
 VPRE pre 0 PULSE({vpp} 0 8n {tr} {tr} {32.2n-tr} 36n)
 VBST bst 0 PULSE(0 {vbsthi} 12n {tr} {tr} {24n-tr} 36n)
-VWL wl 0 PULSE(0 {vpp} 16n {tr} {tr} {16n-tr} 36n)
+VWL wl 0 PULSE(0 {vpp} 16n {tr} {tr} {20n-tr} 36n)
 VPSG psg 0 PULSE(0 {vpsg} 20n {tr} {tr} {4n-tr} 36n)
 VSAE sae 0 PULSE(0 {vdd} 24.75n {tr} {tr} {15.25n-tr} 36n)
 VRES res 0 PULSE(0 {vres} 28n {tr} {tr} {12n-tr} 36n)
@@ -76,7 +76,7 @@ meas tran vsa_boost find v(xcore.sa) at=56n
 let dout1a = 1e30
 meas tran dout1a find v(dout) at=67.9n
 let sn_r1 = 1e30
-meas tran sn_r1 find v(xcore.xcell.sn) at=69.15n
+meas tran sn_r1 find v(xcore.xcell.sn) at=73.15n
 let vhi1 = 1e30
 meas tran vhi1 find v(xcore.sa) at=60.75n
 let tlat1 = 1e30
@@ -91,7 +91,7 @@ meas tran dvsa1b find dsa at=96.75n
 let dout1b = 1e30
 meas tran dout1b find v(dout) at=103.9n
 let sn_r2 = 1e30
-meas tran sn_r2 find v(xcore.xcell.sn) at=105.15n
+meas tran sn_r2 find v(xcore.xcell.sn) at=109.15n
 * ---- read k=4 (stored 0), t0 = 152 ns
 let dvbl0a = 1e30
 meas tran dvbl0a find dbl at=163.98n
@@ -100,7 +100,7 @@ meas tran dvsa0a find dsa at=168.75n
 let dout0a = 1e30
 meas tran dout0a find v(dout) at=175.9n
 let sn_r4 = 1e30
-meas tran sn_r4 find v(xcore.xcell.sn) at=177.15n
+meas tran sn_r4 find v(xcore.xcell.sn) at=181.15n
 let inv3 = 1e30
 meas tran inv3 find vinv at=164n
 let inv4 = 1e30
@@ -128,9 +128,9 @@ let dout0b = 1e30
 meas tran dout0b find v(dout) at=211.9n
 * ---- write 1 (k=0): storage node 1 ns after WL falls
 let sn_w1 = 1e30
-meas tran sn_w1 find v(xcore.xcell.sn) at=33.15n
+meas tran sn_w1 find v(xcore.xcell.sn) at=37.15n
 let sn_w0 = 1e30
-meas tran sn_w0 find v(xcore.xcell.sn) at=141.15n
+meas tran sn_w0 find v(xcore.xcell.sn) at=145.15n
 * ---- check every measure
 foreach m vhi1 vhi0 dvbl1a dvsa1a vsa_boost dout1a sn_r1 tlat1 tdout1 dvbl1b dvsa1b dout1b sn_r2 dvbl0a dvsa0a dout0a sn_r4 inv3 inv4 inv3b inv4b blpre blsae blmin tlat0 dvbl0b dvsa0b dout0b sn_w1 sn_w0
   let chk = $m

@@ -1,8 +1,8 @@
 seq_cosim bench: the access sequencer in ngspice through d_cosim (Verilator library), wake, write 1, read, power-down
 * Needs `make seq-lib` (build/seq/seq_cosim.so, TAU = 1, SETTLE = 100).
 * CLK 250 MHz; PD falls at 19 ns, inside a CLK high phase (the gate must wait
-* for the low phase); VPP_OK rises at 200 ns, before the settle count ends, so
-* RDY rises on the wake edge + 100 periods. REQ is held high from 100 ns with
+* for the low phase); VPP_OK rises at 20 ns, before the wake edge, so the settle
+* count starts on the edge after the wake edge and RDY rises 100 periods later. REQ is held high from 100 ns with
 * WE = DIN = 1: the write starts on the first edge after RDY; WE falls before
 * the operation ends, so the next operation (after one idle period) is a read,
 * whose DOUT (an ideal source, the stored 1) is valid from 1 ns after its SAE
@@ -17,7 +17,7 @@ Vpd pd 0 pwl(0 {vdd} 19n {vdd} 19.1n 0 540n 0 540.1n {vdd})
 Vreq req 0 pwl(0 0 100n 0 100.1n {vdd} 480n {vdd} 480.1n 0)
 Vwe we 0 pwl(0 {vdd} 450n {vdd} 450.1n 0)
 Vdin din 0 {vdd}
-Vvok vpp_ok 0 pwl(0 0 200n 0 200.1n {vdd})
+Vvok vpp_ok 0 pwl(0 0 20n 0 20.1n {vdd})
 Vdout dout 0 pwl(0 0 487n 0 487.1n {vdd} 500n {vdd} 500.1n 0)
 
 Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre res bst wl psg sae sap we_col pd_int gclk seqd

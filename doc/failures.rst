@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each failure met while building the slice: what failed, its cause, the fix.
+A figure names the run that made it.
+
+First slice
+-----------
+
+SA restore too slow (core block bench, tt)
+  The latch took too long to pull the low SA node and its bitline down. Cause:
+  weak first-cut pairs. Fix: thin-gate p-pair on the bitlines and a larger
+  n-pair (W = 4, L = 0.5).
+
+Over-transfer at ss cold (core block bench, 1.62 V, -40 C)
+  With a large Q W/L the stored-0 SA node collapsed onto its bitline and the
+  high node fell below what the latch needs. Cause: too much transfer within the
+  PSG pulse. Fix: Q W/L about 3 (W = 4.2, L = 1.3), which also keeps the Q-pair
+  mismatch near 5 mV.
+
+Restore of a 0 stalls at ss cold with RES at VPP (core block bench)
+  The high SA node shared into 150 fF of bitline and lost the n-pair's gate
+  drive. Fix: RES swings to VDD only, so Q_r stays off on the high side.
+
+Boost capacitor out of inversion before transfer with BST at VDD (core block bench)
+  Fix: BST swings to VDD/2 (the VBLP rail): c3 +461 mV, c4 -446 mV at tt.
+
+Sequencer bench race under Icarus
+  Blocking assignments in the bench raced the design's clock edge. Fix: drive
+  inputs away from the active edge; no ``break`` in loops; the clock gate's
+  latch written as a latch with a loop-free enable.
+
+d_cosim outputs 1 ns late
+  XSPICE bridges default to 1 ns edges. Fix: 100 ps rise and fall delays on
+  every bridge (``benches/seq.inc``).
+
+Read pattern broke when RDY dropped (slice, tt)
+  A fixed schedule of operations assumed one every 36 ns; when RDY fell,
+  operations slipped. Fix: a pattern generator stepped by PRE rising.
+
+Repairs of the first slice
+--------------------------
+
+BST never rose in the slice (R11)
+  ``signoff sim signoff/taygeta.toml read --corner tt`` at the first slice:
+  BST 0.08 to 0.18 V as PSG rose, SA 1.74 V at PSG rise, the boost capacitor
+  still inverted before PSG fell (``boost_inv_c4_mv`` +394 mV). Cause: the BST
+  driver's series pfet_01v8 pull-ups sat on the VBLP rail with their wells at
+  VDD: 0.8 to 0.95 V of V_SG against a 0.8 to 1.0 V threshold. Fix: a BST
+  driver of its own (``cells/bstdrv.spice``), one pfet_01v8_lvt pull-up with its
+  n-well at VBLP, its gate at VDD when off. Same bench and corner after the fix:
+  SA 2.34 V at PSG rise (``sa_boost_mv`` 538), BST within 1 mV of VDD/2 at the
+  end of c1, the read-of-0 node depleted before PSG falls (c4 -358 mV against
+  the old 10 nA W/L replica), ``dvsa1_mv`` 176 to 224, ``dvsa0_mv`` 394 to 639.
+
+Restore weak at 1.62 V cold (R14, second review case 3)
+  The bitline p-pair (pfet_01v8) had 0.67 V of V_SG at the start of restore
+  against a 0.94 to 0.97 V threshold, and WL fell after one period of restore.
+  Fix: p-pair pfet_01v8_lvt (W = 4, L = 0.35) behind a regular pfet_01v8 head
+  switch that cuts its leakage; WL now falls with BST at c7, so the restore has
+  c5 and c6.

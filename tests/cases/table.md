@@ -1,0 +1,3 @@
+| row | limit | value | where | status |
+|---|---|---|---|---|
+| bit_errors | <= 0 | 0 | tt | met |
