@@ -20,6 +20,9 @@ tran 1m 1e6 0 1e4 uic
 let vd = v(vdd)[0]
 let lim1 = 0.75*vd
 let lim0 = 0.25*vd
+* a failed meas keeps the preset value, which no crossing time takes
+let t1 = -1
+let t0 = -1
 meas tran t1 when v(x1.sn)=lim1 fall=1
 meas tran t0 when v(x0.sn)=lim0 rise=1
 * A node that does not lose VDD/4 within the simulated span holds longer than
@@ -27,10 +30,10 @@ meas tran t0 when v(x0.sn)=lim0 rise=1
 let span_ms = time[length(time)-1]*1e3
 let ok1 = 0
 let ok0 = 0
-if length(t1) > 0
+if t1 > 0
   let ok1 = 1
 end
-if length(t0) > 0
+if t0 > 0
   let ok0 = 1
 end
 if ( ok1 = 0 ) & ( ok0 = 0 )

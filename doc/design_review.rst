@@ -1,0 +1,211 @@
+Design review table
+===================
+
+Each finding of the design review of the plan (R1 to R10), of the review of
+the first slice (R11 to R23) and each case of the second review of the plan
+(S1 to S5): the failing case in brief, its severity, the fix or the reason for
+none, and the row, test, fault or run that guards it. Rows named here are
+``signoff/taygeta.toml``'s (the project's own) or the lock's; a row listed in
+``signoff/pending`` is not met yet, with its figure there.
+
+Severity: *fatal* (the macro does not work), *binding* (a specification row
+fails), *margin* (a row passes with too little room, or a figure is wrong).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guard
+   * - R1
+     - SA precharged to VDD/2: the boost capacitor never inverts, SA barely
+       lifts, Q is not saturated and ΔV_SA ≈ ΔV_BL < 120 mV.
+     - fatal
+     - SA/SAB precharge to VDD through g5v0d10v5 nfets gated by PRE at VPP
+       (``cells/bctp.spice``).
+     - rows ``sa_boost``, ``boost_inverted``, ``sa_signal_0/1``; planted
+       fault (SA precharge to VBLP) not built yet (pending ``faults``)
+   * - R2
+     - A p-pair on the boosted SA nodes needs a VPP well and cannot lift BL at
+       1.62 V cold: the written 1 is short.
+     - binding
+     - split latch: n-pair on SA/SAB, p-pair on BL/BLB in the VDD well
+       (``cells/sa.spice``).
+     - ``full_vdd_write``, ``bit_errors`` at ss and sf cold; planted fault
+       not built yet (pending ``faults``)
+   * - R3
+     - VPP planned without the access device's body effect: a full-VDD write
+       needs VPP ≥ 3.4 V at 1.62 V cold.
+     - binding
+     - VPP regulated against a replica of the access device at V_SB = VDD
+       (``cells/pump.spice``).
+     - ``vpp_ceiling`` (pump bench at 1.98 V), row ``vpp_headroom`` (VPP less
+       VDD less the access threshold at V_SB = VDD ≥ 300 mV at every read
+       point), ``full_vdd_write``
+   * - R4
+     - CLK runs into the sequencer in power-down; d_cosim draws no current,
+       so ``pd`` and ``read`` would miss the sequencer.
+     - binding
+     - CLK gated at the pin by a static gate, reset asserted asynchronously
+       (``rtl/seq.sv``); the sequencer's netlist on transistors in the benches
+       is not built.
+     - ``sequencer`` bench (``make seq-test``: no GCLK edge in power-down);
+       pending ``seq-energy``, ``seq-pd``, ``faults``
+   * - R5
+     - The DOUT inverter draws crowbar current from a floating SA node in
+       power-down.
+     - binding
+     - DOUT = NOR(SAB, pd) on thick gates (``cells/sa.spice``).
+     - ``pd_current``
+   * - R6
+     - The PSG edge shares charge with a small VPSG decoupling: VPSG drops and
+       Q's overdrive moves.
+     - margin
+     - VPSG held within 20 mV across a PSG edge (``cells/vgen.spice``).
+     - row ``vpsg_droop`` (read), ``wake_time``
+   * - R7
+     - Offset budget too tight with Cs = 15 fF and a latch sized for area.
+     - binding
+     - Cs = 25 fF; Q W·L = 5.46 µm²; n-pair W·L = 2 µm².
+     - ``offset_sigma`` at every corner (40 seeds)
+   * - R8
+     - WL falling couples charge out of a small cell: most of the 50 mV write
+       margin.
+     - binding
+     - Cs = 25 fF with a minimum-width access device.
+     - ``full_vdd_write`` at every read point
+   * - R9
+     - SAE rising while Q still conducts loads the latch with the bitline.
+     - margin
+     - SAE gated on the PSG line being low (``cells/saegate.spice``).
+     - row ``sae_after_psg`` (read); the offset bench drives SAE through the
+       same gate
+   * - R10
+     - CLK stopped in idle: VPP decays and a stale ``vpp_ok`` lets an access
+       write a weak 1.
+     - binding
+     - RDY follows ``vpp_ok`` on two edges at every idle cycle; REQ waits.
+     - ``sequencer`` bench: a clock stop with ``vpp_ok`` low, then a REQ that
+       must wait
+   * - R11
+     - BST never rises: the driver's pfet_01v8 on the VBLP rail is off; SA
+       1.74 V at PSG rise, the capacitor never leaves inversion.
+     - fatal
+     - ``cells/bstdrv.spice``: one pfet_01v8_lvt pull-up in its own n-well at
+       VBLP, gate at VDD when off (no leakage in power-down).
+     - rows ``bst_level``, ``sa_boost``, ``boost_inverted``,
+       ``boost_depleted``
+   * - R12
+     - VBLP 0.95 to 1.01 V at VDD 1.8 V: the pfet_01v8 p-side replica pins its
+       gate at VSS.
+     - binding
+     - low-threshold p side in ``cells/vgen.spice``.
+     - row ``vblp_error`` (≤ 20 mV at each operation start)
+   * - R13
+     - VPSG capped by VPP less the follower's V_GS: Q below threshold at
+       1.62 V −40 C.
+     - fatal
+     - VPSG follower reworked in ``cells/vgen.spice``.
+     - rows ``vpsg_error``, ``vpsg_droop``, ``q_saturated``
+   * - R14
+     - Restore weak at 1.62 V cold: the cell is left at 1.21 V and the next
+       read of 1 fails.
+     - fatal
+     - p-pair pfet_01v8_lvt behind a pfet_01v8 head switch; WL falls with BST
+       at c7, so the restore has two periods.
+     - row ``restore_1`` (after every read of 1), ``bit_errors`` (two reads
+       after each write)
+   * - R15
+     - ``vpp_ok`` has no hysteresis: it drops in an operation, RDY falls and
+       operations slip; VPP 3.2 V at 1.62 V cold.
+     - binding
+     - hysteresis on ``vpp_ok``, larger reservoir (``cells/pump.spice``).
+     - row ``sequence`` (no operation delayed), row ``vpp_headroom``; the
+       pump bench prints the settled VPP and the sag of one operation
+   * - R16
+     - The read bench voids its runs where the design fails; ``v1_loss_mv``
+       mixes the write and the restores.
+     - margin
+     - the pattern stops 40 ns after it ends (2.5 µs at most); missing reads
+       are bit errors, missing or late operations sequence errors; every
+       measure preset, checked and listed in ``may_fail``; ``v1_loss_mv``
+       after the write alone, ``v1_restore_mv`` after the reads.
+     - the read gives figures at every point (the corners run)
+   * - R17
+     - The offset bench used an ideal BST step, SAP low and a 3 ns decision.
+     - binding
+     - the core with its real drivers and generator, SAP on, a ramp read at
+       the latch's output.
+     - ``offset_sigma`` at every corner
+   * - R18
+     - The retention bench voids its runs: a failed ``meas`` stops ngspice.
+     - margin
+     - preset and tested measures; the failure level from the read's margin.
+     - ``retention`` (stretch) gives a figure at every corner
+   * - R19
+     - ``make read`` exits with an error; the scripts parse signoff's
+       shortened summary and judge rows themselves.
+     - margin
+     - ``make read`` runs the corner's own point with pipefail and prints the
+       figures from the run's own log; the README's table is signoff's own.
+     - ``tests/test_scripts.py``; ``make read`` on a clean clone
+   * - R20
+     - The pending list hid measured failures.
+     - margin
+     - each pending row gives its worst figure and where.
+     - read at each review
+   * - R21
+     - The gated clock runs every flop while awake: about 13 pJ an operation.
+     - binding
+     - not built yet: a step counter during operations, the rest behind clock
+       gates.
+     - pending ``seq-energy``
+   * - R22
+     - The ratioed level shifters' crowbar takes ≥ 0.8 pC from VPP an
+       operation.
+     - binding
+     - level shifters with no crowbar (``cells/wldrv.spice``).
+     - the pump bench prints Q_VPP of an operation; ``read_energy``
+   * - R23
+     - VPSG follows VPP, yet the settle count ran from wake: RDY rose with
+       VPSG low.
+     - binding
+     - the settle count starts at the first ``vpp_ok`` and ``gen_fast`` holds
+       until it ends (``rtl/seq.sv``).
+     - ``sequencer`` bench (RDY and ``gen_fast`` timed from the first
+       ``vpp_ok``); ``wake_time`` counts every wrong read after RDY
+   * - S1
+     - Boost capacitor out of inversion before transfer with BST at VDD.
+     - fatal
+     - BST swings to VDD/2 only (``cells/bstdrv.spice`` on VBLP).
+     - rows ``boost_inverted`` and ``boost_depleted`` at every point
+   * - S2
+     - The extracted core would drop the 128-row bitline wire.
+     - binding
+     - ``cells/column.spice`` keeps the full wire less the length drawn in
+       the core.
+     - not built yet: the core is not drawn (pending ``core-layout``)
+   * - S3
+     - No row checked that a read restores its cell; restore weak at 1.62 V
+       cold.
+     - fatal
+     - as R14; two reads after each write.
+     - row ``restore_1``, ``bit_errors``
+   * - S4
+     - PD from the pin cuts a running operation.
+     - fatal
+     - ``pd_int`` from the sequencer drives every block's pd, set at the end
+       of an operation.
+     - ``sequencer`` bench (PD rising and pulsing in each step); the slice
+       bench with PD in each step is not built yet (pending ``pd-steps``)
+   * - S5
+     - After CLK stops in idle an old RDY lets an access start with VPP
+       collapsed.
+     - binding
+     - RDY and the ``vpp_ok`` synchroniser cleared asynchronously while
+       ``vpp_ok`` is low.
+     - ``sequencer`` bench (CLK stopped in idle); the slice bench not built
+       yet (pending ``pd-steps``)
