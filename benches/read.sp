@@ -39,7 +39,7 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 .include benches/seq.inc
 .include cells/column.spice
 
-.param tck=4n iqref=2u
+.param tck=4n iqref=10u
 Vdd  vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1.9n {tck})
 Vpd  pd  0 pwl(0 {vdd} 10n {vdd} 10.1n 0)

@@ -46,24 +46,22 @@ XNP1 pr nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 XNP2 pr nf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 XPR pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 XPIN gn pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-XMNR gn gn tl tl sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XMNR gn gn tl tl sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 * p side: replica diode MPR from the high tap, sunk by I_p = I_n: gpp = th - V_SG,p
-XMPR gpp gpp th th sky130_fd_pr__pfet_01v8 w=2 l=0.5
+XMPR gpp gpp th th sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
 XNIP1 gpp nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 XNIP2 gpp nf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 * outputs: 4x the replicas (quiescent ~0.5 uA slow at the band centre; ~10 uA at 80 mV off).
 * Replicas and outputs have their body on their own source (pfets: own n-well; nfets: isolated
 * p-well in deep n-well): no body effect, so gn stays ~0.5 V below VDD at 1.62 V and the p-side
 * replica keeps its headroom (with the body on VDD it collapsed gpp to 0 and clamped VBLP at 1.02 V)
-XMN vdd gn vblp vblp sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP vss gpp vblp vblp sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN vdd gn vblp vblp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP vss gpp vblp vblp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * off state: both output gates to their off rails
-XGNOFF gn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XGPOFF gpp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 * sink that takes back the VPSG stack current I_q, which the Q replica returns into VBLP
 XNCAN vblp nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 * decoupling ~2 pF MIM: BL equalise and the BST edge (~0.2 pC -> ~0.1 V, restored by MN/MP)
-XCBLP vblp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCBLP vblp vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 * ================= VPSG =================
 * VPP-domain bias diode PD: I_r (0.5 uA) through a g5 cascode (gate VDD) that keeps the
 * thin-gate mirror below VDD
@@ -73,23 +71,23 @@ XPD pv pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 * stack source I_q = 0.5 uA into gf
 XPMV gf pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
 * follower replica MFR (same W/L and current as MF): gf = rp + V_GS,F
-XMFR gf gf rp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMFR gf gf rp rp sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 * +0.25 V: I_q * 0.5 MOhm
 XR250 rp qg vss sky130_fd_pr__res_high_po w=0.35 l=500
 * replica of Q (W=2.7 L=2, W.L = 5.4 um^2), diode, source on VBLP: qg = VBLP + V_GS,Q(I_q)
-XQR qg qg vblp vss sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=2 ad=0.78 as=0.78 pd=6.28 ps=6.28
+XQR qg qg vblp vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3 ad=1.22 as=1.22 pd=8.98 ps=8.98
 * output follower MF from VPP (0.5 uA sink) at MFR's current density: vpsg = rp
-XMF vpp gf vpsg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF vpp gf vpsg vpsg sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNF1 cf1 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 XNF1C vpsg vdd cf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 * fast section: 8x follower switched onto vpsg through a pfet (on with fastb = 0), 8x sink
 * (4 uA, from the fast reference): same density as MF, so VPSG keeps its value; the 4 uA
 * sets the settling time constant of VPSG on its decap (~C*n*kT/q/I ~ 70 ns)
-XMFX vpp gf fx vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
+XMFX vpp gf fx fx sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 XSFX vpsg fastb fx fx sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
 XNF2 cf2 nf vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1
 XNF2C vpsg vdd cf2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 * decoupling ~7 pF MIM (59 x 59 um): a PSG edge through a wldrv into 30 fF takes ~0.12 pC
 * (line + driver junctions + crowbar), < 20 mV here (R6)
-XCPSG vpsg vss sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+XCPSG vpsg vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 .ends vgen

@@ -59,3 +59,36 @@ Restore weak at 1.62 V cold (R14, second review case 3)
   Fix: p-pair pfet_01v8_lvt (W = 4, L = 0.35) behind a regular pfet_01v8 head
   switch that cuts its leakage; WL now falls with BST at c7, so the restore has
   c5 and c6.
+
+PD selected by step never rose (pdstep bench, tt)
+  The bench picks the step in which PD rises from a parameter inside a
+  behavioural source, written with ``==``: in ngspice's B-source ``3.0 == 3``
+  gave 0, so PD rose only in the default branch. Fix: the selection is written
+  ``abs(pdstep - k) < 0.5``.
+
+VBLP high and VPSG capped (R12, R13), first attempt: a regulated generator
+  A generator with pass devices under OTA loops, a 20-copy series replica of Q
+  and 20 pF decaps (three recorded attempts: a self-biased reference, a plain
+  VPSG sink, wake speed-ups) held VBLP within 4 mV unloaded, but in the slice
+  (``signoff sim signoff/taygeta.toml read --corner tt``) VBLP was 61 mV off at
+  an operation start and VPSG 167 mV off its target: the loops woke in about
+  680 ns and lagged under operation bursts. Not taken.
+
+VBLP high and VPSG capped (R12, R13), second attempt: the source followers mended
+  The first slice's followers with the review's fixes: the VBLP replicas and
+  outputs pfet_01v8_lvt and nfet_01v8_lvt with their bodies on their sources,
+  the VPSG follower and its replica with their bodies on their sources (so the
+  follower's gate stays below VPP), the Q replica at Q's own size
+  (W = 4.2, L = 1.3), 10 pF on VBLP and 15 pF on VPSG. Same bench at tt and its
+  four supply and temperature points: VBLP within 14 to 37 mV, VPSG within 12 to
+  86 mV of VBLP + V_GS of Q at 10 uA, droop 10 to 11 mV, ``dvsa1_mv`` 184 to
+  375 (34 before at 1.62 V -40 C), no bit error. Still missed at 1.98 V -40 C
+  (VBLP 37 mV, VPSG 86 mV); pending.
+
+Power-down current of 5.9 uA (pd bench, tt)
+  ``signoff sim signoff/taygeta.toml pd --corner tt``: 5.9 uA against 1 uA.
+  Cause: in power-down the generator pulled its follower replicas' gates to
+  the rails while their bodies sat on the floating divider taps, forward-biasing
+  both replicas' drain junctions in series through the 40 kOhm tap resistors.
+  Fix: no rail pulls on those gates (the replicas are diodes and the bias
+  mirrors are cut). Same run after the fix: 0.65 nA.
