@@ -92,3 +92,31 @@ Power-down current of 5.9 uA (pd bench, tt)
   both replicas' drain junctions in series through the 40 kOhm tap resistors.
   Fix: no rail pulls on those gates (the replicas are diodes and the bias
   mirrors are cut). Same run after the fix: 0.65 nA.
+
+VPP charge of an operation and vpp_ok dropping (R15, R22)
+  The ratioed cross-coupled shifters fought the output inverter on a slowly
+  rising node, and the detector's run and ``vpp_ok`` trip points sat about
+  65 mV apart. Fix: ``cells/wldrv.spice`` steers its output pfet's gate
+  break-before-make from a small shifter, its pull-down is timed from VDD
+  logic and the first part of a rise comes from VDD (0.46 to 0.30 pC a WL
+  rise and fall at ss_cold); ``vpp_ok`` has hysteresis from a switched
+  reference (it falls 9 to 11 % below the target), and the reservoir is 4 pF.
+  ``signoff sim signoff/taygeta.toml read --corner tt --at vdd=1.62,1.8
+  --at temp=-40,27``: no operation delayed (``sequence_errors`` 0, from 2 to 3
+  before). On the way: a VDD delay chain timing the pull-down made the fall
+  1.26 ns at ss_cold (now off = ab and not a); gating the pull-down from the
+  output gate added crossover current; the hysteresis landed on the wrong side
+  of the run trip because a thick pfet's current is not linear in W below
+  about 2 um (now unit W = 1 devices with m).
+
+Pump too weak at 1.62 V cold under back-to-back operations (R15), four attempts
+  ``benches/pump.sp`` at 1.62 V -40 C: VPP 3.50 V at ss_cold and 3.16 V at
+  sf_cold under an operation every 36 ns, and ``vpp_ok`` rises only once they
+  stop. Cause: the stage pfets have VDD - |Vt| of gate drive (about 0.4 V at sf
+  cold); the pump's output resistance is about 70 kOhm against 28 kOhm ideal.
+  Attempts: flying capacitors 72 to 145 fF with wider switches and a 4 pF
+  reservoir (3.49 V at ss); 288 fF with switches 4/8 (3.69 V ss, 3.45 V sf, not
+  kept: 6.2 pC from VDD an operation) and 6/12 (2.52 V, cause not found); a
+  third stage (3.57 / 3.09 V); a phase-matching transmission gate (3.57 /
+  3.20 V, kept). Open: gate-boosted switches or a non-overlapping clock.
+  The pump also takes about 5.8 times the VPP charge from VDD (ideal 3).
