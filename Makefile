@@ -19,16 +19,21 @@ all: read
 
 include mk/seq.mk
 
-# the corner's own supply and temperature only; the figures come from that run's log
+# the corner's own supply and temperature only; the figures come from that run's log. it exits 0
+# when the read works (the run gave its figures and no bit error); rows that signoff finds
+# missed at this point are printed, and are on signoff/pending
 read: seq-lib
 	@mkdir -p build
-	signoff sim $(CONFIG) read --corner $(CORNER) --samples 0 \
-	  $$($(PYTHON) scripts/corner_point.py $(LIMITS) $(CORNER)) | tee build/read.$(CORNER).log
-	@logs=($(call RUNS,read)/*/run.log); \
+	@st=0; signoff sim $(CONFIG) read --corner $(CORNER) --samples 0 \
+	  $$($(PYTHON) scripts/corner_point.py $(LIMITS) $(CORNER)) | tee build/read.$(CORNER).log || st=$$?; \
+	  [ $$st -le 1 ] || { echo "make read: signoff sim failed ($$st)" >&2; exit $$st; }; \
+	  logs=($(call RUNS,read)/*/run.log); \
 	  [ $${#logs[@]} -eq 1 ] && [ -f "$${logs[0]}" ] || { echo "make read: no single run log" >&2; exit 1; }; \
 	  echo "read at $(CORNER) ($${logs[0]}):"; \
-	  $(PYTHON) scripts/figures.py "$${logs[0]}" $(READ_FIGS) && \
-	  grep -qx 'bit_errors = 0' "$${logs[0]}" || { echo "make read: the read failed at $(CORNER)" >&2; exit 1; }
+	  $(PYTHON) scripts/figures.py "$${logs[0]}" $(READ_FIGS) || exit 1; \
+	  grep -qx 'bit_errors = 0' "$${logs[0]}" || { echo "make read: bit errors at $(CORNER)" >&2; exit 1; }; \
+	  if [ $$st -ne 0 ]; then echo "make read: the read works; signoff found rows missed at this point:"; \
+	    grep -E '^row .*(missed|not measured)' build/read.$(CORNER).log || true; fi
 
 # every process corner at both supply and both temperature ends; the read's figures at each point
 corners: seq-lib

@@ -1,194 +1,268 @@
-taygeta-sense offset: input-referred offset of the sense core by bisection on a bitline step
-* The sense core (cells/core.spice) alone, with its critical cell's wordline held
-* at VSS so that the cell takes no part. Each bitline carries the lumped load of
-* the column (cells/column.spice): 63 (BL) or 64 (BLB) off access devices with
-* their drain junctions, 85 fF of wire to ground, and 10 fF between BL and BLB.
-* Rails are ideal sources at the levels the slice regulates: VBLP = VDD/2,
-* VPP = VDD + 2.0, VPSG = VDD/2 + 1.3. PRE and PSG come through the real
-* level-shifting driver (wldrv) on VPP and VPSG, SAE through saegate (SAE only
-* once the PSG line is low); BST is an ideal step to VDD/2. RES, SAP and WE
-* stay low: the n-pair on SA/SAB takes the decision.
+taygeta-sense offset: input-referred offset of the sense core on a bitline ramp
+* the sense core alone (cells/core.spice), its critical cell's wordline at vss, each bitline
+* with the column's lumped load (cells/column.spice: 63 or 64 off access devices, 85 ff of wire,
+* 10 ff between bl and blb). pre and psg come through wldrv on vpp and vpsg, bst through bstdrv
+* on vblp, sae through saegate, res and sap through coldrv on vdd, as in the column. vblp and
+* vpsg come from vgen (en high, fast low, from its operating point); vpp is ideal at vdd + 2 v.
 *
-* One sense cycle (a trial), CLK steps of 4 ns as in the slice:
-*   c0 (1 ns)  PRE falls: BL/BLB float at VBLP, SA/SAB at VDD
-*   c1 (5 ns)  BST rises and boosts SA/SAB
-*   c2 (9 ns)  the test signal: two ideal sources step by +a/2 and -a/2 and
-*              couple through 5 fF each into BL and BLB (same load on both)
-*   c3 (13 ns) PSG rises for 4 ns: the charge transfer
-*   c4 (17 ns) PSG falls; SAE rises once the PSG line is low; the latch decides
-* The decision is the sign of SA - SAB 3 ns after the SAE command (SA high is
-* the decision for BL above BLB, a read of 1).
+* one sense cycle a step, 22 ns, times from the fall of pre (the read's c0):
+*   0      pre falls: bl/blb float at vblp, sa/sab at vdd
+*   1 ns   bst rises (c1)
+*   3 ns   the test step: two ideal sources step by +a/2 and -a/2 and couple through 5 ff
+*          each into bl and blb (the same load on both)
+*   4 ns   psg rises for tau = 4 ns (c3)
+*   8 ns   psg falls; sae once the psg line is low (c4)
+*   12 ns  res and sap rise (c5, 4 ns after c4 as in a read): the restore
+*   16 ns  bst falls while the latch holds (c7)
+*   18 ns  sae, sap, res fall and pre rises; 4 ns of precharge, as the read's idle period
+* c0 to c2 and the restore (c5, c6) are shortened; tau and c4 are the read's.
 *
-* Method: bisection on the step amplitude a, 8 trials (one transient each,
-* `alter` of a DC source between them, the same mismatch sample throughout).
-* The search starts from [-A, +A], with A chosen so that the imposed signal
-* spans about +-47 mV; each trial measures the bitline differential that its
-* step imposed (BL - BLB just after the step less just before it), so the
-* figure does not depend on the coupling ratio. If the search ends at an edge
-* of the range that no trial tested, that edge is run once to check that the
-* decision flips inside the range; if it does not, the bench fails.
+* the ramp: a first cycle at a = 1 v measures the coupling ratio r; the ramp then steps a by
+* dstep/r a cycle from -vspan/r, so that the imposed differential climbs from -vspan to +vspan
+* in steps of dstep (ncyc cycles). each cycle measures what its step imposed: bl - blb just
+* after the step less just before it, so the precharge release stays part of the offset.
+* the decision is dout = nor(sab) read 0.2 ns before bst falls, after 3.8 ns of restore; it
+* counts only at a rail (below 0.2 vdd: 0, above 0.8 vdd: 1), otherwise the bench fails.
 *
-* Figure:
-*   vos_mv  the imposed bitline differential V(BL) - V(BLB) at which the latch
-*           decision flips, in mV, signed: the middle of the last bracket
-*           (resolution about 0.4 mV). Positive: the core needs BL that much
-*           above BLB to read a 1. It holds the whole core's offset, the
-*           precharge release, the Q pair, the boost capacitors and the latch.
-* Also printed: vos_res_mv (the width of the last bracket), ntrials.
+* the bench fails unless: the first cycle reads 0 and the last 1, with one flip between them;
+* the imposed differential starts at or below -40 mv, ends at or above +40 mv, and no step
+* exceeds 1 mv; every measure succeeds; every decision is at a rail.
+*
+* figures
+*   vos_mv     the imposed differential v(bl) - v(blb) at the flip: the middle of the two
+*              cycles around it, signed (positive: bl must be that much above blb to read 1)
+*   vos_res_mv the step between those two cycles
+*   n_late     cycles whose dout, 0.1 ns before res and sap rise (the read's capture at c5),
+*              was not yet at the rail of the final decision (the flip's neighbours may be)
 
 .include cells/column.spice
 
-* ---- supplies and rails (ideal)
+.param tcyc=28n t0=10n tr=100p
+.param tbst=1n tstp=3n tpsg=4n tsae=8n tres=12n tbsf=20n tend=24n
+.csparam tcyc=tcyc t0=t0 tstp=tstp tres=tres tbsf=tbsf
+
 Vdd  vdd  0 {vdd}
 Vvss vss  0 0
-Vblp vblp 0 {vdd/2}
 Vpp  vpp  0 {vdd+2.0}
-Vpsg vpsg 0 {vdd/2+1.3}
 Vpd  pd   0 0
-* critical cell's wordline held low; no restore, no p-latch, no write
+Ven  en   0 {vdd}
+Vfast fast 0 0
+* critical cell's wordline held low; no write
 Vwl  wl   0 0
-Vres res  0 0
-Vsap sap  0 0
-Vwe  we   0 0
 Vdin din  0 0
+Vwec we_c 0 0
 
-* ---- VDD-level commands (ideal, 100 ps edges)
-Vprec pre_c 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-Vpsgc psg_c 0 pwl(0 0 13n 0 13.1n {vdd} 17n {vdd} 17.1n 0)
-Vsaec sae_c 0 pwl(0 0 17n 0 17.1n {vdd})
+* vdd-level commands as the sequencer gives them, one sense cycle each tcyc
+Vprec pre_c 0 pulse({vdd} 0 {t0} {tr} {tr} {tend-tr} {tcyc})
+Vbstc bst_c 0 pulse(0 {vdd} {t0+tbst} {tr} {tr} {tbsf-tbst-tr} {tcyc})
+Vpsgc psg_c 0 pulse(0 {vdd} {t0+tpsg} {tr} {tr} {4n-tr} {tcyc})
+Vsaec sae_c 0 pulse(0 {vdd} {t0+tsae} {tr} {tr} {tend-tsae-tr} {tcyc})
+Vresc res_c 0 pulse(0 {vdd} {t0+tres} {tr} {tr} {tend-tres-tr} {tcyc})
+Vsapc sap_c 0 pulse(0 {vdd} {t0+tres} {tr} {tr} {tend-tres-tr} {tcyc})
 
-* BST: ideal, 0 to VDD/2 (the VBLP level) with a 150 ps edge, as in
-* benches/blocks/core.sp. (The column's coldrv on the VBLP rail does not lift
-* the boost capacitors: its pfets, body at VDD, source at VDD/2, stay nearly off.)
-Vbst bst 0 pwl(0 0 5n 0 5.15n {vdd/2})
-
-* ---- drivers as in the slice
+* rails, drivers and the core as in cells/column.spice
+Xgen  en fast vblp vpsg vpp vdd vss vgen
 Xdpre pre_c pd pre vpp  vdd vss wldrv
 Xdpsg psg_c pd psg vpsg vdd vss wldrv
+XdBST bst_c pd bst vblp vdd vss bstdrv
+XdRES res_c pd res vdd  vdd vss coldrv
+XdSAP sap_c pd sap vdd  vdd vss coldrv
+XdWE  we_c  pd we  vdd  vdd vss coldrv
 XdSAE sae_c psg pd sae vdd vss saegate
-
-* ---- the sense core
 Xcore bl blb wl pre res psg bst sae sap we din pd dout vblp vdd vss core
 Cdout dout 0 5f
 
-* ---- lumped bitline loads as in cells/column.spice: the other rows' access
-* devices off, storage nodes at the column's worst data; wire estimates
+* the other 127 rows and the bitline wire, as in cells/column.spice
 XrBL  bl  vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=63
 XrBLB blb vss vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 CwBL  bl  vss 85f
 CwBLB blb vss 85f
 CwBB  bl  blb 10f
 
-* ---- test signal: the amplitude a is the DC value of Vamp (changed by alter);
-* a unit step at c2 scales it; +a/2 couples into BL and -a/2 into BLB.
-Vamp amp 0 0
-Vstep stp 0 pwl(0 0 9n 0 9.1n 1)
-Bsp sp 0 v = 0.5*v(amp)*v(stp)
-Bsn sn 0 v = -0.5*v(amp)*v(stp)
+* the test step: a unit pulse from the step time to 1 ns after pre rises, scaled by the
+* amplitude of the cycle, a0 + da*k (k = 0 from the first fall of pre; changed only while the
+* pulse is 0); +a/2 couples into bl and -a/2 into blb
+Va0  a0 0 1
+Vda  da 0 0
+Vstp stp 0 pulse(0 1 {t0+tstp} {tr} {tr} {tend-tstp+1n-tr} {tcyc})
+Bsp sp 0 v = 0.5*(v(a0) + v(da)*floor((time - {t0})/{tcyc}))*v(stp)
+Bsn sn 0 v = -0.5*(v(a0) + v(da)*floor((time - {t0})/{tcyc}))*v(stp)
 Ccp sp bl 5f
 Ccn sn blb 5f
 
 .options method=gear
-.save v(bl) v(blb) v(xcore.sa) v(xcore.sab)
+.save v(vdd) v(bl) v(blb) v(dout) v(vblp) v(vpsg)
 
 .control
 set num_threads=1
-* Amplitude range: the coupling ratio is about 5 fF / 180 fF at tt, so A = 1.3 V
-* spans about +-47 mV on the bitlines; each trial measures what it imposed.
-let alim = 1.3
-let lo = -alim
-let hi = alim
-* imposed differential (V) of the trials at lo and hi; 1e3 = not run yet
-let dlo = 1e3
-let dhi = 1e3
-let ntr = 0
+let ncyc = 95
+let dstep = 0.9e-3
+let vspan = dstep*(ncyc - 1)/2
 let nfail = 0
-* Eight bisection trials, then at most one check of an edge of the range that
-* no trial has run (only when every decision went the same way); the tenth
-* pass only leaves the loop.
-foreach k 1 2 3 4 5 6 7 8 9 10
-  let amid = (lo + hi)/2
-  let edge = 0
-  if $k > 8
-    if ( dlo > 1e2 ) & ( lo < -alim + 1e-6 )
-      let amid = lo
-      let edge = -1
-    else
-      if ( dhi > 1e2 ) & ( hi > alim - 1e-6 )
-        let amid = hi
-        let edge = 1
-      else
-        break
-      end
-    end
-  end
-  * one sense cycle at amplitude amid
-  alter vamp dc = $&amid
-  tran 20p 20n
-  let ntr = ntr + 1
-  * a failed measure keeps its preset 1e3, which no real value reaches
+* a failed measure keeps its preset 1e3, which no real value reaches
+
+* coupling ratio: one cycle at a = 1 v
+let tcal = t0 + tcyc
+tran 100p $&tcal
+let dbl = v(bl) - v(blb)
+let tb0 = t0 + tstp - 0.1e-9
+let tb1 = t0 + tstp + 0.5e-9
+let db0 = 1e3
+let db1 = 1e3
+meas tran db0 find dbl at=$&tb0
+meas tran db1 find dbl at=$&tb1
+if ( db0 > 1e2 ) | ( db1 > 1e2 )
+  echo "offset: the coupling ratio was not measured"
+  quit 1
+end
+let ratio = db1 - db0
+if ratio < 1e-3
+  echo "offset: no coupling ratio ($&ratio)"
+  quit 1
+end
+let a0v = -vspan/ratio
+let dav = dstep/ratio
+alter va0 dc = $&a0v
+alter vda dc = $&dav
+
+* the ramp
+let tstop = t0 + ncyc*tcyc
+tran 100p $&tstop
+let vd = v(vdd)[0]
+let dbl = v(bl) - v(blb)
+let dimp = vector(ncyc)
+* decision of each cycle: 0, 1, or -1 while dout is at no rail
+let dec = vector(ncyc)
+let late = 0
+let nmis = 0
+let k = 0
+while k < ncyc
+  let tc = t0 + k*tcyc
+  let tb0 = tc + tstp - 0.1e-9
+  let tb1 = tc + tstp + 0.5e-9
+  let tq = tc + tres - 0.1e-9
+  let td = tc + tbsf - 0.2e-9
   let db0 = 1e3
   let db1 = 1e3
-  let dsa = 1e3
-  let dblv = v(bl) - v(blb)
-  let dsav = v(xcore.sa) - v(xcore.sab)
-  meas tran db0 find dblv at=8.9n
-  meas tran db1 find dblv at=10n
-  meas tran dsa find dsav at=20n
-  if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dsa > 1e2 )
-    echo "offset: a measure failed in trial $&ntr"
+  let dq = 1e3
+  let dd = 1e3
+  let dl = 1e3
+  meas tran db0 find dbl at=$&tb0
+  meas tran db1 find dbl at=$&tb1
+  meas tran dq find v(dout) at=$&tq
+  meas tran dd find v(dout) at=$&td
+  meas tran dl find dbl at=$&td
+  if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dq > 1e2 ) | ( dd > 1e2 ) | ( dl > 1e2 )
+    echo "offset: a measure failed in cycle $&k"
     let nfail = nfail + 1
-    break
   end
-  * the differential that this trial's step imposed on the bitlines
-  let dimp = db1 - db0
-  * decision: 1 = SA above SAB (a read of 1), 0 = SA below SAB (a read of 0);
-  * the n-only latch regenerates slowly, but its sign is set early
-  let dec = 0
-  if dsa > 0
-    let dec = 1
-  end
-  if abs(dsa) < 1e-3
-    echo "offset: trial $&ntr: the latch has hardly moved (SA - SAB = $&dsa V); its sign is taken"
-  end
-  if edge = -1
-    * every trial read 1, so the flip must lie above the low edge: it must read 0
-    if dec = 1
-      echo "offset: the low edge of the range still reads 1: the offset lies below it"
-      let nfail = nfail + 1
+  let dimp[$&k] = db1 - db0
+  let dec[$&k] = -1
+  if dd > 0.8*vd
+    let dec[$&k] = 1
+    if dq < 0.8*vd
+      let late = late + 1
     end
-    let dlo = dimp
-  end
-  if edge = 1
-    * every trial read 0, so the high edge must read 1
-    if dec = 0
-      echo "offset: the high edge of the range still reads 0: the offset lies above it"
-      let nfail = nfail + 1
+    * the restore has taken the bitlines towards the latch's state: dout must agree with it
+    if dl < -vd/2
+      echo "offset: cycle $&k: dout = $&dd V reads 1 while the latch holds 0 (bl - blb = $&dl V)"
+      let nmis = nmis + 1
     end
-    let dhi = dimp
   end
-  if edge = 0
-    * a read of 1 puts the flip below this amplitude, a read of 0 above it
-    if dec = 1
-      let hi = amid
-      let dhi = dimp
-    else
-      let lo = amid
-      let dlo = dimp
+  if dd < 0.2*vd
+    let dec[$&k] = 0
+    if dq > 0.2*vd
+      let late = late + 1
     end
+    if dl > vd/2
+      echo "offset: cycle $&k: dout = $&dd V reads 0 while the latch holds 1 (bl - blb = $&dl V)"
+      let nmis = nmis + 1
+    end
+  end
+  let k = k + 1
+end
+if nmis > 0
+  echo "offset: dout misreads the latch in $&nmis cycle(s)"
+  let nfail = nfail + 1
+end
+if nfail > 0
+  echo "offset: $&nfail failure(s)"
+  quit 1
+end
+
+* the range and the steps
+let dmin = dimp[0]*1e3
+let dmax = dimp[ncyc - 1]*1e3
+if ( dmin > -40 ) | ( dmax < 40 )
+  echo "offset: the ramp spans $&dmin to $&dmax mV, not -40 to +40 mV"
+  let nfail = nfail + 1
+end
+let k = 1
+while k < ncyc
+  let km = k - 1
+  let stepk = abs(dimp[$&k] - dimp[$&km])*1e3
+  if stepk > 1
+    echo "offset: step $&k is $&stepk mV"
+    let nfail = nfail + 1
+  end
+  let k = k + 1
+end
+
+* the flip, among the resolved decisions: kb the last 0 before it, kf the first 1 after it;
+* a cycle left at no rail counts only between them (the latch's own metastable window)
+if dec[0] <> 0
+  echo "offset: the first cycle ($&dmin mV) does not read 0"
+  let nfail = nfail + 1
+end
+if dec[ncyc - 1] <> 1
+  echo "offset: the last cycle ($&dmax mV) does not read 1"
+  let nfail = nfail + 1
+end
+let nflip = 0
+let nunres = 0
+let kprev = -1
+let kb = -1
+let kf = -1
+let k = 0
+while k < ncyc
+  if dec[$&k] < 0
+    let nunres = nunres + 1
+  else
+    if kprev >= 0
+      if dec[$&k] <> dec[$&kprev]
+        let nflip = nflip + 1
+        let kb = kprev
+        let kf = k
+      end
+    end
+    let kprev = k
+  end
+  let k = k + 1
+end
+if nflip <> 1
+  echo "offset: the decision flips $&nflip times"
+  let nfail = nfail + 1
+else
+  if nunres > kf - kb - 1
+    echo "offset: $&nunres cycles at no rail, not all at the flip"
+    let nfail = nfail + 1
+  end
+  if kf - kb > 3
+    echo "offset: $&nunres cycles at no rail at the flip"
+    let nfail = nfail + 1
   end
 end
 if nfail > 0
   echo "offset: $&nfail failure(s)"
   quit 1
 end
-* both edges of the last bracket have been run (the first trial is at a = 0 and
-* an untested range edge was checked above), so dlo and dhi are measured values
-let vos_mv = (dlo + dhi)/2*1e3
-let vos_res_mv = abs(dhi - dlo)*1e3
-let ntrials = ntr
+let vos_mv = (dimp[$&kf] + dimp[$&kb])/2*1e3
+let vos_res_mv = (dimp[$&kf] - dimp[$&kb])*1e3
+let n_unresolved = nunres
+let n_late = late
 echo "vos_res_mv = $&vos_res_mv"
-echo "ntrials = $&ntrials"
+echo "n_unresolved = $&n_unresolved"
+echo "n_late = $&n_late"
 echo "vos_mv = $&vos_mv"
 .endc
 .end

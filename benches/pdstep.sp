@@ -77,7 +77,7 @@ Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_
 Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c din dout vpp_ok
 + vdd 0 column
 
-.ic v(xcol.vpp)={vdd+2.0} v(xcol.vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
+.ic v(xcol.vpp)={vdd+2.3} v(xcol.vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
 + v(xcol.xcore.xcell.sn)=0
 
 .options method=gear
@@ -86,7 +86,7 @@ Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_
 
 .control
 set num_threads=1
-tran 20p 800n
+tran 20p 1600n
 * a failed meas keeps its preset, a value it cannot take here
 let nerr = 0
 let vd = v(vdd)[0]

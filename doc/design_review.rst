@@ -52,7 +52,7 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - CLK gated at the pin by a static gate, reset asserted asynchronously
        (``rtl/seq.sv``); the sequencer's netlist on transistors in the benches
        is not built.
-     - ``sequencer`` bench (``make seq-test``: no GCLK edge in power-down);
+     - ``sequencer_bench`` (``make seq-test``: no GCLK edge in power-down);
        pending ``seq-energy``, ``seq-pd``, ``faults``
    * - R5
      - The DOUT inverter draws crowbar current from a floating SA node in
@@ -88,7 +88,7 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
        write a weak 1.
      - binding
      - RDY follows ``vpp_ok`` on two edges at every idle cycle; REQ waits.
-     - ``sequencer`` bench: a clock stop with ``vpp_ok`` low, then a REQ that
+     - ``sequencer_bench``: a clock stop with ``vpp_ok`` low, then a REQ that
        must wait
    * - R11
      - BST never rises: the driver's pfet_01v8 on the VBLP rail is off; SA
@@ -122,7 +122,9 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - ``vpp_ok`` has no hysteresis: it drops in an operation, RDY falls and
        operations slip; VPP 3.2 V at 1.62 V cold.
      - binding
-     - hysteresis on ``vpp_ok``, larger reservoir (``cells/pump.spice``).
+     - hysteresis on ``vpp_ok`` (it falls 9 to 11 % below the target), 4 pF
+       reservoir (``cells/pump.spice``); VPP under back-to-back operations at
+       1.62 V cold is still short (pending ``pump-load``).
      - row ``sequence`` (no operation delayed), row ``vpp_headroom``; the
        pump bench prints the settled VPP and the sag of one operation
    * - R16
@@ -143,7 +145,8 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
    * - R18
      - The retention bench voids its runs: a failed ``meas`` stops ngspice.
      - margin
-     - preset and tested measures; the failure level from the read's margin.
+     - preset and tested measures; the failure level from the read's margin
+       is not derived yet (pending ``retention-level``).
      - ``retention`` (stretch) gives a figure at every corner
    * - R19
      - ``make read`` exits with an error; the scripts parse signoff's
@@ -167,15 +170,17 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - The ratioed level shifters' crowbar takes ≥ 0.8 pC from VPP an
        operation.
      - binding
-     - level shifters with no crowbar (``cells/wldrv.spice``).
-     - the pump bench prints Q_VPP of an operation; ``read_energy``
+     - level shifters with no crowbar (``cells/wldrv.spice``); still 0.8 pC
+       an operation from VPP at tt, most of it the 60 + 40 fF lines at 4 V.
+     - the pump bench prints Q_VPP of an operation; ``read_energy`` (its
+       measure is pending ``read-energy-window``)
    * - R23
      - VPSG follows VPP, yet the settle count ran from wake: RDY rose with
        VPSG low.
      - binding
      - the settle count starts at the first ``vpp_ok`` and ``gen_fast`` holds
        until it ends (``rtl/seq.sv``).
-     - ``sequencer`` bench (RDY and ``gen_fast`` timed from the first
+     - ``sequencer_bench`` (RDY and ``gen_fast`` timed from the first
        ``vpp_ok``); ``wake_time`` counts every wrong read after RDY
    * - S1
      - Boost capacitor out of inversion before transfer with BST at VDD.
@@ -199,13 +204,14 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - fatal
      - ``pd_int`` from the sequencer drives every block's pd, set at the end
        of an operation.
-     - ``sequencer`` bench (PD rising and pulsing in each step); the slice
-       bench with PD in each step is not built yet (pending ``pd-steps``)
+     - ``sequencer_bench`` (PD rising and pulsing in each step); on the slice,
+       rows ``pd_in_step`` and ``pd_keeps_cell`` (``benches/pdstep.sp``: PD in
+       each of c0 to c7 and in idle)
    * - S5
      - After CLK stops in idle an old RDY lets an access start with VPP
        collapsed.
      - binding
      - RDY and the ``vpp_ok`` synchroniser cleared asynchronously while
        ``vpp_ok`` is low.
-     - ``sequencer`` bench (CLK stopped in idle); the slice bench not built
-       yet (pending ``pd-steps``)
+     - ``sequencer_bench`` (CLK stopped in idle); on the slice not built yet
+       (pending ``clk-stop-slice``)

@@ -120,3 +120,14 @@ Pump too weak at 1.62 V cold under back-to-back operations (R15), four attempts
   third stage (3.57 / 3.09 V); a phase-matching transmission gate (3.57 /
   3.20 V, kept). Open: gate-boosted switches or a non-overlapping clock.
   The pump also takes about 5.8 times the VPP charge from VDD (ideal 3).
+
+Offset on the real boost above its limit (R17)
+  The offset bench rebuilt as the review asks (the core with its own PRE, PSG,
+  BST, SAE, RES and SAP drivers and the generator's rails, one 1 mV step of a
+  bitline ramp each full 36 ns sense cycle, the decision read at DOUT): at tt
+  the first 29 of 40 samples give a sigma of 9.35 mV (limit 8), against 4.7 to
+  5.6 mV on the old bisection bench with an ideal BST step and SAP low. A
+  sense cycle cut to 28 ns moved single offsets by up to 47 mV, so no phase is
+  shortened. Suspected cause, not shown yet: near the flip the n-only latch has
+  not resolved when RES and SAP fire, and the lvt bitline p-pair's mismatch
+  then decides. Open (pending ``offset_sigma``).

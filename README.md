@@ -61,7 +61,7 @@ Two commands, on a machine with the tools below:
 
 | target | what it does |
 |---|---|
-| `make read CORNER=tt` | the slice with its sequencer writes and reads a 1 and a 0 through the critical cell at the corner's own supply and temperature; prints the bitline signal, the SA-node signal, the access time and the energy from that run's log, and exits 0 when the read has no bit error and signoff met every row of that point |
+| `make read CORNER=tt` | the slice with its sequencer writes and reads a 1 and a 0 through the critical cell at the corner's own supply and temperature; prints the bitline signal, the SA-node signal, the access time and the energy from that run's log, and exits 0 when the read works (its figures and no bit error); rows that signoff finds missed at that point are printed |
 | `make corners` | the read at every process corner, at 1.62 and 1.98 V and at -40 and 85 C, with its figures at each point |
 | `make mismatch SEED=1` | the same with mismatch drawn from seed SEED (two samples, the least that signoff draws) |
 | `make wake` | power-down release to the first correct write-then-read |
