@@ -5,41 +5,51 @@ taygeta-sense offset: input-referred offset of the sense core on a bitline ramp
 * on vblp, sae through saegate, res and sap through coldrv on vdd, as in the column. vblp and
 * vpsg come from vgen (en high, fast low, from its operating point); vpp is ideal at vdd + 2 v.
 *
-* one sense cycle a step, 22 ns, times from the fall of pre (the read's c0):
-*   0      pre falls: bl/blb float at vblp, sa/sab at vdd
-*   1 ns   bst rises (c1)
-*   3 ns   the test step: two ideal sources step by +a/2 and -a/2 and couple through 5 ff
-*          each into bl and blb (the same load on both)
-*   4 ns   psg rises for tau = 4 ns (c3)
-*   8 ns   psg falls; sae once the psg line is low (c4)
-*   12 ns  res and sap rise (c5, 4 ns after c4 as in a read): the restore
-*   16 ns  bst falls while the latch holds (c7)
-*   18 ns  sae, sap, res fall and pre rises; 4 ns of precharge, as the read's idle period
-* c0 to c2 and the restore (c5, c6) are shortened; tau and c4 are the read's.
+* one sense cycle a step, the read's own periods (4 ns), times from the fall of pre:
+*   0      c0: pre falls, bl/blb float at vblp, sa/sab at vdd
+*   4 ns   c1: bst rises
+*   8 ns   c2: the test step, where wl would rise: two ideal sources step by +a/2 and -a/2
+*          and couple through 5 ff each into bl and blb (the same load on both)
+*   12 ns  c3: psg rises for tau = 4 ns
+*   16 ns  c4: psg falls; sae once the psg line is low
+*   20 ns  c5: res and sap rise, the restore (c5, c6)
+*   28 ns  c7: bst falls while the latch holds
+*   32 ns  sae, sap, res fall and pre rises: one idle period of precharge
+* no phase is shortened: the offset takes in what the bitlines and the sa nodes do while they
+* float, and what the restore leaves on vblp for the next cycle.
 *
-* the ramp: a first cycle at a = 1 v measures the coupling ratio r; the ramp then steps a by
-* dstep/r a cycle from -vspan/r, so that the imposed differential climbs from -vspan to +vspan
-* in steps of dstep (ncyc cycles). each cycle measures what its step imposed: bl - blb just
-* after the step less just before it, so the precharge release stays part of the offset.
-* the decision is dout = nor(sab) read 0.2 ns before bst falls, after 3.8 ns of restore; it
-* counts only at a rail (below 0.2 vdd: 0, above 0.8 vdd: 1), otherwise the bench fails.
+* the ramp: a first cycle at a = 1 v measures the coupling ratio r. a fresh run then holds a at
+* -vspan/r for nwarm cycles (650 ns: vpsg settles from its idle level to its level under
+* back-to-back reads, ~0.2 v lower) and steps it by dstep/r a cycle, so that the imposed differential climbs from -vspan towards
+* +vspan in steps of dstep. each cycle measures what its step imposed: bl - blb just after the
+* step less just before it, so the precharge release and the drift in c0, c1 stay part of the
+* offset. the decision is dout = nor(sab, pd) read 0.2 ns before bst falls (end of c6), and
+* counts only at a rail: below 0.2 vdd 0, above 0.8 vdd 1, else unresolved. dout must agree
+* with the state that the restore has put on the bitlines (|bl - blb| > vdd/2 the other way
+* is a misread). the run stops nconf cycles after the first 1.
 *
-* the bench fails unless: the first cycle reads 0 and the last 1, with one flip between them;
-* the imposed differential starts at or below -40 mv, ends at or above +40 mv, and no step
-* exceeds 1 mv; every measure succeeds; every decision is at a rail.
+* the bench fails if: the first cycle reads other than 0 or imposes more than -40 mv; a step
+* exceeds 1 mv; no cycle reads 1 up to the end of the ramp; a 0 or an unresolved cycle follows
+* the first 1 (a second flip); a 0 follows an unresolved cycle; more than two cycles are
+* unresolved; dout misreads the latch; a measure fails.
 *
 * figures
-*   vos_mv     the imposed differential v(bl) - v(blb) at the flip: the middle of the two
-*              cycles around it, signed (positive: bl must be that much above blb to read 1)
-*   vos_res_mv the step between those two cycles
-*   n_late     cycles whose dout, 0.1 ns before res and sap rise (the read's capture at c5),
-*              was not yet at the rail of the final decision (the flip's neighbours may be)
+*   vos_mv       the imposed differential v(bl) - v(blb) at the flip: the middle of the last
+*                cycle that read 0 and the first that read 1, signed (positive: bl must be that
+*                much above blb to read 1)
+*   vos_res_mv   the differential between those two cycles (one step, or more with unresolved
+*                cycles between them)
+*   n_unresolved cycles with dout at no rail (all between those two)
+*   n_late       cycles whose dout 0.1 ns before res and sap rise (the read's capture at c5)
+*                was not yet on the rail of its decision
+*   n_cycles     ramp cycles run
+*   vblp_v vpsg_v the rails as pre falls in the ramp's first cycle, after the warm-up
 
 .include cells/column.spice
 
-.param tcyc=28n t0=10n tr=100p
-.param tbst=1n tstp=3n tpsg=4n tsae=8n tres=12n tbsf=20n tend=24n
-.csparam tcyc=tcyc t0=t0 tstp=tstp tres=tres tbsf=tbsf
+.param tcyc=36n t0=10n tr=100p nwarm=18
+.param tbst=4n tstp=8n tpsg=12n tsae=16n tres=20n tbsf=28n tend=32n
+.csparam tcyc=tcyc t0=t0 tstp=tstp tres=tres tbsf=tbsf nwarm=nwarm
 
 Vdd  vdd  0 {vdd}
 Vvss vss  0 0
@@ -79,14 +89,14 @@ CwBL  bl  vss 85f
 CwBLB blb vss 85f
 CwBB  bl  blb 10f
 
-* the test step: a unit pulse from the step time to 1 ns after pre rises, scaled by the
-* amplitude of the cycle, a0 + da*k (k = 0 from the first fall of pre; changed only while the
-* pulse is 0); +a/2 couples into bl and -a/2 into blb
+* the test step: a unit pulse from c2 to 1 ns after pre rises, scaled by the amplitude of the
+* cycle, a0 + da*k (k counts the ramp's cycles, after nwarm cycles at a0, and changes only while
+* the pulse is 0); +a/2 couples into bl and -a/2 into blb
 Va0  a0 0 1
 Vda  da 0 0
 Vstp stp 0 pulse(0 1 {t0+tstp} {tr} {tr} {tend-tstp+1n-tr} {tcyc})
-Bsp sp 0 v = 0.5*(v(a0) + v(da)*floor((time - {t0})/{tcyc}))*v(stp)
-Bsn sn 0 v = -0.5*(v(a0) + v(da)*floor((time - {t0})/{tcyc}))*v(stp)
+Bsp sp 0 v = 0.5*(v(a0) + v(da)*max(0, floor((time - {t0})/{tcyc}) - {nwarm}))*v(stp)
+Bsn sn 0 v = -0.5*(v(a0) + v(da)*max(0, floor((time - {t0})/{tcyc}) - {nwarm}))*v(stp)
 Ccp sp bl 5f
 Ccn sn blb 5f
 
@@ -95,15 +105,16 @@ Ccn sn blb 5f
 
 .control
 set num_threads=1
-let ncyc = 95
-let dstep = 0.9e-3
+let ncyc = 87
+let dstep = 0.96e-3
+let nconf = 10
 let vspan = dstep*(ncyc - 1)/2
 let nfail = 0
 * a failed measure keeps its preset 1e3, which no real value reaches
 
 * coupling ratio: one cycle at a = 1 v
 let tcal = t0 + tcyc
-tran 100p $&tcal
+tran 200p $&tcal
 let dbl = v(bl) - v(blb)
 let tb0 = t0 + tstp - 0.1e-9
 let tb1 = t0 + tstp + 0.5e-9
@@ -125,19 +136,32 @@ let dav = dstep/ratio
 alter va0 dc = $&a0v
 alter vda dc = $&dav
 
-* the ramp
-let tstop = t0 + ncyc*tcyc
-tran 100p $&tstop
-let vd = v(vdd)[0]
-let dbl = v(bl) - v(blb)
+* the ramp, one cycle at a time: the transient halts at the end of each cycle. the ramp's own
+* vectors live in the constants plot, which every later plot still sees
+setplot const
+let tstop = t0 + (nwarm + ncyc)*tcyc
+let tsave = t0 + nwarm*tcyc - 1e-9
 let dimp = vector(ncyc)
-* decision of each cycle: 0, 1, or -1 while dout is at no rail
-let dec = vector(ncyc)
 let late = 0
-let nmis = 0
+let nunres = 0
+let kb = -1
+let kf = -1
+let kend = -1
+let vbprev = 0
+let dlprev = 0
 let k = 0
 while k < ncyc
-  let tc = t0 + k*tcyc
+  let tk = t0 + (nwarm + k + 1)*tcyc - 0.05e-9
+  delete all
+  stop when time > $&tk
+  if k = 0
+    tran 200p $&tstop $&tsave
+  else
+    resume
+  end
+  let vd = v(vdd)[0]
+  let dbl = v(bl) - v(blb)
+  let tc = t0 + (nwarm + k)*tcyc
   let tb0 = tc + tstp - 0.1e-9
   let tb1 = tc + tstp + 0.5e-9
   let tq = tc + tres - 0.1e-9
@@ -147,122 +171,131 @@ while k < ncyc
   let dq = 1e3
   let dd = 1e3
   let dl = 1e3
+  let vb = 1e3
+  meas tran vb find v(vblp) at=$&tc
   meas tran db0 find dbl at=$&tb0
   meas tran db1 find dbl at=$&tb1
   meas tran dq find v(dout) at=$&tq
   meas tran dd find v(dout) at=$&td
   meas tran dl find dbl at=$&td
-  if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dq > 1e2 ) | ( dd > 1e2 ) | ( dl > 1e2 )
+  if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dq > 1e2 ) | ( dd > 1e2 ) | ( dl > 1e2 ) | ( vb > 1e2 )
     echo "offset: a measure failed in cycle $&k"
     let nfail = nfail + 1
+    break
   end
   let dimp[$&k] = db1 - db0
-  let dec[$&k] = -1
+  let dk = dimp[$&k]*1e3
+  let kend = k
+  if k = 0
+    if dk > -40
+      echo "offset: the ramp starts at $&dk mV, not at -40 mV or below"
+      let nfail = nfail + 1
+    end
+  else
+    let km = k - 1
+    let stepk = (dimp[$&k] - dimp[$&km])*1e3
+    if ( stepk > 1 ) | ( stepk < 0 )
+      echo "offset: cycle $&k steps by $&stepk mV"
+      let nfail = nfail + 1
+    end
+  end
+  * decision: 0, 1, or -1 (dout at no rail)
+  let dec = -1
   if dd > 0.8*vd
-    let dec[$&k] = 1
+    let dec = 1
     if dq < 0.8*vd
       let late = late + 1
     end
-    * the restore has taken the bitlines towards the latch's state: dout must agree with it
     if dl < -vd/2
       echo "offset: cycle $&k: dout = $&dd V reads 1 while the latch holds 0 (bl - blb = $&dl V)"
-      let nmis = nmis + 1
+      let nfail = nfail + 1
     end
   end
   if dd < 0.2*vd
-    let dec[$&k] = 0
+    let dec = 0
     if dq > 0.2*vd
       let late = late + 1
     end
     if dl > vd/2
       echo "offset: cycle $&k: dout = $&dd V reads 0 while the latch holds 1 (bl - blb = $&dl V)"
-      let nmis = nmis + 1
+      let nfail = nfail + 1
+    end
+  end
+  if ( k = 0 ) & ( dec <> 0 )
+    echo "offset: the first cycle ($&dk mV) does not read 0 (dout = $&dd V)"
+    let nfail = nfail + 1
+  end
+  if dec = 0
+    if kf >= 0
+      echo "offset: cycle $&k ($&dk mV) reads 0 after a 1: a second flip"
+      let nfail = nfail + 1
+    end
+    if nunres > 0
+      echo "offset: cycle $&k ($&dk mV) reads 0 after an unresolved cycle"
+      let nfail = nfail + 1
+    end
+    if ( kf >= 0 ) | ( nunres > 0 )
+      let dvb = (vb - vbprev)*1e3
+      echo "offset: the cycle before left bl - blb = $&dlprev V after the restore; vblp moved by $&dvb mV"
+    end
+    let kb = k
+  end
+  if dec < 0
+    echo "offset: cycle $&k ($&dk mV): dout = $&dd V is at no rail"
+    let nunres = nunres + 1
+    if kf >= 0
+      echo "offset: an unresolved cycle after a 1"
+      let nfail = nfail + 1
+    end
+  end
+  if ( dec = 1 ) & ( kf < 0 )
+    let kf = k
+  end
+  let vbprev = vb
+  let dlprev = dl
+  if nfail > 0
+    break
+  end
+  if kf >= 0
+    if k - kf >= nconf
+      break
     end
   end
   let k = k + 1
 end
-if nmis > 0
-  echo "offset: dout misreads the latch in $&nmis cycle(s)"
+if ( nfail = 0 ) & ( kf < 0 )
+  let dk = dimp[$&kend]*1e3
+  echo "offset: no cycle reads 1 up to $&dk mV: the offset lies above the ramp"
+  let nfail = nfail + 1
+end
+if nunres > 2
+  echo "offset: $&nunres cycles unresolved"
   let nfail = nfail + 1
 end
 if nfail > 0
   echo "offset: $&nfail failure(s)"
   quit 1
 end
-
-* the range and the steps
-let dmin = dimp[0]*1e3
-let dmax = dimp[ncyc - 1]*1e3
-if ( dmin > -40 ) | ( dmax < 40 )
-  echo "offset: the ramp spans $&dmin to $&dmax mV, not -40 to +40 mV"
-  let nfail = nfail + 1
-end
-let k = 1
-while k < ncyc
-  let km = k - 1
-  let stepk = abs(dimp[$&k] - dimp[$&km])*1e3
-  if stepk > 1
-    echo "offset: step $&k is $&stepk mV"
-    let nfail = nfail + 1
-  end
-  let k = k + 1
-end
-
-* the flip, among the resolved decisions: kb the last 0 before it, kf the first 1 after it;
-* a cycle left at no rail counts only between them (the latch's own metastable window)
-if dec[0] <> 0
-  echo "offset: the first cycle ($&dmin mV) does not read 0"
-  let nfail = nfail + 1
-end
-if dec[ncyc - 1] <> 1
-  echo "offset: the last cycle ($&dmax mV) does not read 1"
-  let nfail = nfail + 1
-end
-let nflip = 0
-let nunres = 0
-let kprev = -1
-let kb = -1
-let kf = -1
-let k = 0
-while k < ncyc
-  if dec[$&k] < 0
-    let nunres = nunres + 1
-  else
-    if kprev >= 0
-      if dec[$&k] <> dec[$&kprev]
-        let nflip = nflip + 1
-        let kb = kprev
-        let kf = k
-      end
-    end
-    let kprev = k
-  end
-  let k = k + 1
-end
-if nflip <> 1
-  echo "offset: the decision flips $&nflip times"
-  let nfail = nfail + 1
-else
-  if nunres > kf - kb - 1
-    echo "offset: $&nunres cycles at no rail, not all at the flip"
-    let nfail = nfail + 1
-  end
-  if kf - kb > 3
-    echo "offset: $&nunres cycles at no rail at the flip"
-    let nfail = nfail + 1
-  end
-end
-if nfail > 0
-  echo "offset: $&nfail failure(s)"
+let tf = t0 + nwarm*tcyc
+let vblp_v = 1e3
+let vpsg_v = 1e3
+meas tran vblp_v find v(vblp) at=$&tf
+meas tran vpsg_v find v(vpsg) at=$&tf
+if ( vblp_v > 1e2 ) | ( vpsg_v > 1e2 )
+  echo "offset: the rails were not measured"
   quit 1
 end
 let vos_mv = (dimp[$&kf] + dimp[$&kb])/2*1e3
 let vos_res_mv = (dimp[$&kf] - dimp[$&kb])*1e3
 let n_unresolved = nunres
 let n_late = late
+let n_cycles = kend + 1
 echo "vos_res_mv = $&vos_res_mv"
 echo "n_unresolved = $&n_unresolved"
 echo "n_late = $&n_late"
+echo "n_cycles = $&n_cycles"
+echo "vblp_v = $&vblp_v"
+echo "vpsg_v = $&vpsg_v"
 echo "vos_mv = $&vos_mv"
 .endc
 .end

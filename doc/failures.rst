@@ -122,12 +122,22 @@ Pump too weak at 1.62 V cold under back-to-back operations (R15), four attempts
   The pump also takes about 5.8 times the VPP charge from VDD (ideal 3).
 
 Offset on the real boost above its limit (R17)
-  The offset bench rebuilt as the review asks (the core with its own PRE, PSG,
-  BST, SAE, RES and SAP drivers and the generator's rails, one 1 mV step of a
-  bitline ramp each full 36 ns sense cycle, the decision read at DOUT): at tt
-  the first 29 of 40 samples give a sigma of 9.35 mV (limit 8), against 4.7 to
-  5.6 mV on the old bisection bench with an ideal BST step and SAP low. A
-  sense cycle cut to 28 ns moved single offsets by up to 47 mV, so no phase is
-  shortened. Suspected cause, not shown yet: near the flip the n-only latch has
-  not resolved when RES and SAP fire, and the lvt bitline p-pair's mismatch
-  then decides. Open (pending ``offset_sigma``).
+  The offset bench rebuilt as the review asks: the core with its own PRE, PSG,
+  BST, SAE, RES and SAP drivers and the generator's rails, 18 warm-up sense
+  cycles (VPSG sags about 0.2 V under back-to-back cycles), then one step of
+  at most 1 mV of a bitline ramp each full 36 ns cycle, the decision read at
+  DOUT. ``signoff sim signoff/taygeta.toml offset --corner
+  tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 40 -j 5``: sigma 9.35 mV at tt,
+  17.5 at ss_cold, 8.41 at ff_hot, 10.1 at sf_cold (limit 8), and at fs_hot 35
+  of 40 runs give no value; the old bisection bench on an ideal BST step with
+  SAP low gave 4.7 to 5.6 mV. Causes seen in the runs: near the flip the n-only
+  latch lets both SA nodes fall to 0.7 to 0.9 V before either wins, the high
+  side's restore switch then holds its node near RES - V_T and the restore does
+  not finish in c5 and c6; DOUT = NOR(SAB, pd) then reads a half-resolved latch
+  wrongly at fs_hot; equalising such unequal bitlines moves VBLP by up to
+  45 mV in slow mode, and the next decision flips back. Open (pending
+  ``offset_sigma``): the latch must resolve before RES and SAP, and VBLP must
+  hold under that charge. On the way: a sense cycle cut to 28 ns moved single
+  offsets, so no phase is shortened; a fixed source step could not keep the
+  bitline steps under 1 mV at every capacitance corner, so a first cycle
+  measures the coupling ratio.
