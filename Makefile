@@ -12,7 +12,7 @@ PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors
 
-.PHONY: all read corners mismatch print-runs wake pd pump offset retention test signoff pytest \
+.PHONY: all read corners mismatch print-runs wake pd pdstep pump offset retention test signoff pytest \
         column-layout tau-window readme clean
 
 all: read
@@ -36,17 +36,19 @@ read: seq-lib
 	    grep -E '^row .*(missed|not measured)' build/read.$(CORNER).log || true; fi
 
 # every process corner at both supply and both temperature ends; the read's figures at each point
+# (signoff's verdicts on the rows are in the log; print-runs fails where a run gave no figures)
 corners: seq-lib
 	@mkdir -p build
-	signoff sim $(CONFIG) read --corner $(CORNERS) $(POINTS) --samples 0 | tee build/corners.log
+	@st=0; signoff sim $(CONFIG) read --corner $(CORNERS) $(POINTS) --samples 0 \
+	  | tee build/corners.log || st=$$?; [ $$st -le 1 ] || exit $$st
 	@$(MAKE) -s print-runs BENCH=read FIGS="$(READ_FIGS)"
 
 # the same with mismatch drawn from seed SEED (two samples, signoff's least), through the
 # project's read_mismatch row
 mismatch: seq-lib
 	@mkdir -p build
-	signoff sim $(CONFIG) read --corner $(CORNERS) $(POINTS) --samples 2 --seed $(SEED) \
-	  | tee build/mismatch.$(SEED).log
+	@st=0; signoff sim $(CONFIG) read --corner $(CORNERS) $(POINTS) --samples 2 --seed $(SEED) \
+	  | tee build/mismatch.$(SEED).log || st=$$?; [ $$st -le 1 ] || exit $$st
 	@$(MAKE) -s print-runs BENCH=read FIGS="$(READ_FIGS)"
 
 print-runs:
@@ -55,7 +57,7 @@ print-runs:
 	  $(PYTHON) scripts/figures.py "$$log" $(FIGS) || bad=1; \
 	done; exit $$bad
 
-wake pd: seq-lib
+wake pd pdstep: seq-lib
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 pump offset retention:

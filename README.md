@@ -106,7 +106,7 @@ Two commands, on a machine with the tools below:
 | `make corners` | the read at every process corner, at 1.62 and 1.98 V and at -40 and 85 C, with its figures at each point |
 | `make mismatch SEED=1` | the same with mismatch drawn from seed SEED (two samples, the least that signoff draws) |
 | `make wake` | power-down release to the first correct write-then-read |
-| `make pd`, `make pump`, `make offset`, `make retention` | one bench at `CORNER` |
+| `make pd`, `make pdstep`, `make pump`, `make offset`, `make retention` | one bench at `CORNER` |
 | `make test` | the README's test command: `signoff run signoff/taygeta.toml`, then pytest on the project's scripts |
 | `make readme` | puts signoff's table of the last `signoff run` above, headed by the command and the commit |
 | `make seq-lib`, `make seq-test` | the sequencer's Verilator library for d_cosim, and its self-checking bench under Icarus |
