@@ -233,7 +233,6 @@ foreach k 1 2 4 5
         let vpsgm = -1
         let vbst1 = -1
         let vtgtk = -1
-        let vpsgk = -1
         meas tran dsak find dsa at=$&tsae
         meas tran dblk find dbl at=$&tpsg
         meas tran vsak find v(xcol.xcore.sa) at=$&tpsg
@@ -247,7 +246,8 @@ foreach k 1 2 4 5
           let nfail = nfail + 1
         end
         * the margins: inverted as psg rises, saturated through the pulse (from the psg line at
-        * 90 % of its swing to its fall through vdd/2), depleted just before the line leaves vpsg
+        * 90 % of its swing until it falls 50 mv below vpsg), depleted at that same instant, just
+        * as the line leaves vpsg
         let mi = 1e4
         let ms = 1e4
         let md = -1e4

@@ -25,8 +25,8 @@
 // and can settle only after it (R23), so the SETTLE count starts on the first
 // edge after VPP_OK has been seen high (awake), and GEN_FAST stays high until
 // it ends. RDY rises with the end of the count (VPP_OK high on two edges by
-// then); afterwards RDY follows VPP_OK at every idle edge. RDY and the VPP_OK synchroniser are cleared
-// asynchronously while VPP_OK is low (a CLK stopped in idle with a decaying
+// then); afterwards RDY follows VPP_OK at every idle edge. RDY and the VPP_OK
+// synchroniser are cleared asynchronously while VPP_OK is low (a CLK stopped in idle with a decaying
 // VPP cannot leave a stale RDY).
 //
 // Power-down: PD (synchronised, two edges) is taken on the edge that ends an
