@@ -76,13 +76,14 @@ Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_
 Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c din dout vpp_ok
 + vdd 0 column
 
-* replicas at the slice's nodes, through ideal buffers. boost capacitor (w=4 l=2), source at bst:
-* its inversion threshold at v_sb = v_bst
-Ebst bstc 0 xcol.bst 0 1
-Ibc 0 gbc {100n*4/2}
-Xbc gbc gbc bstc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-* q (w=4.2 l=1.3), source at vblp: its threshold, and its v_gs at iqref (the vpsg target)
+* replicas at the slice's nodes, through ideal buffers. boost capacitor (w=4 l=2): its inversion
+* threshold with source and drain at bst's high level, which is vblp through the bst driver
+* (bst_level holds bst within 20 mv of it). a replica on bst itself cannot follow: bst swings
+* each operation and 200 na recharges the replica's gate at ~10 mv/ns, so it read 0.2 to 0.6 v
 Eblp blpc 0 xcol.vblp 0 1
+Ibc 0 gbc {100n*4/2}
+Xbc gbc gbc blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+* q (w=4.2 l=1.3), source at vblp: its threshold, and its v_gs at iqref (the vpsg target)
 Iqt 0 gqt {100n*4.2/1.3}
 Xqt gqt gqt blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 Iqr 0 gqr {iqref}
@@ -98,7 +99,7 @@ Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 .save v(vdd) i(vdd) v(req) v(run) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q)
 + v(xcol.bl) v(xcol.blb) v(xcol.xcore.sa) v(xcol.xcore.sab) v(xcol.bst) v(xcol.psg) v(xcol.sae)
 + v(xcol.wl) v(xcol.vpp) v(xcol.vblp) v(xcol.vpsg) v(xcol.xcore.xcell.sn)
-+ v(gbc) v(bstc) v(gqt) v(gqr) v(blpc) v(gat)
++ v(gbc) v(gqt) v(gqr) v(blpc) v(gat)
 
 .control
 set num_threads=1
@@ -112,7 +113,7 @@ let tk = 36e-9
 let tend = time[length(time) - 1]
 let dbl = v(xcol.bl) - v(xcol.blb)
 let dsa = v(xcol.xcore.sa) - v(xcol.xcore.sab)
-let vtbc = v(gbc) - v(bstc)
+let vtbc = v(gbc) - v(blpc)
 let vtq = v(gqt) - v(blpc)
 let minsa = (v(xcol.xcore.sa) + v(xcol.xcore.sab) - abs(v(xcol.xcore.sa) - v(xcol.xcore.sab)))/2
 let vtgt = v(gqr)
