@@ -12,7 +12,7 @@ PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors
 
-.PHONY: all read corners mismatch print-runs wake pd pdstep pump offset retention test signoff pytest \
+.PHONY: all read corners mismatch print-runs wake pd pdstep pump offset retention core-rows test signoff pytest \
         column-layout tau-window readme clean
 
 all: read
@@ -62,6 +62,11 @@ wake pd pdstep: seq-lib
 
 pump offset retention:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the sense core alone at the four supply and temperature points of every corner; fails when one of its rows (core_read,
+# core_boost, core_restore) misses. the planted circuit faults aim at it
+core-rows:
+	signoff sim $(CONFIG) blk_core --corner $(CORNERS) $(POINTS) --samples 0
 
 column-layout:
 	@echo "make column-layout: the drawn sense core (layout/core.tcl) is not built yet; see signoff/pending." >&2

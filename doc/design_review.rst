@@ -26,16 +26,18 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - fatal
      - SA/SAB precharge to VDD through g5v0d10v5 nfets gated by PRE at VPP
        (``cells/bctp.spice``).
-     - rows ``sa_boost``, ``boost_inverted``, ``sa_signal_0/1``; planted
-       fault (SA precharge to VBLP) not built yet (pending ``faults``)
+     - rows ``sa_boost``, ``boost_inverted``, ``sa_signal_0/1``, ``core_boost``;
+       planted fault ``sa_precharge_vblp`` (SA precharge to VBLP) fails
+       ``core_boost``
    * - R2
      - A p-pair on the boosted SA nodes needs a VPP well and cannot lift BL at
        1.62 V cold: the written 1 is short.
      - binding
      - split latch: n-pair on SA/SAB, p-pair on BL/BLB in the VDD well
        (``cells/sa.spice``).
-     - ``full_vdd_write``, ``bit_errors`` at ss and sf cold; planted fault
-       not built yet (pending ``faults``)
+     - ``full_vdd_write``, ``bit_errors`` at ss and sf cold, ``core_restore``;
+       planted fault ``ppair_on_sa`` (p-pair on SA in a VPP well) fails
+       ``core_restore``
    * - R3
      - VPP planned without the access device's body effect: a full-VDD write
        needs VPP ≥ 3.4 V at 1.62 V cold.
@@ -53,7 +55,8 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
        (``rtl/seq.sv``); the sequencer's netlist on transistors in the benches
        is not built.
      - ``sequencer_bench`` (``make seq-test``: no GCLK edge in power-down);
-       pending ``seq-energy``, ``seq-pd``, ``faults``
+       planted fault ``ungated_clock`` fails it; pending ``seq-energy``,
+       ``seq-pd``
    * - R5
      - The DOUT inverter draws crowbar current from a floating SA node in
        power-down.
@@ -89,7 +92,7 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - binding
      - RDY follows ``vpp_ok`` on two edges at every idle cycle; REQ waits.
      - ``sequencer_bench``: a clock stop with ``vpp_ok`` low, then a REQ that
-       must wait
+       must wait; planted fault ``rdy_ignores_vpp_ok`` fails it
    * - R11
      - BST never rises: the driver's pfet_01v8 on the VBLP rail is off; SA
        1.74 V at PSG rise, the capacitor never leaves inversion.

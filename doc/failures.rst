@@ -141,3 +141,39 @@ Offset on the real boost above its limit (R17)
   offsets, so no phase is shortened; a fixed source step could not keep the
   bitline steps under 1 mV at every capacitance corner, so a first cycle
   measures the coupling ratio.
+
+The letter's window not met at 1.98 V and at 85 C, 1.62 V (boost_depleted, q_saturated), three attempts
+  Attempt 1, the measure: the read bench took the boost capacitor's threshold
+  from a replica with its source on the BST line itself. BST swings each
+  operation and 200 nA recharges that replica's gate at about 10 mV/ns, so
+  the threshold read 0.2 to 0.6 V instead of about 1.0 V: ``m_inv_mv`` read
+  high and ``m_dep_mv`` low (-643 mV at tt). Fix: the replica's source sits
+  at VBLP, BST's high level. ``signoff sim signoff/taygeta.toml read --corner
+  tt --samples 0`` then gives m_inv 343, m_sat 85, m_dep -83 mV at tt 1.8 V
+  27 C, and m_dep +34 / +38 / -139 / -206 mV at -40 C 1.62 V, -40 C 1.98 V,
+  85 C 1.62 V, 85 C 1.98 V.
+  The core alone on ideal rails that follow the corner (``benches/blocks/core.sp``,
+  VPSG exactly on its replica target): ``signoff sim signoff/taygeta.toml
+  blk_core --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 --at
+  vdd=1.62,1.98 --at temp=-40,85``: m_inv >= 63 mV, m_sat >= -57 mV (ss_cold
+  85 C 1.62 V), m_dep -302 mV (sf_cold 85 C 1.98 V) and below zero at every
+  1.98 V point. Cause: the inversion margin P = V_SA,boost - V_BST - V_T,bc
+  grows by about 0.25 V from 1.62 V to 1.98 V (SA starts at VDD, BST at VDD/2)
+  and by about 0.15 V from -40 C to 85 C (V_T,bc falls), while the fall of the
+  reference node in a read of 1, which must exceed P, stays at 0.17 to 0.35 V.
+  The stored-0 node falls 0.5 to 1.0 V further than the reference node
+  (ΔV_BL of 130 to 160 mV against an overdrive of about 0.3 V, square law,
+  then depletion), so more transfer drives it below V_PSG - V_T,Q.
+  Attempt 2, sizes (the same 20 points, the variants edited into copies of
+  those run decks): boost capacitor W 3 to 8 um, iqref 10 to 30 uA, Q
+  4.2/1.3, 3/1.8 and 2.3/2.35 um. Each change trades m_sat against m_dep:
+  best pairs (worst over the points) m_sat +55 / m_dep -357 (W 6, 15 uA),
+  -155 / -256 (W 6, 20 uA), -351 / +10 (W 5, 30 uA). None holds both.
+  Attempt 3, BST's level (an ideal rail in the same copies): VDD - 0.8 V,
+  1.5 VDD - 1.6 V and 2 VDD - 2.4 V lower P at 1.98 V; best m_sat +62 /
+  m_dep -67 mV (2 VDD - 2.4 V, W 6, 15 uA), with m_sat then binding at 85 C
+  1.62 V and m_dep at 1.98 V. Open: the window needs the reference node's
+  transfer to grow with VDD while the stored-0 transfer does not (a
+  symmetric read around a reference, as in the letter, where ΔV_BL is 43 mV
+  against the window), or a BST rail that tracks VDD and V_T,bc. The design
+  is left at W 4, 10 uA and BST at VBLP; boost_depleted stays pending.

@@ -3,8 +3,10 @@
 #
 #   make seq-lib    Verilator library of rtl/seq_cosim.sv for ngspice's d_cosim
 #                   (ngspice vlnggen), written to $(SEQ_LIB)
-#   make seq-test   self-checking bench tb/seq_tb.sv under Icarus at two
-#                   parameter sets; prints "failures = N", exits non-zero if N > 0
+#   make seq-bench  self-checking bench tb/seq_tb.sv under Icarus at two
+#                   parameter sets; prints "failures = N" (sign-off judges N), and
+#                   exits non-zero only when a set gave no result
+#   make seq-test   the same, and exits non-zero if N > 0
 #
 # Both need only the tools on PATH (ngspice, verilator, g++, iverilog); they
 # read and write nothing under HOME.
@@ -16,7 +18,7 @@ SEQ_TB      := tb/seq_tb.sv
 # parameter sets of the bench: TAU:SETTLE (the default, and a wide PSG pulse)
 SEQ_TB_SETS ?= 1:100 3:37
 
-.PHONY: seq-lib seq-test
+.PHONY: seq-lib seq-bench seq-test
 
 seq-lib: $(SEQ_LIB)
 
@@ -33,9 +35,9 @@ $(SEQ_LIB): $(SEQ_RTL)
 	@test -f $(SEQ_LIB) || { tail -30 $(SEQ_DIR)/vlnggen.log; echo "seq-lib: $(SEQ_LIB) not built"; exit 1; }
 	@echo "seq-lib: $(SEQ_LIB)"
 
-seq-test: $(SEQ_RTL) $(SEQ_TB)
+seq-bench: $(SEQ_RTL) $(SEQ_TB)
 	@mkdir -p $(SEQ_DIR)
-	@total=0; \
+	@total=0; bad=0; \
 	for set in $(SEQ_TB_SETS); do \
 	  tau=$${set%%:*}; settle=$${set##*:}; \
 	  log=$(SEQ_DIR)/seq_tb_tau$$tau.log; \
@@ -43,12 +45,16 @@ seq-test: $(SEQ_RTL) $(SEQ_TB)
 	       -o $(SEQ_DIR)/seq_tb_tau$$tau $(SEQ_TB) rtl/seq.sv > $$log 2>&1 \
 	     && vvp -n $(SEQ_DIR)/seq_tb_tau$$tau >> $$log 2>&1; then :; fi; \
 	  n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log | tail -1); \
-	  if [ -z "$$n" ]; then n=1; echo "seq_tb TAU=$$tau: no result (see $$log)"; tail -5 $$log; fi; \
+	  if [ -z "$$n" ]; then bad=1; echo "seq_tb TAU=$$tau: no result (see $$log)"; tail -5 $$log; continue; fi; \
 	  grep '^FAIL' $$log | head -20; \
 	  c=$$(sed -n 's/^checks = \([0-9][0-9]*\)$$/\1/p' $$log | tail -1); \
 	  echo "tau$${tau}_checks = $${c:-0}"; \
 	  echo "tau$${tau}_failures = $$n"; \
 	  total=$$((total + n)); \
 	done; \
-	echo "failures = $$total"; \
-	test $$total -eq 0
+	[ $$bad -eq 0 ] || exit 1; \
+	echo "failures = $$total"
+
+seq-test: seq-bench
+	@n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(SEQ_DIR)/seq_tb_tau*.log | awk '{s += $$1} END {print s + 0}'); \
+	test $$n -eq 0 || { echo "seq-test: $$n failures"; exit 1; }

@@ -109,7 +109,8 @@ Two commands, on a machine with the tools below:
 | `make pd`, `make pdstep`, `make pump`, `make offset`, `make retention` | one bench at `CORNER` |
 | `make test` | the README's test command: `signoff run signoff/taygeta.toml`, then pytest on the project's scripts |
 | `make readme` | puts signoff's table of the last `signoff run` above, headed by the command and the commit |
-| `make seq-lib`, `make seq-test` | the sequencer's Verilator library for d_cosim, and its self-checking bench under Icarus |
+| `make core-rows` | the sense core alone on ideal drives and rails (`benches/blocks/core.sp`) at the four supply and temperature points of every corner; fails when one of its rows misses (the planted circuit faults aim at it) |
+| `make seq-lib`, `make seq-test` | the sequencer's Verilator library for d_cosim, and its self-checking bench under Icarus (`make seq-bench` prints its failures without judging them, for sign-off) |
 | `make column-layout`, `make tau-window` | not built yet: they fail with a message |
 
 ## Required tools
