@@ -1,0 +1,60 @@
+# taygeta-sense: the drawn sense core. Included by the top Makefile (paths are
+# relative to the project root, where make runs).
+#
+#   make column-layout    draws the core, signs it off (signoff/core.toml: DRC,
+#                         LVS, extraction and its row on the core alone), then
+#                         re-runs the slice's read at tt, 1.8 V, 27 C, which
+#                         simulates the extracted core once `core` has its
+#                         layout key in signoff/taygeta.toml
+#   make layout-gds       build/layout/core.gds from layout/core.tcl (Magic)
+#   make layout-signoff   signoff run signoff/core.toml
+#   make layout-read      the slice's read at tt, 1.8 V, 27 C
+#   make layout-png       doc/core_layout.png from the GDS (KLayout, batch)
+#
+# layout-gds and layout-png also run with `make -f mk/layout.mk`.
+
+LAYOUT_GDS  := build/layout/core.gds
+LAYOUT_LOG  := build/layout/magic.log
+MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PYTHON_EXE  ?= python3
+
+.PHONY: column-layout layout-gds layout-signoff layout-read layout-png
+
+column-layout: layout-read
+
+# magic reads no input here: a script that stops on an error leaves no new GDS
+layout-gds:
+	@mkdir -p build/layout
+	@rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > $(LAYOUT_LOG) 2>&1
+	@test -s $(LAYOUT_GDS) || { echo "make layout-gds: no GDS, see $(LAYOUT_LOG)" >&2; exit 1; }
+	@echo "wrote $(LAYOUT_GDS)"
+
+layout-signoff: layout-gds
+	@st=0; signoff run signoff/core.toml | tee build/layout/signoff.log || st=$$?; \
+	  tail -n 1 build/layout/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	  { echo "make layout-signoff: the core did not end SIGNOFF PASS or OPEN" >&2; exit 1; }
+
+# as `make read`: exits 0 when the read works (figures given, no bit error); the slice's rows
+# that signoff finds missed at this point are printed (they stand in signoff/pending)
+layout-read: layout-signoff seq-lib
+	@st=0; signoff sim signoff/taygeta.toml read --corner tt --samples 0 --at vdd=1.8 --at temp=27 \
+	  | tee build/layout/read.log || st=$$?; \
+	  [ $$st -le 1 ] || { echo "make layout-read: signoff sim failed ($$st)" >&2; exit $$st; }; \
+	  logs=(build/signoff/taygeta.sim.read/spec/read/*/run.log); \
+	  [ $${#logs[@]} -eq 1 ] && [ -f "$${logs[0]}" ] || { echo "make layout-read: no single run log" >&2; exit 1; }; \
+	  grep -q 'layout' build/layout/read.log && echo "read on the extracted core:" || \
+	    echo "read (core still simulated from its schematic: no layout key in signoff/taygeta.toml):"; \
+	  python3 scripts/figures.py "$${logs[0]}" dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors || exit 1; \
+	  grep -qx 'bit_errors = 0' "$${logs[0]}" || { echo "make layout-read: bit errors" >&2; exit 1; }; \
+	  if [ $$st -ne 0 ]; then echo "make layout-read: the read works; signoff found rows missed at this point:"; \
+	    grep -E '^row .*(missed|not measured)' build/layout/read.log || true; fi
+
+# the committed picture of the drawn core (the GDS itself is never committed)
+layout-png: layout-gds
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; v = lay.LayoutView(); \
+	  v.load_layout("$(LAYOUT_GDS)", True); v.load_layer_props("$(KLAYOUT_LYP)"); \
+	  v.set_config("background-color", "#ffffff"); v.max_hier(); v.zoom_fit(); \
+	  v.save_image("doc/core_layout.png", 520, 1000)'
+	@ls -l doc/core_layout.png
