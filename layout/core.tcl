@@ -40,17 +40,18 @@ proc rect {layer x1 y1 x2 y2} { box [g $x1] [g $y1] [g $x2] [g $y2]; paint $laye
 proc via1 {x y} {
     rect m1 [expr $x-0.13] [expr $y-0.16] [expr $x+0.13] [expr $y+0.16]
     rect via1 [expr $x-0.13] [expr $y-0.13] [expr $x+0.13] [expr $y+0.13]
+    rect m2 [expr $x-0.16] [expr $y-0.14] [expr $x+0.16] [expr $y+0.14]
 }
 proc via2 {x y} {
     rect m3 [expr $x-0.2] [expr $y-0.2] [expr $x+0.2] [expr $y+0.2]
     rect via2 [expr $x-0.14] [expr $y-0.14] [expr $x+0.14] [expr $y+0.14]
+    rect m2 [expr $x-0.185] [expr $y-0.14] [expr $x+0.185] [expr $y+0.14]
 }
 
 load core
 set y 0.0
 set chn 0
 set up {}
-set down {}
 set xmax 0.0
 
 # a track of net (kind g: gates from below, s: s/d and ties from above) in the current channel
@@ -97,30 +98,52 @@ proc drop {net x ytop} {
     via1 $x $ty
 }
 
-# a row of abutted devices {name type w l {left gate right}}, centred on x = xc; the first
-# device's guard ring is tied to the row's body net at its lower left corner
-proc row {body devs {xc 0.0}} {
+# a row of devices {name type w l {left gate right}} centred on x = xc, in groups split by
+# "gap": a group's devices abut, its first guard ring is tied at its lower left corner to
+# vss (nfets) or vdd (pfets, which share one well over the group)
+proc row {devs {xc 0.0}} {
     global y up model doff goff xmax
-    set cells {}
+    set items {}
     set tw -0.1
     set glc 1
     foreach d $devs {
+        if {$d eq "gap"} { lappend items gap; set tw [expr $tw + 2.0]; set glc 1; continue }
         lassign $d name t w l nets
         # neighbours' rings overlap: only the left device contacts the shared side
         set c [magic::gencell_makecell sky130::sky130_fd_pr__$model($t) \
                    w $w l $l nf 1 guard 1 topc 1 botc 0 glc $glc]
         set glc 0
         lassign [cellname list property $c FIXED_BBOX] bx1 by1 bx2 by2
-        lappend cells [list $c [expr $bx2 / 200.0] [expr $by2 / 200.0]]
+        lappend items [list $d $c [expr $bx2 / 200.0] [expr $by2 / 200.0]]
         set tw [expr $tw + $bx2 / 100.0 + 0.1]
     }
+    lappend items gap
     set x [expr $xc - $tw / 2.0]
-    set first 1
+    set x0 {}
     set top $y
+    set gtop $y
     load core
-    foreach d $devs cl $cells {
+    foreach it $items {
+        if {$it eq "gap"} {
+            if {[string match p* $t]} {
+                # one well over the group, no notches between wells of unequal devices
+                set m [expr {$t eq "p" ? 0.475 : 0.265}]
+                rect nwell [expr $x0 - $m] [expr $y - $m] [expr $x - 0.1 + $m] [expr $gtop + $m]
+            }
+            set x [expr $x + 1.9]
+            set x0 {}
+            set gtop $y
+            continue
+        }
+        lassign $it d c hx hy
         lassign $d name t w l nets
-        lassign $cl c hx hy
+        if {$x0 eq ""} {
+            set x0 $x
+            set body [expr {$t eq "n" ? "vss" : "vdd"}]
+            rect viali [expr $x-0.085] [expr $y-0.085] [expr $x+0.085] [expr $y+0.085]
+            rect m1 [expr $x-0.115] [expr $y-0.145] [expr $x+0.115] [expr $y+0.145]
+            drop $body $x $y
+        }
         set cx [expr $x + $hx]
         set cy [expr $y + $hy]
         box 0 0 0 0
@@ -142,19 +165,9 @@ proc row {body devs {xc 0.0}} {
         }
         drop $sn [expr $cx - $sd] $dbot
         drop $dn [expr $cx + $sd] $dbot
-        if {$first} {
-            set first 0
-            rect viali [expr $x-0.085] [expr $y-0.085] [expr $x+0.085] [expr $y+0.085]
-            rect m1 [expr $x-0.115] [expr $y-0.145] [expr $x+0.115] [expr $y+0.145]
-            drop $body $x $y
-        }
         set x [expr $cx + $hx + 0.1]
+        set gtop [expr max($gtop, $cy + $hy)]
         set top [expr max($top, $cy + $hy)]
-    }
-    if {[string match p* $t]} {
-        # one well over the row, no notches between wells of unequal devices
-        set m [expr {$t eq "p" ? 0.475 : 0.265}]
-        rect nwell [expr $xc - $tw/2 - $m] [expr $y - $m] [expr $xc + $tw/2 + $m] [expr $top + $m]
     }
     set xmax [expr max($xmax, abs($xc) + $tw / 2.0)]
     set y $top
@@ -163,55 +176,55 @@ proc row {body devs {xc 0.0}} {
 # critical cell: access device left of bl, storage mim further left over channel 1
 chan {} {sn bl vss}
 set ycs [expr $trk(1/sn/s)]
-row vss [list [list MA n $wa $lhv {sn wl bl}]] -2.0
+row [list [list MA n $wa $lhv {sn wl bl}]] -2.0
 # bitline precharge and equalise
 chan {wl} {vss bl vblp blb}
-row vss [list [list MPB n $wpb $lhv {vblp pre bl}] [list MEQ n $weq $lhv {bl pre blb}] \
+row [list [list MPB n $wpb $lhv {vblp pre bl}] [list MEQ n $weq $lhv {bl pre blb}] \
              [list MPBB n $wpb $lhv {blb pre vblp}]]
 # p-pair in common centroid (a b b a), dummies, head switch halves at the ends; one vdd well
 chan {pre} {vdd bl head blb}
 set wp2 [expr $wp / 2.0]
-row vdd [list [list MPH1 p18 [expr $wph/2] $lph {vdd sapb head}] [list DP1 pl $wp2 $lp {- dum -}] \
+row [list [list MPH1 p18 [expr $wph/2] $lph {vdd sapb head}] [list DP1 pl $wp2 $lp {- dum -}] \
              [list MP1 pl $wp2 $lp {bl blb head}] [list MPB1 pl $wp2 $lp {head bl blb}] \
              [list MPB2 pl $wp2 $lp {blb bl head}] [list MP2 pl $wp2 $lp {head blb bl}] \
              [list DP2 pl $wp2 $lp {- dum -}] [list MPH2 p18 [expr $wph/2] $lph {head sapb vdd}]]
 # column write, mirrored
 chan {sapb vss bl blb} {vss w0 bl blb w1}
-row vss [list [list MWD n $ww $lhv {vss dinb w0}] [list MW n $ww $lhv {w0 we bl}] \
+row [list [list MWD n $ww $lhv {vss dinb w0}] [list MW n $ww $lhv {w0 we bl}] \
              [list MWB n $ww $lhv {blb we w1}] [list MWDB n $ww $lhv {w1 din vss}]]
 # sa/sab precharge and the q_r pair, mirrored
 chan {dinb we din} {vss - sa bl blb sab - vdd}
-row vss [list [list MPS n $wps $lhv {vdd pre sa}] [list MR n $wr $lhv {sa res bl}] \
+row [list [list MPS n $wps $lhv {vdd pre sa}] [list MR n $wr $lhv {sa res bl}] \
              [list MRB n $wr $lhv {blb res sab}] [list MPSB n $wps $lhv {sab pre vdd}]]
 # q pair in common centroid, dummies at the ends
 chan {pre res} {vss - sa bl blb sab}
 set wq2 [expr $wq / 2.0]
-row vss [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {sa psg bl}] \
+row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {sa psg bl}] \
              [list MQB1 n $wq2 $lq {blb psg sab}] [list MQB2 n $wq2 $lq {sab psg blb}] \
              [list MQ2 n $wq2 $lq {bl psg sa}] [list DQ2 n $wq2 $lq {- dum -}]]
 # boost capacitors in common centroid, dummies at the ends
 chan {psg} {vss bst}
 set wbc2 [expr $wbc / 2.0]
-row vss [list [list DB1 n $wbc2 $lbc {- dum -}] [list MBC1 n $wbc2 $lbc {bst sa bst}] \
+row [list [list DB1 n $wbc2 $lbc {- dum -}] [list MBC1 n $wbc2 $lbc {bst sa bst}] \
              [list MBCB1 n $wbc2 $lbc {bst sab bst}] [list MBCB2 n $wbc2 $lbc {bst sab bst}] \
              [list MBC2 n $wbc2 $lbc {bst sa bst}] [list DB2 n $wbc2 $lbc {- dum -}]]
 # n-pair in common centroid, dummies, tail halves at the ends
 chan {sa - sab} {- tail vss - sa - sab}
 set wn2 [expr $wn / 2.0]
-row vss [list [list MNT1 n [expr $wnt/2] $lhv {vss sae tail}] [list DN1 n $wn2 $lhv {- dum -}] \
+row [list [list MNT1 n [expr $wnt/2] $lhv {vss sae tail}] [list DN1 n $wn2 $lhv {- dum -}] \
              [list MN1 n $wn2 $lhv {sa sab tail}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
              [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {tail sab sa}] \
              [list DN2 n $wn2 $lhv {- dum -}] [list MNT2 n [expr $wnt/2] $lhv {tail sae vss}]]
 # nfets of the dummy nor (sa side), the sap and din inverters and the dout nor (sab side)
 chan {sae vdd - sab - sa} {- vss sapb dinb dout doutd}
-row vss [list [list MD4 n $wno $lhv {vss pd doutd}] [list MD3 n $wno $lhv {doutd sa vss}] \
-             [list MNI n $wni $lhv {vss sap sapb}] [list MND n $wnd $lhv {dinb din vss}] \
-             [list MO3 n $wno $lhv {vss sab dout}] [list MO4 n $wno $lhv {dout pd vss}]]
+row [list [list MD4 n $wno $lhv {vss pd doutd}] [list MD3 n $wno $lhv {doutd sa vss}] \
+          [list MNI n $wni $lhv {vss sap sapb}] [list MND n $wnd $lhv {dinb din vss}] \
+          [list MO3 n $wno $lhv {vss sab dout}] [list MO4 n $wno $lhv {dout pd vss}]]
 # their pfets, one vdd well
 chan {sa - vdd pd sap din vss - sab} {vdd ndm doutd sapb dinb no dout}
-row vdd [list [list MD1 p $wo $lhv {vdd pd ndm}] [list MD2 p $wo $lhv {ndm sa doutd}] \
-             [list MPI p $wpi $lhv {vdd sap sapb}] [list MPD p $wpd $lhv {dinb din vdd}] \
-             [list MO2 p $wo $lhv {dout sab no}] [list MO1 p $wo $lhv {no pd vdd}]]
+row [list [list MD1 p $wo $lhv {vdd pd ndm}] [list MD2 p $wo $lhv {ndm sa doutd}] \
+          [list MPI p $wpi $lhv {vdd sap sapb}] [list MPD p $wpd $lhv {dinb din vdd}] \
+          [list MO2 p $wo $lhv {dout sab no}] [list MO1 p $wo $lhv {no pd vdd}]]
 chan {sa - vdd pd sap din vss - sab} {}
 
 # storage capacitor: top plate (met4) on sn through a via stack left of it, bottom plate on vss
@@ -277,7 +290,9 @@ foreach key [array names span] {
         label $net c m2
         port make [expr [lsearch $ports $net] + 1]
     }
-    rect m2 [expr $a-0.3] [expr $ty-0.15] [expr $b+0.3] [expr $ty+0.15]
+    # sa/sab: narrow tracks, less load on the signal nodes
+    set hw [expr {$net eq "sa" || $net eq "sab" ? 0.07 : 0.15}]
+    rect m2 [expr $a-0.3] [expr $ty-$hw] [expr $b+0.3] [expr $ty+$hw]
 }
 # bl and blb: equal length
 set ylo [expr min([tcl::mathfunc::min {*}$vy(bl)], [tcl::mathfunc::min {*}$vy(blb)])]

@@ -44,8 +44,8 @@ layout-read: layout-signoff seq-lib
 	  [ $$st -le 1 ] || { echo "make layout-read: signoff sim failed ($$st)" >&2; exit $$st; }; \
 	  logs=(build/signoff/taygeta.sim.read/spec/read/*/run.log); \
 	  [ $${#logs[@]} -eq 1 ] && [ -f "$${logs[0]}" ] || { echo "make layout-read: no single run log" >&2; exit 1; }; \
-	  grep -q 'layout' build/layout/read.log && echo "read on the extracted core:" || \
-	    echo "read (core still simulated from its schematic: no layout key in signoff/taygeta.toml):"; \
+	  if grep -q '^\* core, extracted' "$$(dirname $${logs[0]})/cells.spice"; then echo "read on the extracted core:"; \
+	  else echo "read (core still simulated from its schematic: no layout key in signoff/taygeta.toml):"; fi; \
 	  python3 scripts/figures.py "$${logs[0]}" dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors || exit 1; \
 	  grep -qx 'bit_errors = 0' "$${logs[0]}" || { echo "make layout-read: bit errors" >&2; exit 1; }; \
 	  if [ $$st -ne 0 ]; then echo "make layout-read: the read works; signoff found rows missed at this point:"; \
@@ -55,6 +55,6 @@ layout-read: layout-signoff seq-lib
 layout-png: layout-gds
 	$(PYTHON_EXE) -c 'import klayout.lay as lay; v = lay.LayoutView(); \
 	  v.load_layout("$(LAYOUT_GDS)", True); v.load_layer_props("$(KLAYOUT_LYP)"); \
-	  v.set_config("background-color", "#ffffff"); v.max_hier(); v.zoom_fit(); \
+	  v.set_config("background-color", "#ffffff"); v.set_config("grid-visible", "false"); v.max_hier(); v.zoom_fit(); \
 	  v.save_image("doc/core_layout.png", 520, 1000)'
 	@ls -l doc/core_layout.png
