@@ -26,7 +26,7 @@ set wo  1.5;  set wno 0.42  ;# nor and dummy nor
 
 # met3 verticals of the nets that span rows: bl and blb neighbours on the axis, sa and sab
 # between rails, then the lines that swing near sa/sab, in mirrored pairs
-array set vx {bl -0.5 blb 0.5 vss {-1.5 1.5} sa -3.0 sab 3.0 vdd {-4.5 4.5} pre {-5.5 5.5}
+array set vx {bl -0.5 blb 0.5 vss {-1.5 1.5} sa -3.0 sab 3.0 vdd {-4.5 4.5} pre -5.5
               din {-6.5 6.5} dinb {-7.5 7.5} pd -8.5 sap 8.5 sapb -9.5 dout 9.5 doutd -10.5}
 set ports {bl blb wl pre res psg bst sae sap we din pd dout vblp vdd vss}
 
@@ -197,7 +197,7 @@ chan {dinb we din} {vss - sa bl blb sab - vdd}
 row [list [list MPS n $wps $lhv {vdd pre sa}] [list MR n $wr $lhv {sa res bl}] \
              [list MRB n $wr $lhv {blb res sab}] [list MPSB n $wps $lhv {sab pre vdd}]]
 # q pair in common centroid, dummies at the ends
-chan {pre res} {vss - sa bl blb sab}
+chan {pre res} {vss - sa bl blb sab vdd}
 set wq2 [expr $wq / 2.0]
 row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {sa psg bl}] \
              [list MQB1 n $wq2 $lq {blb psg sab}] [list MQB2 n $wq2 $lq {sab psg blb}] \
