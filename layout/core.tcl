@@ -178,18 +178,18 @@ chan {} {sn bl vss}
 set ycs [expr $trk(1/sn/s)]
 row [list [list MA n $wa $lhv {sn wl bl}]] -2.0
 # bitline precharge and equalise
-chan {wl} {vss bl vblp blb}
+chan {wl} {vss bl vblp blb vdd}
 row [list [list MPB n $wpb $lhv {vblp pre bl}] [list MEQ n $weq $lhv {bl pre blb}] \
              [list MPBB n $wpb $lhv {blb pre vblp}]]
 # p-pair in common centroid (a b b a), dummies, head switch halves at the ends; one vdd well
-chan {pre} {vdd bl head blb}
+chan {pre} {vss bl head blb vdd}
 set wp2 [expr $wp / 2.0]
 row [list [list MPH1 p18 [expr $wph/2] $lph {vdd sapb head}] [list DP1 pl $wp2 $lp {- dum -}] \
              [list MP1 pl $wp2 $lp {bl blb head}] [list MPB1 pl $wp2 $lp {head bl blb}] \
              [list MPB2 pl $wp2 $lp {blb bl head}] [list MP2 pl $wp2 $lp {head blb bl}] \
              [list DP2 pl $wp2 $lp {- dum -}] [list MPH2 p18 [expr $wph/2] $lph {head sapb vdd}]]
 # column write, mirrored
-chan {sapb vss bl blb} {vss w0 bl blb w1}
+chan {sapb vss bl - blb} {vss w0 bl blb w1}
 row [list [list MWD n $ww $lhv {vss dinb w0}] [list MW n $ww $lhv {w0 we bl}] \
              [list MWB n $ww $lhv {blb we w1}] [list MWDB n $ww $lhv {w1 din vss}]]
 # sa/sab precharge and the q_r pair, mirrored
@@ -197,17 +197,17 @@ chan {dinb we din} {vss - sa bl blb sab - vdd}
 row [list [list MPS n $wps $lhv {vdd pre sa}] [list MR n $wr $lhv {sa res bl}] \
              [list MRB n $wr $lhv {blb res sab}] [list MPSB n $wps $lhv {sab pre vdd}]]
 # q pair in common centroid, dummies at the ends
-chan {pre res} {vss - sa bl blb sab vdd}
+chan {pre res} {vss - sa - bl blb - sab vdd}
 set wq2 [expr $wq / 2.0]
 row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {sa psg bl}] \
              [list MQB1 n $wq2 $lq {blb psg sab}] [list MQB2 n $wq2 $lq {sab psg blb}] \
              [list MQ2 n $wq2 $lq {bl psg sa}] [list DQ2 n $wq2 $lq {- dum -}]]
-# boost capacitors in common centroid, dummies at the ends
+# boost capacitors in common centroid (b a a b), dummies at the ends
 chan {psg} {vss bst}
 set wbc2 [expr $wbc / 2.0]
-row [list [list DB1 n $wbc2 $lbc {- dum -}] [list MBC1 n $wbc2 $lbc {bst sa bst}] \
-             [list MBCB1 n $wbc2 $lbc {bst sab bst}] [list MBCB2 n $wbc2 $lbc {bst sab bst}] \
-             [list MBC2 n $wbc2 $lbc {bst sa bst}] [list DB2 n $wbc2 $lbc {- dum -}]]
+row [list [list DB1 n $wbc2 $lbc {- dum -}] [list MBCB1 n $wbc2 $lbc {bst sab bst}] \
+             [list MBC1 n $wbc2 $lbc {bst sa bst}] [list MBC2 n $wbc2 $lbc {bst sa bst}] \
+             [list MBCB2 n $wbc2 $lbc {bst sab bst}] [list DB2 n $wbc2 $lbc {- dum -}]]
 # n-pair in common centroid, dummies, tail halves at the ends
 chan {sa - sab} {- tail vss - sa - sab}
 set wn2 [expr $wn / 2.0]
@@ -215,17 +215,18 @@ row [list [list MNT1 n [expr $wnt/2] $lhv {vss sae tail}] [list DN1 n $wn2 $lhv 
              [list MN1 n $wn2 $lhv {sa sab tail}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
              [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {tail sab sa}] \
              [list DN2 n $wn2 $lhv {- dum -}] [list MNT2 n [expr $wnt/2] $lhv {tail sae vss}]]
-# nfets of the dummy nor (sa side), the sap and din inverters and the dout nor (sab side)
+# nfets: the sap inverter, the dummy nor (sa side) and the dout nor (sab side) back to back,
+# the din inverter; so that sa and sab have the same neighbours
 chan {sae vdd - sab - sa} {- vss sapb dinb dout doutd}
-row [list [list MD4 n $wno $lhv {vss pd doutd}] [list MD3 n $wno $lhv {doutd sa vss}] \
-          [list MNI n $wni $lhv {vss sap sapb}] [list MND n $wnd $lhv {dinb din vss}] \
-          [list MO3 n $wno $lhv {vss sab dout}] [list MO4 n $wno $lhv {dout pd vss}]]
-# their pfets, one vdd well
-chan {sa - vdd pd sap din vss - sab} {vdd ndm doutd sapb dinb no dout}
-row [list [list MD1 p $wo $lhv {vdd pd ndm}] [list MD2 p $wo $lhv {ndm sa doutd}] \
-          [list MPI p $wpi $lhv {vdd sap sapb}] [list MPD p $wpd $lhv {dinb din vdd}] \
-          [list MO2 p $wo $lhv {dout sab no}] [list MO1 p $wo $lhv {no pd vdd}]]
-chan {sa - vdd pd sap din vss - sab} {}
+row [list [list MNI n $wni $lhv {sapb sap vss}] [list MD4 n $wno $lhv {vss pd doutd}] \
+          [list MD3 n $wno $lhv {doutd sa vss}] [list MO3 n $wno $lhv {vss sab dout}] \
+          [list MO4 n $wno $lhv {dout pd vss}] [list MND n $wnd $lhv {vss din dinb}]]
+# their pfets in the same order, one vdd well
+chan {sa - vdd pd din sap vss - sab} {vdd ndm doutd sapb dinb no dout}
+row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm}] \
+          [list MD2 p $wo $lhv {ndm sa doutd}] [list MO2 p $wo $lhv {dout sab no}] \
+          [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
+chan {sa - vdd pd din sap vss - sab} {}
 
 # storage capacitor: top plate (met4) on sn through a via stack left of it, bottom plate on vss
 set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cs l $cs]
@@ -260,11 +261,11 @@ foreach key [array names trk] {
         set span($key) [list [tcl::mathfunc::min {*}$ext($ch)] [tcl::mathfunc::max {*}$ext($ch)]]
     }
 }
-# the tracks of a mirrored pair run the same length, so that each sees the same loads
+# bl and blb tracks run the same length, so that each sees the same loads (sa and sab balance
+# over the rows: the q pair has sa outside, the boost capacitors sab)
 foreach key [array names span] {
     lassign [split $key /] ch net kind
-    set mate [string map {sab sa blb bl} $net]
-    if {$mate eq $net} { set mate [string map {sa sab bl blb} $net] }
+    set mate [string map {bl blb blb bl} $net]
     if {[info exists span($ch/$mate/$kind)] && $mate ne $net} {
         set m 0.0
         foreach v [concat $span($key) $span($ch/$mate/$kind)] { set m [expr max($m, abs($v))] }
