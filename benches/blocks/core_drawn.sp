@@ -19,9 +19,10 @@ VPSG psg 0 PULSE(0 {vpsg} 20n {tr} {tr} {4n-tr} 36n)
 VSAE sae 0 PULSE(0 {vdd} 24.75n {tr} {tr} {15.25n-tr} 36n)
 VRES res 0 PULSE(0 {vres} 28n {tr} {tr} {12n-tr} 36n)
 VSAP sap 0 PULSE(0 {vdd} 28n {tr} {tr} {12n-tr} 36n)
-* WE from c4 to the end of c7 in ops 0 and 2; DIN 1 then 0
+* WE from c4 to the end of c7 in ops 0 and 2; DIN 1, then 0 from the idle period after op 0
+* (PRE high): a DIN edge after PRE falls would couple into the floating SA nodes
 VWE we 0 PWL(0 0 24n 0 24.15n {vdd} 40n {vdd} 40.15n 0 96n 0 96.15n {vdd} 112n {vdd} 112.15n 0)
-VDIN din 0 PWL(0 {vdd} 44n {vdd} 44.15n 0)
+VDIN din 0 PWL(0 {vdd} 42n {vdd} 42.15n 0)
 XCORE bl blb wl pre res psg bst sae sap we din pd dout vblp vdd vss core
 CBL bl 0 120f
 CBLB blb 0 120f
