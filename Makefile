@@ -18,11 +18,12 @@ READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_erro
 all: read
 
 include mk/seq.mk
+include mk/layout.mk
 
 # the corner's own supply and temperature only; the figures come from that run's log. it exits 0
 # when the read works (the run gave its figures and no bit error); rows that signoff finds
 # missed at this point are printed, and are on signoff/pending
-read: seq-lib
+read: seq-lib layout-gds
 	@mkdir -p build
 	@st=0; signoff sim $(CONFIG) read --corner $(CORNER) --samples 0 \
 	  $$($(PYTHON) scripts/corner_point.py $(LIMITS) $(CORNER)) | tee build/read.$(CORNER).log || st=$$?; \
@@ -37,7 +38,7 @@ read: seq-lib
 
 # every process corner at both supply and both temperature ends; the read's figures at each point
 # (signoff's verdicts on the rows are in the log; print-runs fails where a run gave no figures)
-corners: seq-lib
+corners: seq-lib layout-gds
 	@mkdir -p build
 	@st=0; signoff sim $(CONFIG) read --corner $(CORNERS) $(POINTS) --samples 0 \
 	  | tee build/corners.log || st=$$?; [ $$st -le 1 ] || exit $$st
@@ -45,7 +46,7 @@ corners: seq-lib
 
 # the same with mismatch drawn from seed SEED (two samples, signoff's least), through the
 # project's read_mismatch row
-mismatch: seq-lib
+mismatch: seq-lib layout-gds
 	@mkdir -p build
 	@st=0; signoff sim $(CONFIG) read --corner $(CORNERS) $(POINTS) --samples 2 --seed $(SEED) \
 	  | tee build/mismatch.$(SEED).log || st=$$?; [ $$st -le 1 ] || exit $$st
@@ -57,29 +58,27 @@ print-runs:
 	  $(PYTHON) scripts/figures.py "$$log" $(FIGS) || bad=1; \
 	done; exit $$bad
 
-wake pd pdstep: seq-lib
+wake pd pdstep: seq-lib layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-pump offset retention:
+pump offset retention: layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the sense core alone at the four supply and temperature points of every corner; fails when one of its rows (core_read,
 # core_boost, core_restore) misses. the planted circuit faults aim at it
-core-rows:
+core-rows: layout-gds
 	signoff sim $(CONFIG) blk_core --corner $(CORNERS) $(POINTS) --samples 0
-
-column-layout:
-	@echo "make column-layout: the drawn sense core (layout/core.tcl) is not built yet; see signoff/pending." >&2
-	@exit 1
 
 tau-window:
 	@echo "make tau-window: the column model and its tau-window sweep are not built yet; see signoff/pending." >&2
 	@exit 1
 
-# the README's test command: the whole sign-off, then the project's own scripts' tests
-test: signoff pytest
+# the README's test command: the whole sign-off of the slice and of the drawn core, then the
+# project's own scripts' tests
+test: signoff layout-signoff pytest
 
-signoff: seq-lib
+# the slice simulates the extracted core (signoff/taygeta.toml gives core its layout)
+signoff: seq-lib layout-gds
 	@mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \

@@ -41,8 +41,9 @@ Vdin din 0 0
 
 Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
 + sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c din dout vpp_ok
-+ vdd 0 column
+Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
++ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
+Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
 
 * ---- latches at their power-down state for the operating point
 .ic v(xcol.xpump.m)=0 v(xcol.xpump.mb)={vdd} v(xcol.xpump.yh)=0
@@ -50,9 +51,9 @@ Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_
 
 .options method=gear
 .save v(vdd) i(vdd) i(vclk) i(vpd) v(pd_int) v(gclk) v(pump_en) v(gen_en) v(pre_c) v(wl_c)
-+ v(xcol.wl) v(xcol.pre) v(xcol.psg) v(xcol.sae) v(xcol.bst) v(xcol.res) v(xcol.sap) v(dout)
++ v(wl) v(pre) v(psg) v(sae) v(bst) v(res) v(sap) v(dout)
 + v(xcol.xpump.m) v(xcol.xpump.yh) v(xcol.xdwl.y) v(xcol.xdpre.y) v(xcol.xdpsg.y)
-+ v(xcol.vpp) v(xcol.vblp) v(xcol.vpsg)
++ v(xcol.vpp) v(vblp) v(xcol.vpsg)
 
 .control
 set num_threads=1
@@ -72,7 +73,7 @@ if pdi < vh
 end
 * every one of these must be low through the whole window
 let nlow = 0
-foreach nd gclk pump_en gen_en pre_c wl_c xcol.wl xcol.pre xcol.psg xcol.sae xcol.bst xcol.res xcol.sap dout xcol.xpump.m xcol.xpump.yh xcol.xdwl.y xcol.xdpre.y xcol.xdpsg.y
+foreach nd gclk pump_en gen_en pre_c wl_c wl pre psg sae bst res sap dout xcol.xpump.m xcol.xpump.yh xcol.xdwl.y xcol.xdpre.y xcol.xdpsg.y
   let vmx = -1
   meas tran vmx max v($nd) from=1u to=2u
   if ( vmx < -0.5 ) | ( vmx > 0.1*vd )
@@ -105,7 +106,7 @@ let vppv = -1
 let vblpv = -1
 let vpsgv = -1
 meas tran vppv find v(xcol.vpp) at=2u
-meas tran vblpv find v(xcol.vblp) at=2u
+meas tran vblpv find v(vblp) at=2u
 meas tran vpsgv find v(xcol.vpsg) at=2u
 if nfail > 0
   echo "pd: $&nfail measure(s) or check(s) failed"

@@ -74,15 +74,16 @@ Bpd pd 0 v = max(v(pdi), v(p0)*(abs({pdstep}-0)<0.5) + v(p1)*(abs({pdstep}-1)<0.
 
 Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
 + sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c din dout vpp_ok
-+ vdd 0 column
+Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
++ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
+Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
 
-.ic v(xcol.vpp)={vdd+2.3} v(xcol.vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
-+ v(xcol.xcore.xcell.sn)=0
+.ic v(xcol.vpp)={vdd+2.3} v(vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
++ v(xcore.xcell.sn)=0
 
 .options method=gear
-.save v(vdd) v(pd) v(pd_int) v(pre_c) v(wl_c) v(dout_q) v(xcol.wl) v(xcol.pre) v(xcol.psg)
-+ v(xcol.bst) v(xcol.res) v(xcol.sae) v(xcol.sap) v(xcol.xcore.xcell.sn)
+.save v(vdd) v(pd) v(pd_int) v(pre_c) v(wl_c) v(dout_q) v(wl) v(pre) v(psg)
++ v(bst) v(res) v(sae) v(sap) v(xcore.xcell.sn)
 
 .control
 set num_threads=1
@@ -127,7 +128,7 @@ else
     echo "pdstep: the run ended too soon after power-down entry"
     quit 1
   end
-  foreach nd xcol.wl xcol.pre xcol.psg xcol.bst xcol.res xcol.sae xcol.sap
+  foreach nd wl pre psg bst res sae sap
     let vmx = -1
     meas tran vmx max v($nd) from=$&tw0 to=$&tend
     if ( vmx < -0.5 ) | ( vmx > 0.1*vd )
@@ -137,7 +138,7 @@ else
   end
   let tsn = tpd + 40e-9
   let vsn = -1
-  meas tran vsn find v(xcol.xcore.xcell.sn) at=$&tsn
+  meas tran vsn find v(xcore.xcell.sn) at=$&tsn
   if vsn < 0
     echo "pdstep: storage node not measured"
     quit 1
@@ -147,7 +148,7 @@ end
 * no wordline rise after the read's
 let nwl = 0
 let twl3 = -1
-meas tran twl3 when v(xcol.wl)=$&vh rise=3
+meas tran twl3 when v(wl)=$&vh rise=3
 if twl3 > 0
   echo "pdstep: a wordline pulse followed the read"
   let nerr = nerr + 1

@@ -3,8 +3,8 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 * (benches/seq.inc; make seq-lib first), clk 250 mhz. vpp, vblp and vpsg start at their
 * regulated levels, since wake covers the start from zero; the sequencer still runs its wake
 * order. req stays high until the pattern ends, so operations follow one another as rdy allows
-* (one every 36 ns): op 0 write 1, ops 1 and 2 read, op 3 write 0, ops 4 and 5 read. two reads
-* after each write, so a checked read also rests on the restore of the read before it. the
+* (one every 36 ns): op 0 write 1, ops 1 and 2 read, op 3 write 0, ops 4 to 9 read. two reads or
+* more after each write, so a checked read also rests on the restore of the read before it. the
 * lumped rows hold the data that opposes a read of 1 on bl. the run stops 40 ns after req has
 * fallen (the pattern is over), or at 2.5 us.
 *
@@ -19,7 +19,11 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 *   v1_loss_mv        vdd less the storage node 1 ns after wl has fallen, after the write of 1
 *   v1_restore_mv     the same after each read of 1; v0_restore_mv: the highest storage node
 *                     after each read of 0; v0_write_mv after the write of 0
-*   energy_pj         all vdd charge over the four reads, times vdd, over four
+*   energy_pj         vdd charge times vdd, per operation, over the back-to-back reads of ops 4
+*                     to 9 between the first and the last time vpp rises through the middle of
+*                     its ripple there: a whole number of pump cycles, vpp at the same level at
+*                     both ends, so the pump's refill is counted wherever it falls
+*   energy_ops        the operations that span holds
 *   bst_c1_mv         |vdd/2 - bst| at the end of c1 (bst on its level within c1)
 *   vsa_boost_v       the boosted sa level as psg rises; sa_boost_mv: that level less vdd
 *   vblp_err_mv       |vblp - vdd/2| as each operation starts
@@ -46,7 +50,7 @@ Vpd  pd  0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
 * the pattern: a one-hot chain stepped by each rise of pre (the wake, then the end of each
 * operation); we and din change only then, between operations. state k holds operation
-* k-1's we and din; state 7 drops req. 100 ps on every bridge
+* k-1's we and din; state 11 drops req. 100 ps on every bridge
 apre [pre_c] [pre_d] pat_adc
 as0 s_in pre_d NULL NULL s0 NULL pat_ff1
 as1 s0 pre_d NULL NULL s1 NULL pat_ff0
@@ -56,10 +60,14 @@ as4 s3 pre_d NULL NULL s4 NULL pat_ff0
 as5 s4 pre_d NULL NULL s5 NULL pat_ff0
 as6 s5 pre_d NULL NULL s6 NULL pat_ff0
 as7 s6 pre_d NULL NULL s7 NULL pat_ff0
+as8 s7 pre_d NULL NULL s8 NULL pat_ff0
+as9 s8 pre_d NULL NULL s9 NULL pat_ff0
+as10 s9 pre_d NULL NULL s10 NULL pat_ff0
+as11 s10 pre_d NULL NULL s11 NULL pat_ff0
 azero s_in pat_zero
 awe [s1 s4] we_d pat_or
 adin [s1 s2 s3] din_d pat_or
-areq s7 req_d pat_inv
+areq s11 req_d pat_inv
 aend req_d end_d pat_late
 apat [we_d din_d req_d end_d] [we din req run] pat_dac
 .model pat_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
@@ -73,14 +81,15 @@ apat [we_d din_d req_d end_d] [we din req run] pat_dac
 
 Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
 + sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c din dout vpp_ok
-+ vdd 0 column
+Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
++ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
+Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
 
 * replicas at the slice's nodes, through ideal buffers. boost capacitor (w=4 l=2): its inversion
 * threshold with source and drain at bst's high level, which is vblp through the bst driver
 * (bst_level holds bst within 20 mv of it). a replica on bst itself cannot follow: bst swings
 * each operation and 200 na recharges the replica's gate at ~10 mv/ns, so it read 0.2 to 0.6 v
-Eblp blpc 0 xcol.vblp 0 1
+Eblp blpc 0 vblp 0 1
 Ibc 0 gbc {100n*4/2}
 Xbc gbc gbc blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 * q (w=4.2 l=1.3), source at vblp: its threshold, and its v_gs at iqref (the vpsg target)
@@ -92,13 +101,13 @@ Xqr gqr gqr blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 Iat vdd gat {100n*0.42/0.5}
 Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 
-.ic v(xcol.vpp)={vdd+2.0} v(xcol.vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
-+ v(xcol.xcore.xcell.sn)=0
+.ic v(xcol.vpp)={vdd+2.0} v(vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
++ v(xcore.xcell.sn)=0
 
 .options method=gear
 .save v(vdd) i(vdd) v(req) v(run) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q)
-+ v(xcol.bl) v(xcol.blb) v(xcol.xcore.sa) v(xcol.xcore.sab) v(xcol.bst) v(xcol.psg) v(xcol.sae)
-+ v(xcol.wl) v(xcol.vpp) v(xcol.vblp) v(xcol.vpsg) v(xcol.xcore.xcell.sn)
++ v(bl) v(blb) v(xcore.sa) v(xcore.sab) v(bst) v(psg) v(sae)
++ v(wl) v(xcol.vpp) v(vblp) v(xcol.vpsg) v(xcore.xcell.sn)
 + v(gbc) v(gqt) v(gqr) v(blpc) v(gat)
 
 .control
@@ -111,22 +120,22 @@ let vd = v(vdd)[0]
 let vh = vd/2
 let tk = 36e-9
 let tend = time[length(time) - 1]
-let dbl = v(xcol.bl) - v(xcol.blb)
-let dsa = v(xcol.xcore.sa) - v(xcol.xcore.sab)
+let dbl = v(bl) - v(blb)
+let dsa = v(xcore.sa) - v(xcore.sab)
 let vtbc = v(gbc) - v(blpc)
 let vtq = v(gqt) - v(blpc)
-let minsa = (v(xcol.xcore.sa) + v(xcol.xcore.sab) - abs(v(xcol.xcore.sa) - v(xcol.xcore.sab)))/2
+let minsa = (v(xcore.sa) + v(xcore.sab) - abs(v(xcore.sa) - v(xcore.sab)))/2
 let vtgt = v(gqr)
-let ninv = minsa - v(xcol.bst) - vtbc
-let nsat = minsa - v(xcol.psg) + vtq
+let ninv = minsa - v(bst) - vtbc
+let nsat = minsa - v(psg) + vtq
 let nhead = v(xcol.vpp) - v(gat)
 
 * the operations: pre falls on the first edge of each; an operation lasts 32 ns and the next
 * starts one idle period (4 ns) after it ends
-let tstart = vector(7)
+let tstart = vector(11)
 let seqerr = 0
 let nop = 0
-foreach k 1 2 3 4 5 6
+foreach k 1 2 3 4 5 6 7 8 9 10
   let tsk = -1
   let tek = -1
   meas tran tsk when v(pre_c)=$&vh fall=$k
@@ -154,11 +163,11 @@ if tstart[1] < 0
   quit 1
 end
 let vblperr = 0
-foreach k 1 2 3 4 5 6
+foreach k 1 2 3 4 5 6 7 8 9 10
   let t0 = tstart[$k]
   if t0 > 0
     let vb = -1
-    meas tran vb find v(xcol.vblp) at=$&t0
+    meas tran vb find v(vblp) at=$&t0
     if vb < 0
       let nfail = nfail + 1
     end
@@ -168,7 +177,7 @@ foreach k 1 2 3 4 5 6
   end
 end
 
-* the reads: ops 1 and 2 hold a 1, ops 4 and 5 a 0
+* the reads: ops 1 and 2 hold a 1, ops 4 to 9 a 0
 let berr = 0
 let dvsa1 = 1e4
 let dvsa0 = 1e4
@@ -178,14 +187,13 @@ let tacc = 0
 let vboost = 1e4
 let droop = 0
 let gap = 1e4
-let ereads = 0
 let nread = 0
 let minv = 1e4
 let msat = 1e4
 let mdep = 1e4
 let bstc1 = -1e4
 let vpsgerr = 0
-foreach k 1 2 4 5
+foreach k 1 2 4 5 6 7 8 9
   let t0 = tstart[$k + 1]
   let bit = 1
   let s = 1
@@ -211,12 +219,12 @@ foreach k 1 2 4 5
       echo "read: op $k has no wl or psg command"
       let nfail = nfail + 1
     else
-      meas tran tpsgf when v(xcol.psg)=$&vh fall=1 td=$&tpsg
-      meas tran tsae when v(xcol.sae)=$&vh rise=1 td=$&tpsg
+      meas tran tpsgf when v(psg)=$&vh fall=1 td=$&tpsg
+      meas tran tsae when v(sae)=$&vh rise=1 td=$&tpsg
       if bit = 1
         meas tran tdo when v(dout)=$&vh rise=1 td=$&twl
       else
-        meas tran tdo when v(xcol.xcore.sa)=$&vh fall=1 td=$&twl
+        meas tran tdo when v(xcore.sa)=$&vh fall=1 td=$&twl
       end
       if ( tpsgf < 0 ) | ( tsae < 0 )
         echo "read: op $k has no psg fall or sae edge"
@@ -236,12 +244,12 @@ foreach k 1 2 4 5
         let vtgtk = -1
         meas tran dsak find dsa at=$&tsae
         meas tran dblk find dbl at=$&tpsg
-        meas tran vsak find v(xcol.xcore.sa) at=$&tpsg
+        meas tran vsak find v(xcore.sa) at=$&tpsg
         meas tran vpsg0 find v(xcol.vpsg) at=$&tpsg
         meas tran vtgtk find vtgt at=$&tpsg
         meas tran vpsgm min v(xcol.vpsg) from=$&tpsg to=$&tpsgf
         let tc1 = t0 + 2*4e-9 - 0.1e-9
-        meas tran vbst1 find v(xcol.bst) at=$&tc1
+        meas tran vbst1 find v(bst) at=$&tc1
         if ( abs(dsak) > 1e3 ) | ( abs(dblk) > 1e3 ) | ( vsak < 0 ) | ( vpsg0 < 0 ) | ( vpsgm < 0 ) | ( vbst1 < -0.5 ) | ( vtgtk < 0 )
           echo "read: op $k: a level measure failed"
           let nfail = nfail + 1
@@ -254,10 +262,10 @@ foreach k 1 2 4 5
         let md = -1e4
         let tsat0 = -1
         let v90 = 0.9*vpsg0
-        meas tran tsat0 when v(xcol.psg)=$&v90 rise=1 td=$&tpsg
+        meas tran tsat0 when v(psg)=$&v90 rise=1 td=$&tpsg
         let tdep = -1
         let v95 = vpsg0 - 0.05
-        meas tran tdep when v(xcol.psg)=$&v95 fall=1 td=$&tsat0
+        meas tran tdep when v(psg)=$&v95 fall=1 td=$&tsat0
         meas tran mi find ninv at=$&tpsg
         if ( tsat0 > 0 ) & ( tdep > tsat0 )
           meas tran ms min nsat from=$&tsat0 to=$&tdep
@@ -324,13 +332,6 @@ foreach k 1 2 4 5
         if abs(vpsg0 - vtgtk)*1e3 > vpsgerr
           let vpsgerr = abs(vpsg0 - vtgtk)*1e3
         end
-        let te = t0 + tk
-        let qread = 1
-        meas tran qread integ i(vdd) from=$&t0 to=$&te
-        if qread > 0
-          let nfail = nfail + 1
-        end
-        let ereads = ereads - qread*vd
       end
     end
   end
@@ -341,18 +342,18 @@ let v1loss = 0
 let v1rest = 0
 let v0write = -1e4
 let v0rest = -1e4
-foreach k 0 1 2 3 4 5
+foreach k 0 1 2 3 4 5 6 7 8 9
   let t0 = tstart[$k + 1]
   if ( t0 > 0 ) & ( t0 + tk < tend )
     let twf = -1
-    meas tran twf when v(xcol.wl)=$&vh fall=1 td=$&t0
+    meas tran twf when v(wl)=$&vh fall=1 td=$&t0
     if twf < 0
       echo "read: op $k: the wordline never fell"
       let nfail = nfail + 1
     else
       let tsn = twf + 1e-9
       let vsn = -1
-      meas tran vsn find v(xcol.xcore.xcell.sn) at=$&tsn
+      meas tran vsn find v(xcore.xcell.sn) at=$&tsn
       let l1 = (vd - vsn)*1e3
       let l0 = vsn*1e3
       if $k = 0
@@ -381,17 +382,42 @@ if nop > 0
   let vhead = vhead*1e3
 end
 
+* energy: ops 4 to 9, between the first and the last rise of vpp through the middle of its ripple
+let energy = -1
+let eops = -1
+let ta = tstart[5]
+let tb = tstart[10] + tk
+if ( ta > 0 ) & ( tstart[10] > 0 ) & ( tb < tend )
+  let vpmax = -1
+  let vpmin = -1
+  meas tran vpmax max v(xcol.vpp) from=$&ta to=$&tb
+  meas tran vpmin min v(xcol.vpp) from=$&ta to=$&tb
+  let vmid = (vpmax + vpmin)/2
+  let te1 = -1
+  let te2 = -1
+  meas tran te1 when v(xcol.vpp)=$&vmid rise=1 from=$&ta to=$&tb
+  meas tran te2 when v(xcol.vpp)=$&vmid rise=last from=$&ta to=$&tb
+  if ( vpmin > 0 ) & ( te1 > 0 ) & ( te2 > te1 + 2*tk )
+    let qe = 1
+    meas tran qe integ i(vdd) from=$&te1 to=$&te2
+    if qe < 0
+      let eops = (te2 - te1)/tk
+      let energy = -qe*vd/eops*1e12
+    end
+  end
+end
+
 if nfail > 0
   echo "read: $&nfail measure(s) failed"
   quit 1
 end
 let bit_errors = berr
-let energy = 0
-if nread = 4
-  let energy = ereads/4*1e12
+* a missing energy_pj fails its row; the other figures stand
+if energy > 0
   echo "energy_pj = $&energy"
+  echo "energy_ops = $&eops"
 else
-  echo "read: energy not taken: only $&nread reads ran"
+  echo "read: energy not taken: ops 4 to 9 did not all run, or vpp did not cycle twice over them"
 end
 let sab = (vboost - vd)*1e3
 echo "nreads = $&nread"

@@ -72,22 +72,23 @@ apat [we_d din_d req_d] [we din req] pat_dac
 
 Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
 + sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c din dout vpp_ok
-+ vdd 0 column
+Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
++ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
+Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
 
 * replica of q (w=4.2 l=1.3) at iqref, source at vblp through an ideal buffer: the vpsg target
-Eblp blpc 0 xcol.vblp 0 1
+Eblp blpc 0 vblp 0 1
 Iqr 0 gqr {iqref}
 Xqr gqr gqr blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 
 * ---- the start from power-down with the internal rails leaked to 0 V
-.ic v(xcol.vpp)=0 v(xcol.vblp)=0 v(xcol.vpsg)=0 v(xcol.xpump.s1)=0
-+ v(xcol.bl)=0 v(xcol.blb)=0 v(xcol.xcore.sa)=0 v(xcol.xcore.sab)=0
-+ v(xcol.xcore.xcell.sn)=0
+.ic v(xcol.vpp)=0 v(vblp)=0 v(xcol.vpsg)=0 v(xcol.xpump.s1)=0
++ v(bl)=0 v(blb)=0 v(xcore.sa)=0 v(xcore.sab)=0
++ v(xcore.xcell.sn)=0
 
 .options method=gear
 .save v(vdd) v(pd) v(req) v(pre_c) v(wl_c) v(dout) v(dout_q) v(rdy) v(vpp_ok) v(gen_en)
-+ v(gen_fast) v(xcol.wl) v(xcol.vpp) v(xcol.vblp) v(xcol.vpsg) v(xcol.xcore.xcell.sn) v(psg_c) v(gqr)
++ v(gen_fast) v(wl) v(xcol.vpp) v(vblp) v(xcol.vpsg) v(xcore.xcell.sn) v(psg_c) v(gqr)
 
 .control
 set num_threads=1
@@ -151,19 +152,19 @@ let vppv = -1
 let vblpv = -1
 let vpsgv = -1
 meas tran vppv find v(xcol.vpp) at=$&tw
-meas tran vblpv find v(xcol.vblp) at=$&tw
+meas tran vblpv find v(vblp) at=$&tw
 meas tran vpsgv find v(xcol.vpsg) at=$&tw
 
 * the written 1 on the storage node, 1 ns after the write's wordline has fallen
 let twf = -1
-meas tran twf when v(xcol.wl)=$&vh fall=1 td=$&tw
+meas tran twf when v(wl)=$&vh fall=1 td=$&tw
 if twf < 0
   echo "wake: the write's wordline never fell"
   quit 1
 end
 let tsn = twf + 1e-9
 let v1w = -1
-meas tran v1w find v(xcol.xcore.xcell.sn) at=$&tsn
+meas tran v1w find v(xcore.xcell.sn) at=$&tsn
 
 * ---- the read: DOUT rising after its wordline command, DOUT_Q after c5
 let berr = 0

@@ -1,12 +1,12 @@
-* column: the slice top, included by the benches (its leaf blocks are listed in signoff/).
-* one column of 128 rows on a folded bitline pair with the blocks that serve it. the critical
-* cell (the row farthest from the sense amplifier) is the one inside core; the other 127 rows
-* are lumped: access devices off with m, their drain junctions and leakage, storage nodes at
-* the data that works against reading a 1 on bl (bl's rows hold 0, blb's rows hold 1).
-* once the core is drawn, only the bitline length that it holds leaves the wire loads below:
-* the rest of the 128-row wire is counted nowhere else (second review, case 2).
+* column: the slice around the sense core, included by the benches (its leaf blocks are listed
+* in signoff/). one column of 128 rows on a folded bitline pair with the blocks that serve it.
+* the decks place core (the critical cell, the row farthest from the sense amplifier, with the
+* bctp and the latch) on the nets given here, so that once it is drawn its extracted netlist
+* stands in and its inner nets stay reachable; the other 127 rows are lumped: access devices
+* off with m, their drain junctions and leakage, storage nodes at the data that works against
+* reading a 1 on bl (bl's rows hold 0, blb's rows hold 1).
 .subckt column gclk pd pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c
-+ din dout vpp_ok vdd vss
++ vpp_ok bl blb wl pre res psg bst sae sap we vblp vdd vss
 
 Xpump gclk pump_en vpp vpp_ok vdd vss pump
 Xgen  gen_en gen_fast vblp vpsg vpp vdd vss vgen
@@ -25,16 +25,15 @@ XdSAP sap_c pd sap vdd  vdd vss coldrv
 XdWE  we_c  pd we  vdd  vdd vss coldrv
 XdSAE sae_c psg pd sae vdd vss saegate
 
-Xcore bl blb wl pre res psg bst sae sap we din pd dout vblp vdd vss core
-
 * the other 127 rows: 63 more on bl, 64 on blb, access devices as in cell1t1c with their
 * gates on unselected wordlines (vss)
 XrBL  bl  vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=63
 XrBLB blb vss vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 
 * bitline wire (estimate): 128 rows at a 4 um pitch, 512 um of metal 2 on each line at
-* ~0.17 ff/um to ground and ~0.02 ff/um to its folded neighbour
-CwBL  bl  vss 85f
-CwBLB blb vss 85f
-CwBB  bl  blb 10f
+* ~0.17 ff/um to ground and ~0.02 ff/um to its folded neighbour, less the 42.5 um that the
+* drawn core holds (its extraction adds that part): 469.5 um (second review, case 2)
+CwBL  bl  vss 77.8f
+CwBLB blb vss 77.8f
+CwBB  bl  blb 9.15f
 .ends column

@@ -3,12 +3,11 @@
 #
 #   make column-layout    draws the core, signs it off (signoff/core.toml: DRC,
 #                         LVS, extraction and its row on the core alone), then
-#                         re-runs the slice's read at tt, 1.8 V, 27 C, which
-#                         simulates the extracted core once `core` has its
-#                         layout key in signoff/taygeta.toml
+#                         re-runs the slice's read at tt, 1.8 V, 27 C on the
+#                         extracted core
 #   make layout-gds       build/layout/core.gds from layout/core.tcl (Magic)
 #   make layout-signoff   signoff run signoff/core.toml
-#   make layout-read      the slice's read at tt, 1.8 V, 27 C
+#   make layout-read      the slice's read at tt (make read; needs the top Makefile)
 #   make layout-png       doc/core_layout.png from the GDS (KLayout, batch)
 #
 # layout-gds and layout-png also run with `make -f mk/layout.mk`.
@@ -36,20 +35,10 @@ layout-signoff: layout-gds
 	  tail -n 1 build/layout/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make layout-signoff: the core did not end SIGNOFF PASS or OPEN" >&2; exit 1; }
 
-# as `make read`: exits 0 when the read works (figures given, no bit error); the slice's rows
-# that signoff finds missed at this point are printed (they stand in signoff/pending)
-layout-read: layout-signoff seq-lib
-	@st=0; signoff sim signoff/taygeta.toml read --corner tt --samples 0 --at vdd=1.8 --at temp=27 \
-	  | tee build/layout/read.log || st=$$?; \
-	  [ $$st -le 1 ] || { echo "make layout-read: signoff sim failed ($$st)" >&2; exit $$st; }; \
-	  logs=(build/signoff/taygeta.sim.read/spec/read/*/run.log); \
-	  [ $${#logs[@]} -eq 1 ] && [ -f "$${logs[0]}" ] || { echo "make layout-read: no single run log" >&2; exit 1; }; \
-	  if grep -q '^\* core, extracted' "$$(dirname $${logs[0]})/cells.spice"; then echo "read on the extracted core:"; \
-	  else echo "read (core still simulated from its schematic: no layout key in signoff/taygeta.toml):"; fi; \
-	  python3 scripts/figures.py "$${logs[0]}" dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors || exit 1; \
-	  grep -qx 'bit_errors = 0' "$${logs[0]}" || { echo "make layout-read: bit errors" >&2; exit 1; }; \
-	  if [ $$st -ne 0 ]; then echo "make layout-read: the read works; signoff found rows missed at this point:"; \
-	    grep -E '^row .*(missed|not measured)' build/layout/read.log || true; fi
+# the slice's read at tt on the extracted core (signoff/taygeta.toml gives core its layout): the
+# top Makefile's read, which prints its figures and exits 0 when the read works
+layout-read: layout-signoff
+	@$(MAKE) -s read CORNER=tt
 
 # the committed picture of the drawn core (the GDS itself is never committed)
 layout-png: layout-gds

@@ -11,6 +11,7 @@ taygeta-sense core: the sense core alone writes and reads its cell on ideal driv
 * figures (the worst over the four reads)
 *   bit_errors      dout wrong at the capture edge (end of c5)
 *   dvsa0_mv dvsa1_mv  sa-node differential at sae, signed: > 0 the right polarity
+*   sa_signal_mv    the lower of the two
 *   sa_boost_mv     the lower sa node as psg rises, less vdd
 *   m_inv_mv m_sat_mv m_dep_mv  the letter's window as in the read bench: inverted as psg rises,
 *                   q saturated through the pulse, the lower node depleted as psg leaves vpsg
@@ -28,7 +29,8 @@ Vsae sae 0 pulse(0 {vdd} 24.75n {tr} {tr} {15.25n-tr} 36n)
 Vres res 0 pulse(0 {vdd} 28n {tr} {tr} {12n-tr} 36n)
 Vsap sap 0 pulse(0 {vdd} 28n {tr} {tr} {12n-tr} 36n)
 Vwe we 0 pwl(0 0 24n 0 24.15n {vdd} 40n {vdd} 40.15n 0 132n 0 132.15n {vdd} 148n {vdd} 148.15n 0)
-Vdin din 0 pwl(0 {vdd} 44n {vdd} 44.15n 0)
+* din changes in the idle period after the write, while pre holds the sa nodes
+Vdin din 0 pwl(0 {vdd} 42n {vdd} 42.15n 0)
 * psg: a 0..1 pulse scaled onto the replica rail
 Vpsgp psgp 0 pulse(0 1 20n {tr} {tr} {4n-tr} 36n)
 Iqr 0 gqr {iqref}
@@ -136,6 +138,11 @@ foreach k 1 2 4 5
   end
 end
 echo "bit_errors = $&berr"
+let sig = dvsa0
+if dvsa1 < sig
+  let sig = dvsa1
+end
+echo "sa_signal_mv = $&sig"
 echo "dvsa0_mv = $&dvsa0"
 echo "dvsa1_mv = $&dvsa1"
 echo "sa_boost_mv = $&boost"

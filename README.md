@@ -107,11 +107,13 @@ Two commands, on a machine with the tools below:
 | `make mismatch SEED=1` | the same with mismatch drawn from seed SEED (two samples, the least that signoff draws) |
 | `make wake` | power-down release to the first correct write-then-read |
 | `make pd`, `make pdstep`, `make pump`, `make offset`, `make retention` | one bench at `CORNER` |
-| `make test` | the README's test command: `signoff run signoff/taygeta.toml`, then pytest on the project's scripts |
+| `make test` | the README's test command: `signoff run signoff/taygeta.toml` (the slice, on the extracted core), `signoff run signoff/core.toml` (the drawn core), then pytest on the project's scripts |
 | `make readme` | puts signoff's table of the last `signoff run` above, headed by the command and the commit |
 | `make core-rows` | the sense core alone on ideal drives and rails (`benches/blocks/core.sp`) at the four supply and temperature points of every corner; fails when one of its rows misses (the planted circuit faults aim at it) |
 | `make seq-lib`, `make seq-test` | the sequencer's Verilator library for d_cosim, and its self-checking bench under Icarus (`make seq-bench` prints its failures without judging them, for sign-off) |
-| `make column-layout`, `make tau-window` | not built yet: they fail with a message |
+| `make column-layout` | draws the sense core (`layout/core.tcl`, Magic with the kit's generators), signs it off (`signoff run signoff/core.toml`: DRC, LVS, capacitance extraction and its row on the extracted core), then runs `make read` at tt on the extracted core |
+| `make layout-png` | the picture `doc/core_layout.png` from the GDS (KLayout in batch) |
+| `make tau-window` | not built yet: it fails with a message |
 
 ## Required tools
 
