@@ -12,7 +12,7 @@ PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors
 
-.PHONY: all read corners mismatch print-runs wake pd pdstep pump offset retention core-rows test signoff pytest \
+.PHONY: all read corners mismatch print-runs wake pd pdstep pump offset retention core-rows crossings test signoff pytest \
         column-layout tau-window readme clean
 
 all: read
@@ -63,6 +63,14 @@ wake pd pdstep: seq-lib layout-gds
 
 pump offset retention: layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the blocks' shortest benches at the crossings (signoff/crossings.toml: transistors against the
+# poly resistors and MIM capacitors at the other end, 1.62 V, -40 and 85 C); outside CI, recorded
+# in doc/corners.rst
+XCORNERS := ss_cold_rlow,ss_hot_rlow,ff_hot_rhigh,ff_cold_rhigh
+crossings: layout-gds
+	@st=0; for b in blk_wldrv blk_vgen blk_pump_pd blk_core; do \
+	  signoff sim signoff/crossings.toml $$b --corner $(XCORNERS) --samples 0 -j 4 || st=1; done; exit $$st
 
 # the sense core alone at the four supply and temperature points of every corner; fails when one of its rows (core_read,
 # core_boost, core_restore) misses. the planted circuit faults aim at it

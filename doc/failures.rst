@@ -177,3 +177,14 @@ The letter's window not met at 1.98 V and at 85 C, 1.62 V (boost_depleted, q_sat
   symmetric read around a reference, as in the letter, where ΔV_BL is 43 mV
   against the window), or a BST rail that tracks VDD and V_T,bc. The design
   is left at W 4, 10 uA and BST at VBLP; boost_depleted stays pending.
+
+Clock stopped in idle, on the slice (second review, case 5)
+  ``benches/clkstop.sp``: after the write of 1 the pin clock stops with REQ
+  high; VPP decays by about 0.33 V/us under the generator's draw and
+  ``vpp_ok`` falls about 1.5 us into the stop (tt), clearing RDY. With a 3 us
+  stop the run ended in "timestep too small" some 30 ns after the restart
+  (VPP 3.05 V, the pump restarting); cause not found. With a 2 us stop
+  (``signoff sim signoff/taygeta.toml clkstop --corner tt``): VPP 3.31 V at
+  the restart, the read waits 92 ns for ``vpp_ok`` and RDY, reads the 1 and
+  restores it to within 34 mV. The bench keeps the 2 us stop and fails when
+  ``vpp_ok`` does not fall during it.
