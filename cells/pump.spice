@@ -1,23 +1,28 @@
 .subckt pump clk en vpp vpp_ok vdd vss
-* two cross-coupled stages (3*vdd unloaded),
-* mim flying capacitors and a mim reservoir on vpp, regulated by skipping clock cycles.
+* two stages of two branches (3*vdd unloaded), mim flying capacitors and a mim reservoir on
+* vpp, regulated by skipping clock cycles.
 * detector (current comparator against a replica of the cell's access device, r3):
 *   chain  vpp -> swc -> dp (thick pfet diode) -> roff -> g ; replica rep (g5 nfet w=0.42
-*   l=0.5, diode, source s). s is held at vdd at the trip point by ms, a copy of the bias
-*   diode mb carrying the same current, so the replica sees v_sb = vdd.
-*   trip (run stops): vpp = vdd + v_gs,rep(i_b) + v_sg,dp(i_b) + roff*i_b. the pfet diode
-*   is the ~+0.5 v offset over vdd + vt: it moves against the replica at the sf and fs
-*   corners, so the target spans ~3.85 v (sf, 1.62 v cold) to ~4.45 v (ss, 1.98 v cold).
+*   l=0.5, diode, source s). s is held at vdd - i_b*rs at the trip point by ms, a copy of
+*   the bias diode mb carrying the same current with its gate i_b*rs lower.
+*   trip (run stops): vpp = vdd + v_gs,rep(i_b) + v_sg,dp(i_b) + (roff - rs)*i_b. the pfet
+*   diode moves against the replica at the sf and fs corners; rs takes ~0.35 v off and,
+*   growing with i_b, part of the vdd slope: target ~3.5 v (sf, 1.62 v cold) to ~4.1 v (ss,
+*   1.98 v cold), ~3.5 v at ff 1.98 v hot.
 *   the replica current i_c leaves ms into the diode nd and is mirrored onto two comparator
 *   nodes, each against a copy of i_b in eighths (unit pfets):
 *     c1 (8/8 i_b): c1 high = vpp below target = pump runs
-*     c2 (4/8 i_b while vpp_ok is low, 1/8 once it is high): vpp_ok rises ~2-3 % below
-*     the target and falls only ~9-11 % below it (three diodes' log of 8 plus roff's share)
+*     c2 (4/8 i_b while vpp_ok is low, 1/8 once it is high): vpp_ok rises ~3 % below
+*     the target and falls only ~10 % below it (three diodes' log of 8 plus roff's share)
 *   csp across the chain passes vpp steps straight to the replica gate (detector speed).
 * en low: the chain is cut at vpp by swc (gate from a small vpp-domain shifter), the
 *   reference branch is cut by pen, g is pulled to vdd, nb/c1/c2 to vss: no current.
 * clock gate: run is latched while clk is high (latch transparent while clk is low), so
 *   the gated clock has no glitch; gclkb = nand(clk, q, en).
+* stage switches: each has its own gate on a small bootstrap capacitor, driven in a window
+*   inside its half period (four non-overlapping phases), so that no switch conducts while
+*   the flying nodes move; with cross-coupled gates (a switch's gate on the other branch)
+*   a skew of pha and phb made the stages conduct backwards at every edge.
 * stage nfets have their body on the stage input: an isolated p-well in deep n-well
 *   (without it, stage 2's nfets at v_sb = 2*vdd would not turn on from a vdd swing).
 * enable
@@ -41,12 +46,17 @@ XNB nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 * holds the mirrors off with en low
 XNBOFF nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * i_b = i_ref/2 into the pfet bias diode mb (half-width copy of xnb)
-XN1 gp nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
-* bias diode: sets g so that a matched pfet carrying i_b has its source at vdd; eight unit
+XN1 gpl nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
+* rs ~ 0.9 mohm: ms's gate gpl sits i_b*rs (~0.25 v at 1.62 v) below gp
+XRS gp gpl vss sky130_fd_pr__res_high_po w=0.35 l=900
+* bias diode: sets gp so that a matched pfet carrying i_b has its source at vdd; eight unit
 * pfets w=1 l=1 (the thick pfet's current is not linear in w below ~2 um, so ratios are in units)
 XMB gp gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=8
 * g to vdd with en low: ms, pc1, pc2 off
 XGUP gp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+* start kick (~100 ff against ~70 ff of pfet gates): enb falling takes gp near its bias at
+* once, so that the comparators work within ns of en, not after ~0.5 us of i_b slewing gp
+XCK gp enb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * replica chain (from vpp)
 * chain switch, on while en high (gate xh = 0): w/l 4, a few mv at < 1 ua
 XSWC vt xh vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
@@ -59,8 +69,8 @@ XROFF vr g vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCSP vt g sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * replica of the cell's access device (w=0.42 l=0.5, body vss), diode-connected, source s
 XREP g g s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* ms: copy of mb (gate g); at i_c = i_b its source s sits at vdd (v_sb,rep = vdd); own well at s
-XMS dn gp s s sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=8
+* ms: copy of mb (gate gpl); at i_c = i_b its source s sits at vdd - i_b*rs; own well at s
+XMS dn gpl s s sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=8
 * comparators
 * i_c diode and its mirrors (small: fast at 0.25 ua)
 XND dn dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
@@ -109,44 +119,116 @@ XTG2P m clkb kf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 * q = not mb
 XQP q mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XQN q mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-* gclkb = nand3(clk, q, en): drives the pha driver and t1 (~30 ff)
+* gclkb = nand3(clk, q, en): drives t1
 XG1PA gclkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
 XG1PB gclkb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
 XG1PC gclkb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
 XG1NA gclkb clk ng1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 XG1NB ng1 q ng2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 XG1NC ng2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
-* t1 = not gclkb: pre-driver of phb
+* t1 = not gclkb = x, head of the phase chain
 XT1P t1 gclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
 XT1N t1 gclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
-* flying-capacitor drivers: each drives two ~145 ff mim plates with ~0.2 ns edges
-* pha = gclk (idle low), phb = not gclk (idle high)
-* always-on transmission gate: matches t1's delay, so pha and phb switch together (no
-* overlap in which a stage's cross-coupled switches conduct backwards)
-XTGN gd vdd gclkb vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
-XTGP gd vss gclkb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
-XDAP pha gd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25
-XDAN pha gd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
-XDBP phb t1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25
-XDBN phb t1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
+* clock phases: x = t1 (gclk) runs down a chain of twelve inverters k1..k12. the flying
+* capacitors switch from k4/k5; each stage switch has its own gate, bootstrapped on a small
+* capacitor and turned on only inside a window p = x and k12 (x high) or q = nor(x, k12)
+* (x low), so every switch is off while the flying nodes move (no reversion)
+XK1P k1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK1N k1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK2P k2 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK2N k2 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK3P k3 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK3N k3 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK4P k4 k3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK4N k4 k3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK5P k5 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK5N k5 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK6P k6 k5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK6N k6 k5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK7P k7 k6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK7N k7 k6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK8P k8 k7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK8N k8 k7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK9P k9 k8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK9N k9 k8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK10P k10 k9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK10N k10 k9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK11P k11 k10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK11N k11 k10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK12P k12 k11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XK12N k12 k11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* pre-drivers of the flying-capacitor drivers
+XPAP pai k4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
+XPAN pai k4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+XPBP pbi k5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
+XPBN pbi k5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+* flying-capacitor drivers: pha = x, phb = not x, each two ~145 ff plates with ~0.2 ns edges
+XDAP pha pai vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25
+XDAN pha pai vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
+XDBP phb pbi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25
+XDBN phb pbi vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
+* pb = nand(x, k12), p = not pb
+XPNPA pb t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XPNPB pb k12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XPNNA pb t1 pn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25
+XPNNB pn1 k12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25
+XPIP pi pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XPIN pi pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+* q = nor(x, k12), qb = not q
+XQNPA qn1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
+XQNPB qq k12 qn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
+XQNNA qq t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XQNNB qq k12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XQIP qi qq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XQIN qi qq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+* gate-capacitor drivers (each two small plates):
+* fnb = p (nfets of branch b on), fpa = not p (pfets of branch a on while low)
+* fna = q (nfets of branch a on), fpb = not q (pfets of branch b on while low)
+XFNBP fnb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
+XFNBN fnb pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
+XFPAP fpa pi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
+XFPAN fpa pi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
+XFNAP fna qi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
+XFNAN fna qi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
+XFPBP fpb qq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
+XFPBN fpb qq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
 * pump stages
-* flying capacitors ~145 ff mim each (8.5 x 8.5 um): source resistance ~1/(f*c) ~ 28 kohm,
-* so that ~20 ua of back-to-back operations costs ~0.6 v below the ~4.5 v open-circuit level at 1.62 v
+* flying capacitors ~145 ff mim each (8.5 x 8.5 um)
 XC1A a1 pha sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XC1B b1 phb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XC2A a2 pha sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XC2B b2 phb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* stage 1 (vdd -> s1): cross-coupled nfets to the input (body at input, isolated p-well),
-* cross-coupled pfets to the output (well at s1). w/l 6 / 12: ~0.3 ma transfer in a half period
-XN1A a1 b1 vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN1B b1 a1 vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP1A s1 b1 a1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XP1B s1 a1 b1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* stage 2 (s1 -> vpp): same sizes, p-well at s1, n-well at vpp
-XN2A a2 b2 s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN2B b2 a2 s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP2A vpp b2 a2 vpp sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XP2B vpp a2 b2 vpp sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* stage 1 (vdd -> s1)
+* input nfets (body at vdd, isolated p-well); gates gn1a/gn1b swing vdd .. ~1.8 vdd
+XN1A a1 gn1a vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1B b1 gn1b vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output pfets (well at s1); gates gp1a/gp1b swing s1 .. s1 - 0.8 vdd
+XP1A s1 gp1a a1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP1B s1 gp1b b1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gate capacitors: ~75 ff against ~9 ff of nfet gate, ~130 ff against ~17 ff of pfet gate
+* (~0.9 vdd of the clock swing reaches the gates)
+XG1NA gn1a fna sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XG1NB gn1b fnb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XG1PA gp1a fpa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XG1PB gp1b fpb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* gate restore: cross-coupled pairs hold each gate's low (n) or high (p) level
+XR1NA gn1a gn1b vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XR1NB gn1b gn1a vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XR1PA gp1a gp1b s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XR1PB gp1b gp1a s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+* stage 2 (s1 -> vpp): same, nfet p-well at s1, pfet n-well at vpp
+XN2A a2 gn2a s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2B b2 gn2b s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2A vpp gp2a a2 vpp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP2B vpp gp2b b2 vpp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XG2NA gn2a fna sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XG2NB gn2b fnb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XG2PA gp2a fpa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XG2PB gp2b fpb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XR2NA gn2a gn2b s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XR2NB gn2b gn2a s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XR2PA gp2a gp2b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XR2PB gp2b gp2a vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 * reservoir ~4 pf mim on vpp (45 x 45 um): an operation's ~0.8 pc sags it ~0.1-0.2 v
 XCRES vpp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends pump
