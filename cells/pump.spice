@@ -129,56 +129,48 @@ XG1NC ng2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 * t1 = not gclkb = x, head of the phase chain
 XT1P t1 gclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
 XT1N t1 gclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
-* clock phases: x = t1 (gclk) runs down a chain of twelve inverters k1..k12. the flying
-* capacitors switch from k4/k5; each stage switch has its own gate, bootstrapped on a small
-* capacitor and turned on only inside a window p = x and k12 (x high) or q = nor(x, k12)
+* clock phases: x = t1 (gclk) runs down a chain of eight inverters k1..k8 (l = 0.25 for
+* off-leakage). the flying capacitors switch from k3/k4; each stage switch has its own gate, bootstrapped on a small
+* capacitor and turned on only inside a window p = x and k8 (x high) or q = nor(x, k8)
 * (x low), so every switch is off while the flying nodes move (no reversion)
-XK1P k1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK1N k1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK2P k2 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK2N k2 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK3P k3 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK3N k3 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK4P k4 k3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK4N k4 k3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK5P k5 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK5N k5 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK6P k6 k5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK6N k6 k5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK7P k7 k6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK7N k7 k6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK8P k8 k7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK8N k8 k7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK9P k9 k8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK9N k9 k8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK10P k10 k9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK10N k10 k9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK11P k11 k10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK11N k11 k10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK12P k12 k11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XK12N k12 k11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK1P k1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XK1N k1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XK2P k2 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XK2N k2 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XK3P k3 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XK3N k3 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XK4P k4 k3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XK4N k4 k3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XK5P k5 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XK5N k5 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XK6P k6 k5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XK6N k6 k5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XK7P k7 k6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XK7N k7 k6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XK8P k8 k7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XK8N k8 k7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * pre-drivers of the flying-capacitor drivers
 XPAP pai k4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
 XPAN pai k4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
-XPBP pbi k5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
-XPBN pbi k5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+XPBP pbi k3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
+XPBN pbi k3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 * flying-capacitor drivers: pha = x, phb = not x, each two ~145 ff plates with ~0.2 ns edges
 XDAP pha pai vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25
 XDAN pha pai vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
 XDBP phb pbi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25
 XDBN phb pbi vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
-* pb = nand(x, k12), p = not pb
+* pb = nand(x, k8), p = not pb
 XPNPA pb t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
-XPNPB pb k12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XPNPB pb k8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XPNNA pb t1 pn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25
-XPNNB pn1 k12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25
+XPNNB pn1 k8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25
 XPIP pi pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XPIN pi pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-* q = nor(x, k12), qb = not q
+* q = nor(x, k8), qb = not q
 XQNPA qn1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
-XQNPB qq k12 qn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
+XQNPB qq k8 qn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25
 XQNNA qq t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XQNNB qq k12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XQNNB qq k8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XQIP qi qq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XQIN qi qq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * gate-capacitor drivers (each two small plates):
