@@ -188,3 +188,21 @@ Clock stopped in idle, on the slice (second review, case 5)
   the restart, the read waits 92 ns for ``vpp_ok`` and RDY, reads the 1 and
   restores it to within 34 mV. The bench keeps the 2 us stop and fails when
   ``vpp_ok`` does not fall during it.
+
+Pump too weak at 1.62 V cold (R15), fifth attempt: the fix
+  Cause found: the two clock phases are skewed by about 0.3 ns at sf_cold, so
+  with cross-coupled switch gates both flying nodes were high (or low)
+  together at each edge and the stage switches conducted backwards; s1 sat
+  near 2.0 V instead of 3 V. Fix: every stage switch has its own bootstrapped
+  gate (MIM, about 0.9 of the clock swing), driven only inside a window of
+  its half period from an eight-inverter chain, so every switch is off while
+  the flying nodes move; a resistor under the replica's source lowers the
+  trip at 1.98 V (4.20 V at most, ss -40 C); a kick capacitor starts the
+  detector's bias. ``signoff sim signoff/taygeta.toml pump --corner C
+  --samples 0 --at vdd=1.62 --at temp=-40``: en to vpp_ok 796 ns (ss_cold),
+  747 ns (sf_cold); VPP under back-to-back operations at least 3.64 V
+  (ss_cold) and 3.435 V (sf_cold), no vpp_ok drop. On the way: chain node
+  names clashing with the comparator's (VPP near 1 V); a chain of l = 0.5
+  inverters too slow at sf_cold to open the windows; 224 nA of chain leakage
+  in power-down at l = 0.15 (now l = 0.25); an nfet-diode offset in the
+  detector that moved the target twice with the nfet corner (not kept).
