@@ -126,8 +126,10 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
        operations slip; VPP 3.2 V at 1.62 V cold.
      - binding
      - hysteresis on ``vpp_ok`` (it falls 9 to 11 % below the target), 4 pF
-       reservoir (``cells/pump.spice``); VPP under back-to-back operations at
-       1.62 V cold is still short (pending ``pump-load``).
+       reservoir (``cells/pump.spice``); stage switches on bootstrapped gates
+       driven inside non-overlapping windows: VPP under back-to-back
+       operations at 1.62 V -40 C 3.64 V (ss) and 3.435 V (sf), en to
+       ``vpp_ok`` under 0.8 us there.
      - row ``sequence`` (no operation delayed), row ``vpp_headroom``; the
        pump bench prints the settled VPP and the sag of one operation
    * - R16
@@ -193,9 +195,11 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
    * - S2
      - The extracted core would drop the 128-row bitline wire.
      - binding
-     - ``cells/column.spice`` keeps the full wire less the length drawn in
-       the core.
-     - not built yet: the core is not drawn (pending ``core-layout``)
+     - ``cells/column.spice`` keeps the full wire less the 42.5 µm of
+       bitline drawn in the core (77.8 fF of 85 fF on each line); the
+       extracted core adds its own part.
+     - every slice bench simulates the extracted core (``core``'s layout key
+       in ``signoff/taygeta.toml``); ``signoff run signoff/core.toml``
    * - S3
      - No row checked that a read restores its cell; restore weak at 1.62 V
        cold.
@@ -216,5 +220,7 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - binding
      - RDY and the ``vpp_ok`` synchroniser cleared asynchronously while
        ``vpp_ok`` is low.
-     - ``sequencer_bench`` (CLK stopped in idle); on the slice not built yet
-       (pending ``clk-stop-slice``)
+     - ``sequencer_bench`` (CLK stopped in idle); on the slice, row
+       ``clk_stop_idle`` (``benches/clkstop.sp``: the clock stops after a
+       write until ``vpp_ok`` falls, restarts with REQ high; the read must
+       wait, then read and restore the 1)
