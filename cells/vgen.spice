@@ -1,87 +1,148 @@
 .subckt vgen en fast vblp vpsg vpp vdd vss
-* vblp: a vdd/2 divider with two taps ~2*delta apart into an n/p push-pull source follower whose
-* replica diodes sit on the taps (low-threshold devices, bodies on their sources), so the outputs
-* idle just below conduction around vdd/2. vpsg: vblp + v_gs of a replica of q at a fixed current
-* plus i_q*r, fed from vpp and buffered by a follower whose replica tops the stack.
-* fast raises the vblp bias and switches in an 8x vpsg follower at the same current density.
-* en low cuts every reference, mirror and the divider; the outputs float.
+* vblp: n/p push-pull source follower whose gates come from two replica loops: a small ota
+* holds each replica's source at r = vdd/2 (an unloaded divider) with the replica's drain on
+* the output's drain rail, so the outputs copy their replicas at vblp = r (no dead band, no
+* current injected into the divider). vpsg: vblp + v_gs of a ten-high series stack of q at
+* iqref/13 (the stack reads ~30 mv above one q at iqref/10), fed from vpp and buffered by a
+* follower whose replica tops the stack. one bias current from a v_gs/r reference.
+* fast raises the vblp follower bias while waking. en low cuts every bias; the outputs float.
 * control (thin gate, l = 0.25 for off-leakage)
 XIENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XIENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-* fastb = nand(fast, en)
+* fastb = nand(fast, en); fe = not fastb
 XFBPA fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XFBPB fastb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XFBNA fastb fast nfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XFBNB nfb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-* references
-* slow reference i_r = (vdd - v_nr)/r ~ 0.5 ua (r ~ 2.5 mohm high-po)
-XPENR rr enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XRR rr nr vss sky130_fd_pr__res_high_po w=0.35 l=2500
-* reference diode: w/l 1 (all mirrors l = 1)
-XNR nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-XNROFF nr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-* fast reference ~1.5 ua (r ~ 0.83 mohm), only while fast and en
-XPENF rf fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XRF rf nf vss sky130_fd_pr__res_high_po w=0.35 l=830
-XNF nf nf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-XNFOFF nf fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XFEP fe fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XFEN fe fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+* reference: i_r = v_gs(m1)/r ~ 0.53 ua (0.45 to 0.64 ua over corners, supply and temperature):
+* m1's threshold and the high-po resistor both rise at ss cold and fall at ff hot
+* vdl: vdd through a regular pfet head switch, cut with en low (the lvt pfets leak at ff 85 c)
+XHD vdl enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
+XRP1 pb pb vdl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+XRP2 nb pb vdl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+XRM1 nb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+XRM2 pb nb x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XRR x rx vss sky130_fd_pr__res_high_po w=0.35 l=1300
+XRRS rx en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+* 1 pf on the mirror gate: the m1-m2 loop relaxes without it
+XRC pb vdl sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* start-up: en's edge kicks su through 8 x 8 um of mim; msu pulls pb down until the bias diode's
+* copy takes su down
+XSUC en su sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XSU pb su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
+XSUD su nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XSUO su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+* bias diode nr (i_r/4): every nfet mirror copies nr, none hangs on x, whose pole would make
+* the m1-m2 loop relax
+XRP3 nr pb vdl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+XRN nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+* off: pb to vdd, x, nb and nr to vss (every nfet mirror is off, m2 off)
+XRPU pb en vdl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XNBO nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XRXD x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XNRO nr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * vblp
-* divider ~0.6 ua: 2 x 1.47 mohm with a 2 x 20 kohm centre (taps th / tl = vdd/2 +/- ~20 mv
-* once the replica currents are added); switched off at both ends with en low
-XPDIV d1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-XRD1 d1 th vss sky130_fd_pr__res_high_po w=0.35 l=1470
-XRDH th tm vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRDL tm tl vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRD2 tl d2 vss sky130_fd_pr__res_high_po w=0.35 l=1470
-XNDIV d2 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-* n side: i_n (0.25 ua slow, +0.75 ua fast) from the pfet mirror into the replica diode mnr,
-* source on the low tap: gn = tl + v_gs,n
-XNP1 pr nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
-XNP2 pr nf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
-XPR pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-XPIN gn pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-XMNR gn gn tl tl sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-* p side: replica diode mpr from the high tap, sunk by i_p = i_n: gpp = th - v_sg,p
-XMPR gpp gpp th th sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
-XNIP1 gpp nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
-XNIP2 gpp nf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
-* outputs: 4x the replicas (quiescent ~0.5 ua slow at the band centre; ~10 ua at 80 mv off).
-* replicas and outputs have their body on their own source (pfets: own n-well; nfets: isolated
-* p-well in deep n-well): no body effect, so gn stays ~0.5 v below vdd at 1.62 v and the p-side
-* replica keeps its headroom (with the body on vdd it collapsed gpp to 0 and clamped vblp at 1.02 v)
-XMN vdd gn vblp vblp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP vss gpp vblp vblp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* off state: both output gates to their off rails
-* sink that takes back the vpsg stack current i_q, which the q replica returns into vblp
-XNCAN vblp nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-* decoupling ~2 pf mim: bl equalise and the bst edge (~0.2 pc -> ~0.1 v, restored by mn/mp)
-XCBLP vblp vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+* r = vdd/2: 2 x 2.7 mohm, switched at both ends (wide switches: < 1 mv of drop)
+XPDIV d1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XRD1 d1 r vss sky130_fd_pr__res_high_po w=0.35 l=2700
+XRD2 r d2 vss sky130_fd_pr__res_high_po w=0.35 l=2700
+XNDIV d2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
+* fast: 2 x 0.5 mohm beside it, so that r settles in ~0.1 us from en (~0.5 us on the slow
+* divider's own resistance and capacitance)
+XPDIVF f1 fastb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XRF1 f1 r vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRF2 r f2 vss sky130_fd_pr__res_high_po w=0.35 l=500
+XNDIVF f2 fe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
+* bias: every nfet mirror is made of nr's own unit (w=1 l=2: ~1 pf of gates in all, so nr
+* settles in ~0.25 us), since the kit's bins put other widths and lengths tens of % off the ratio. i ~ 0.07 ua (two units in series) for the replicas
+* and the ota tails
+XBN1A sn nr b1 vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XBN1B b1 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XBN2A tn nr b2 vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XBN2B b2 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XBN3A pp nr b3 vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XBN3B b3 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XBPD pp pp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
+XBP1 sp pp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
+XBP2 tp pp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
+XBPU pp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+* fast: 3 i more into each replica (4x the output bias) and each ota tail
+XBN1FA sn nr b4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+XBN1FB b4 nr nsf vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+XBN2FA tn nr b5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+XBN2FB b5 nr nsf vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+XBN1S nsf fe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+XBP1F sp pp psf vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=3
+XBP2F tp pp psf vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=3
+XBP1S psf fastb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
+* n replica mnr: drain on vdd as mn's, body on its source; ota_n (nfet pair, lvt pfet mirror)
+* sets gn so that sn = r
+XMNR vdd gn sn sn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XAN1 an r tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XAN2 gn sn tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XAN3 an an vdl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+XAN4 gn an vdl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+* p replica mpr: drain on vss as mp's, body on its source; ota_p (pfet pair, lvt nfet mirror)
+* sets gp so that sp = r
+XMPR vss gp sp sp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+XAP1 ap r tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XAP2 gp sp tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XAP3 ap ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+XAP4 gp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+* off: output gates to their off rails (no replica has its drain on its gate, so no junction
+* is forward-biased from the floating nodes)
+XGNO gn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XGPO gp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XAPO ap enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+* outputs: 12 units of each replica, ~0.7 ua through both at vblp = r (2.8 ua fast); bodies on vblp
+XMN vdd gn vblp vblp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP vss gp vblp vblp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink for the stack current that the q replica returns into vblp (same mirror as i_s)
+XNCAN vblp nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6
+* decoupling 20 pf mim: the bst line takes ~70 fc from vblp an operation (3.5 mv here)
+XCBLP vblp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * vpsg
-* vpp-domain bias diode pd: i_r (0.5 ua) through a g5 cascode (gate vdd) that keeps the
-* thin-gate mirror below vdd
-XNPD1 cpd nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-XNPD2 pv vdd cpd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XPD pv pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
-* stack source i_q = 0.5 ua into gf
-XPMV gf pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
-* follower replica mfr (same w/l and current as mf): gf = rp + v_gs,f
-XMFR gf gf rp rp sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-* +0.25 v: i_q * 0.5 mohm
-XR250 rp qg vss sky130_fd_pr__res_high_po w=0.35 l=500
-* replica of q (w=2.7 l=2, w.l = 5.4 um^2), diode, source on vblp: qg = vblp + v_gs,q(i_q)
-XQR qg qg vblp vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3 ad=1.22 as=1.22 pd=8.98 ps=8.98
-* output follower mf from vpp (0.5 ua sink) at mfr's current density: vpsg = rp
-XMF vpp gf vpsg vpsg sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNF1 cf1 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-XNF1C vpsg vdd cf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-* fast section: 8x follower switched onto vpsg through a pfet (on with fastb = 0), 8x sink
-* (4 ua, from the fast reference): same density as mf, so vpsg keeps its value; the 4 ua
-* sets the settling time constant of vpsg on its decap (~c*n*kt/q/i ~ 70 ns)
-XMFX vpp gf fx fx sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
-XSFX vpsg fastb fx fx sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
-XNF2 cf2 nf vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=1
-XNF2C vpsg vdd cf2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-* decoupling ~7 pf mim (59 x 59 um): a psg edge through a wldrv into 30 ff takes ~0.12 pc
-* (line + driver junctions + crowbar), < 20 mv here (r6)
-XCPSG vpsg vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87
+* iqref: i_u = 3 units of nr (xiq's m = 3) sets the stack current i_s = 2 i_u ~ 0.75 ua, which
+* reads as q at iqref = 10 ua; iqref moves with xiq's m, and xncan (2x), xnf (3x) and xnfx (6x)
+* follow it. i_u goes through a g5 cascode (gate vdd) into a vpp-domain 1:2 pfet mirror
+XIQ ciq nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+XIQC pv vdd ciq vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XPD pv pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
+XPS gf pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2
+* follower replica mfr (l = 4: mf sees 1 to 2.5 v more v_ds, and dibl moved vpsg 40 mv a volt at l = 1): gf = qt + v_gs,f
+XMFR gf gf qt qt sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=2
+* replica of q: ten of q (w=4.2 l=1.3, body on vss) in series from qt down to vblp
+XQ1 qt qt q1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ2 q1 qt q2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ3 q2 qt q3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ4 q3 qt q4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ5 q4 qt q5 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ6 q5 qt q6 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ7 q6 qt q7 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ8 q7 qt q8 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ9 q8 qt q9 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+XQ10 q9 qt vblp vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
+* output follower mf: 3 units of mfr's 2 at i_f = 3 i_u ~ 1.1 ua (same density), body on vpsg;
+* its current sets how fast vpsg recovers from a psg edge (~0.5 us)
+XMF vpp gf vpsg vpsg sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=3 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XNF cf nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9
+XNFC vpsg vdd cf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+* fast: 6 units more of each, the follower switched onto vpsg through a g5 pfet (on with
+* ya low), so that vpsg settles 3x faster while waking
+XMFX vpp gf fx fx sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=6
+XSFX vpsg ya fx fx sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
+* its gate ya swings 0 to vpp (a vdd-level gate leaves it leaking at fs and ff hot)
+XLN1 ya fe vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XLN2 yb fastb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XLP1 ya yb vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
+XLP2 yb ya vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
+XNFX cfx nr nfx vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=18
+XNFXS nfx fe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+XNFXC vpsg vdd cfx vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+* off: gf to vss, so mf cannot lift a floating vpsg towards vpp
+XGFO gf enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+* decoupling 25 pf mim: a psg edge takes ~0.14 pc (line, driver, crossover), ~6 mv here (r6)
+XCPSG vpsg vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 .ends vgen
