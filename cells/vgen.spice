@@ -3,9 +3,10 @@
 * holds each replica's source at r = vdd/2 (an unloaded divider) with the replica's drain on
 * the output's drain rail, so the outputs copy their replicas at vblp = r (no dead band, no
 * current injected into the divider). vpsg: vblp + v_gs of a ten-high series stack of q at
-* iqref/13 (the stack reads ~30 mv above one q at iqref/10), fed from vpp and buffered by a
-* follower whose replica tops the stack. one bias current from a v_gs/r reference.
-* fast raises the vblp follower bias while waking. en low cuts every bias; the outputs float.
+* ~iqref/18 (a stack reads ~30 mv above one q at the same density), fed from vpp and buffered
+* by a follower whose replica tops the stack. every bias from one v_gs/r reference.
+* fast raises the vblp bias, speeds r and adds follower and sink to vpsg while waking.
+* en low cuts every bias; the outputs float.
 * control (thin gate, l = 0.25 for off-leakage)
 XIENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XIENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
@@ -34,7 +35,7 @@ XSUC en su sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XSU pb su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XSUD su nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 XSUO su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-* bias diode nr (i_r/4): every nfet mirror copies nr, none hangs on x, whose pole would make
+* bias diode nr (~i_r/4): every nfet mirror copies nr, none hangs on x, whose pole would make
 * the m1-m2 loop relax
 XRP3 nr pb vdl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XRN nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
@@ -55,9 +56,9 @@ XPDIVF f1 fastb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25
 XRF1 f1 r vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRF2 r f2 vss sky130_fd_pr__res_high_po w=0.35 l=500
 XNDIVF f2 fe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
-* bias: every nfet mirror is made of nr's own unit (w=1 l=2: ~1 pf of gates in all, so nr
-* settles in ~0.25 us), since the kit's bins put other widths and lengths tens of % off the ratio. i ~ 0.07 ua (two units in series) for the replicas
-* and the ota tails
+* bias: every nfet mirror is made of nr's own unit (w=1 l=2; the kit's bins put other widths
+* and lengths tens of % off the ratio). i ~ 0.07 ua (two units in series) for the replicas and
+* the ota tails
 XBN1A sn nr b1 vss sky130_fd_pr__nfet_01v8 w=1 l=2
 XBN1B b1 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 XBN2A tn nr b2 vss sky130_fd_pr__nfet_01v8 w=1 l=2
@@ -104,14 +105,15 @@ XNCAN vblp nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4
 * decoupling 20 pf mim: the bst line takes ~70 fc from vblp an operation (3.5 mv here)
 XCBLP vblp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * vpsg
-* iqref: i_u = 2 units of nr (xiq's m = 2) sets the stack current i_s = 2 i_u ~ 0.6 ua, which
+* iqref: i_u = 2 units of nr (xiq's m = 2) sets the stack current i_s = 2 i_u ~ 0.55 ua, which
 * reads as q at iqref = 10 ua; iqref moves with xiq's m, and xncan (2x), xnf (3x) and xnfx (6x)
 * follow it. i_u goes through a g5 cascode (gate vdd) into a vpp-domain 1:2 pfet mirror
 XIQ ciq nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2
 XIQC pv vdd ciq vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XPD pv pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 XPS gf pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2
-* follower replica mfr (l = 4: mf sees 1 to 2.5 v more v_ds, and dibl moved vpsg 40 mv a volt at l = 1): gf = qt + v_gs,f
+* follower replica mfr: gf = qt + v_gs,f. l = 4: mf sees 1 to 2.5 v more v_ds than mfr, and
+* dibl moved vpsg 40 mv a volt at l = 1
 XMFR gf gf qt qt sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=2
 * replica of q: ten of q (w=4.2 l=1.3, body on vss) in series from qt down to vblp
 XQ1 qt qt q1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3

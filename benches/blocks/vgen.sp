@@ -105,6 +105,9 @@ meas tran spm max v(x1.sp) from=3u to=3.9u
 if ( sn0 > 0 ) & ( sp0 > 0 ) & ( snf > 0 ) & ( spf > 0 ) & ( snm > 0 ) & ( spm > 0 )
   let osn = (snm - snf)/(snf - sn0)*100
   let osp = (spm - spf)/(spf - sp0)*100
+  * the peak includes the settled value: no overshoot reads 0, not a rounding below it
+  let osn = osn*(osn gt 0)
+  let osp = osp*(osp gt 0)
   echo "loop_n_os_pct = $&osn"
   echo "loop_p_os_pct = $&osp"
 else
