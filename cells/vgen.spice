@@ -92,10 +92,10 @@ XAP1 ap r tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XAP2 gp sp tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XAP3 ap ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
 XAP4 gp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
-* off: output gates to their off rails (no replica has its drain on its gate, so no junction
-* is forward-biased from the floating nodes)
+* off: gn to vss (mn off) and ap to vss (ota_p's load off). gp is left floating: pulled to
+* vdd it fed ota_p's low-threshold pair backwards (0.6 ua at ff 85 c); mp off or on, vblp
+* floats with no path between the rails
 XGNO gn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XGPO gp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XAPO ap enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * outputs: 12 units of each replica, ~0.7 ua through both at vblp = r (2.8 ua fast); bodies on vblp
 XMN vdd gn vblp vblp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,6 +145,7 @@ XNFXS nfx fe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 XNFXC vpsg vdd cfx vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 * off: gf to vss, so mf cannot lift a floating vpsg towards vpp
 XGFO gf enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-* decoupling 25 pf mim: a psg edge takes ~0.14 pc (line, driver, crossover), ~6 mv here (r6)
-XCPSG vpsg vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+* decoupling 15 pf mim: a psg edge takes ~0.14 pc (line, driver, crossover), ~9 mv here (r6);
+* more slows vpsg's last approach while waking (25 pf left it 55 to 75 mv low at rdy, hot)
+XCPSG vpsg vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 .ends vgen
