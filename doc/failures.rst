@@ -206,3 +206,28 @@ Pump too weak at 1.62 V cold (R15), fifth attempt: the fix
   inverters too slow at sf_cold to open the windows; 224 nA of chain leakage
   in power-down at l = 0.15 (now l = 0.25); an nfet-diode offset in the
   detector that moved the target twice with the nfet corner (not kept).
+
+VBLP and VPSG off target at 85 C (R12, R13), third design
+  The generator rebuilt: one self-biased V_GS/R reference (0.53 uA within
+  +/-17 %), VBLP from two replica op-amp loops holding low-threshold replicas
+  at a VDD/2 divider with twelve identical output units, VPSG from a stack of
+  ten Q replicas in series from VBLP (the Q-replica current fixed by one
+  mirror ratio) under a long-channel follower. Block bench (``signoff sim
+  signoff/taygeta.toml blk_vgen --corner C --at vdd=1.62,1.98 --at
+  temp=-40,85``): VBLP within 7.9 mV and VPSG within 12.4 mV of target at all
+  20 points, droop <= 11.6 mV, power-down <= 17 nA. In the slice (``signoff
+  sim signoff/taygeta.toml read --corner C --samples 0 --at vdd=V --at
+  temp=T``) the cold points meet both rows (sf_cold -40 C 1.98 V: 20.0 and
+  29.3 mV), the hot ones do not: ff_hot 85 C 1.98 V 24.8 and 84.5 mV, fs_hot
+  85 C 1.98 V 24.0 and 59.7 mV. Causes seen: systematic offsets of the
+  replica op-amps and uneven current split of the output units leave VBLP
+  6 to 10 mV low, and the BST draw takes about 3 mV an operation; VPSG
+  overshoots at start-up and falls back only at the sink current (0.9 uA on
+  15 pF), so it has not settled when the reads start. wake_vpsg is met
+  (26 mV or less). On the way: the reference loop relaxed without 1 pF on its
+  mirror gate; mirror ratios 2 to 5 times off from model bins (now one W1 L2
+  unit with m); VPSG 40 mV high from the follower's DIBL at L = 1 (now L = 4);
+  a fast follower switch on a VDD gate leaked at hot (now a VPP-level gate);
+  3.8 uA in power-down at ff 85 C from a gate pulled to VDD that fed an
+  op-amp's low-threshold pair backwards. Open: the op-amp offsets, and the
+  start-up overshoot of VPSG.
