@@ -26,7 +26,7 @@ set wo  1.5;  set wno 0.42  ;# nor and dummy nor
 
 # met3 verticals of the nets that span rows: bl and blb neighbours on the axis, sa and sab
 # between rails, then the lines that swing near sa/sab, in mirrored pairs
-array set vx {bl -0.5 blb 0.5 vss {-1.5 1.5} sa -3.0 sab 3.0 vdd {-4.5 4.5} pre -5.5
+array set vx {bl -0.5 blb 0.5 vss {-12.5 12.5} sa -3.0 sab 3.0 vdd {-13.5 13.5} pre {-11.5 11.5}
               din {-6.5 6.5} dinb {-7.5 7.5} pd -8.5 sap 8.5 sapb -9.5 dout 9.5 doutd -10.5}
 set ports {bl blb wl pre res psg bst sae sap we din pd dout vblp vdd vss}
 
@@ -192,12 +192,23 @@ row [list [list MPH1 p18 [expr $wph/2] $lph {vdd sapb head}] [list DP1 pl $wp2 $
 chan {sapb vss bl - blb} {vss w0 bl blb w1}
 row [list [list MWD n $ww $lhv {vss dinb w0}] [list MW n $ww $lhv {w0 we bl}] \
              [list MWB n $ww $lhv {blb we w1}] [list MWDB n $ww $lhv {w1 din vss}]]
-# sa/sab precharge and the q_r pair, mirrored
-chan {dinb we din} {vss - sa bl blb sab - vdd}
-row [list [list MPS n $wps $lhv {vdd pre sa}] [list MR n $wr $lhv {sa res bl}] \
-             [list MRB n $wr $lhv {blb res sab}] [list MPSB n $wps $lhv {sab pre vdd}]]
+# nfets of the two nors (pd side), the sap and din inverters
+chan {dinb we din} {- vss sapb dinb dout doutd}
+row [list [list MNI n $wni $lhv {sapb sap vss}] [list MD4 n $wno $lhv {vss pd doutd}] \
+          [list MO4 n $wno $lhv {dout pd vss}] [list MND n $wnd $lhv {vss din dinb}]]
+# pfets: the dummy nor (sa side) and the dout nor (sab side) back to back, one vdd well; their
+# gates meet the sa/sab tracks of the channel above
+chan {vdd pd din sap vss} {vdd ndm doutd sapb dinb no dout}
+row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm}] \
+          [list MD2 p $wo $lhv {ndm sa doutd}] [list MO2 p $wo $lhv {dout sab no}] \
+          [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
+# sa/sab precharge and the q_r pair, mirrored, the nors' sa/sab nfets at the ends
+chan {sa sab - vdd pd din sap vss} {vss doutd dout vdd - bl sa sab blb}
+row [list [list MD3 n $wno $lhv {doutd sa vss}] [list MPS n $wps $lhv {vdd pre sa}] \
+          [list MR n $wr $lhv {sa res bl}] [list MRB n $wr $lhv {blb res sab}] \
+          [list MPSB n $wps $lhv {sab pre vdd}] [list MO3 n $wno $lhv {vss sab dout}]]
 # q pair in common centroid, dummies at the ends
-chan {pre res} {vss - sa - bl blb - sab vdd}
+chan {sa sab - pre res} {vss vdd bl blb - sa - sab}
 set wq2 [expr $wq / 2.0]
 row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {sa psg bl}] \
              [list MQB1 n $wq2 $lq {blb psg sab}] [list MQB2 n $wq2 $lq {sab psg blb}] \
@@ -215,18 +226,7 @@ row [list [list MNT1 n [expr $wnt/2] $lhv {vss sae tail}] [list DN1 n $wn2 $lhv 
              [list MN1 n $wn2 $lhv {sa sab tail}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
              [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {tail sab sa}] \
              [list DN2 n $wn2 $lhv {- dum -}] [list MNT2 n [expr $wnt/2] $lhv {tail sae vss}]]
-# nfets: the sap inverter, the dummy nor (sa side) and the dout nor (sab side) back to back,
-# the din inverter; so that sa and sab have the same neighbours
-chan {sae vdd - sab - sa} {- vss sapb dinb dout doutd}
-row [list [list MNI n $wni $lhv {sapb sap vss}] [list MD4 n $wno $lhv {vss pd doutd}] \
-          [list MD3 n $wno $lhv {doutd sa vss}] [list MO3 n $wno $lhv {vss sab dout}] \
-          [list MO4 n $wno $lhv {dout pd vss}] [list MND n $wnd $lhv {vss din dinb}]]
-# their pfets in the same order, one vdd well
-chan {sa - vdd pd din sap vss - sab} {vdd ndm doutd sapb dinb no dout}
-row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm}] \
-          [list MD2 p $wo $lhv {ndm sa doutd}] [list MO2 p $wo $lhv {dout sab no}] \
-          [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
-chan {sa - vdd pd din sap vss - sab} {}
+chan {sab - sa - vdd sae} {}
 
 # storage capacitor: top plate (met4) on sn through a via stack left of it, bottom plate on vss
 set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cs l $cs]
