@@ -203,12 +203,12 @@ row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm
           [list MD2 p $wo $lhv {ndm sa doutd}] [list MO2 p $wo $lhv {dout sab no}] \
           [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
 # sa/sab precharge and the q_r pair, mirrored, the nors' sa/sab nfets at the ends
-chan {sa sab - vdd pd din sap vss} {vss doutd dout vdd - bl sa sab blb}
+chan {vdd pd din sap vss sa sab} {vss doutd dout vdd bl sa sab blb}
 row [list [list MD3 n $wno $lhv {doutd sa vss}] [list MPS n $wps $lhv {vdd pre sa}] \
           [list MR n $wr $lhv {sa res bl}] [list MRB n $wr $lhv {blb res sab}] \
           [list MPSB n $wps $lhv {sab pre vdd}] [list MO3 n $wno $lhv {vss sab dout}]]
 # q pair in common centroid, dummies at the ends
-chan {sa sab - pre res} {vss vdd bl blb - sa - sab}
+chan {sa sab - pre res} {vss bl blb sa - sab}
 set wq2 [expr $wq / 2.0]
 row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {sa psg bl}] \
              [list MQB1 n $wq2 $lq {blb psg sab}] [list MQB2 n $wq2 $lq {sab psg blb}] \
@@ -219,14 +219,17 @@ set wbc2 [expr $wbc / 2.0]
 row [list [list DB1 n $wbc2 $lbc {- dum -}] [list MBCB1 n $wbc2 $lbc {bst sab bst}] \
              [list MBC1 n $wbc2 $lbc {bst sa bst}] [list MBC2 n $wbc2 $lbc {bst sa bst}] \
              [list MBCB2 n $wbc2 $lbc {bst sab bst}] [list DB2 n $wbc2 $lbc {- dum -}]]
-# n-pair in common centroid, dummies, tail halves at the ends
-chan {sa - sab} {- tail vss - sa - sab}
+# n-pair in common centroid, dummies, the tail in quarters at the ends (row no taller than the pair)
+chan {sa - sab} {- tail vss sa - sab}
 set wn2 [expr $wn / 2.0]
-row [list [list MNT1 n [expr $wnt/2] $lhv {vss sae tail}] [list DN1 n $wn2 $lhv {- dum -}] \
+set wnt4 [expr $wnt / 4.0]
+row [list [list MNT3 n $wnt4 $lhv {tail sae vss}] [list MNT1 n $wnt4 $lhv {vss sae tail}] \
+             [list DN1 n $wn2 $lhv {- dum -}] \
              [list MN1 n $wn2 $lhv {sa sab tail}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
              [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {tail sab sa}] \
-             [list DN2 n $wn2 $lhv {- dum -}] [list MNT2 n [expr $wnt/2] $lhv {tail sae vss}]]
-chan {sab - sa - vdd sae} {}
+             [list DN2 n $wn2 $lhv {- dum -}] \
+             [list MNT2 n $wnt4 $lhv {tail sae vss}] [list MNT4 n $wnt4 $lhv {vss sae tail}]]
+chan {sa - sab - vdd sae} {}
 
 # storage capacitor: top plate (met4) on sn through a via stack left of it, bottom plate on vss
 set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cs l $cs]
