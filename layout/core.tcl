@@ -210,9 +210,9 @@ row [list [list MD3 n $wno $lhv {doutd sa vss}] [list MPS n $wps $lhv {vdd pre s
 # q pair in common centroid, dummies at the ends
 chan {sa sab - pre res} {vss bl blb sa - sab}
 set wq2 [expr $wq / 2.0]
-row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {sa psg bl}] \
+row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {bl psg sa}] \
              [list MQB1 n $wq2 $lq {blb psg sab}] [list MQB2 n $wq2 $lq {sab psg blb}] \
-             [list MQ2 n $wq2 $lq {bl psg sa}] [list DQ2 n $wq2 $lq {- dum -}]]
+             [list MQ2 n $wq2 $lq {sa psg bl}] [list DQ2 n $wq2 $lq {- dum -}]]
 # boost capacitors in common centroid (b a a b), dummies at the ends
 chan {psg} {vss bst}
 set wbc2 [expr $wbc / 2.0]
@@ -225,8 +225,8 @@ set wn2 [expr $wn / 2.0]
 set wnt4 [expr $wnt / 4.0]
 row [list [list MNT3 n $wnt4 $lhv {tail sae vss}] [list MNT1 n $wnt4 $lhv {vss sae tail}] \
              [list DN1 n $wn2 $lhv {- dum -}] \
-             [list MN1 n $wn2 $lhv {sa sab tail}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
-             [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {tail sab sa}] \
+             [list MN1 n $wn2 $lhv {tail sab sa}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
+             [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {sa sab tail}] \
              [list DN2 n $wn2 $lhv {- dum -}] \
              [list MNT2 n $wnt4 $lhv {tail sae vss}] [list MNT4 n $wnt4 $lhv {vss sae tail}]]
 chan {sa - sab - vdd sae} {}
