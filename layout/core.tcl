@@ -3,7 +3,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # writes build/layout/core.gds. the bl/blb axis is x = 0: the bl side left, the blb side right.
 # rows run from the critical cell (y = 0) up to the dout nor; every row sits on a channel of
-# horizontal met2 tracks, nets that span rows run on vertical met3.
+# horizontal met2 tracks, nets that span rows run on vertical met3 (sa and sab on met4).
 
 # sizes mirror cells/cell1t1c.spice, cells/bctp.spice and cells/sa.spice
 set lhv 0.5                 ;# thick-gate length
@@ -203,7 +203,7 @@ row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm
           [list MD2 p $wo $lhv {ndm sa doutd}] [list MO2 p $wo $lhv {dout sab no}] \
           [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
 # sa/sab precharge and the q_r pair, mirrored, the nors' sa/sab nfets at the ends
-chan {vdd pd din sap vss sa sab} {vss doutd dout vdd bl sa sab blb}
+chan {pd din sap vss sa sab} {vss doutd dout vdd bl sa sab blb}
 row [list [list MD3 n $wno $lhv {doutd sa vss}] [list MPS n $wps $lhv {vdd pre sa}] \
           [list MR n $wr $lhv {sa res bl}] [list MRB n $wr $lhv {blb res sab}] \
           [list MPSB n $wps $lhv {sab pre vdd}] [list MO3 n $wno $lhv {vss sab dout}]]
@@ -286,6 +286,11 @@ foreach key [array names span] {
         foreach v $vx($net) {
             set a [expr min($a, $v)]; set b [expr max($b, $v)]
             via2 $v $ty
+            if {$net eq "sa" || $net eq "sab"} {
+                rect m3 [expr $v-0.31] [expr $ty-0.2] [expr $v+0.31] [expr $ty+0.2]
+                rect via3 [expr $v-0.16] [expr $ty-0.16] [expr $v+0.16] [expr $ty+0.16]
+                rect m4 [expr $v-0.2] [expr $ty-0.2] [expr $v+0.2] [expr $ty+0.2]
+            }
         }
         lappend vy($net) $ty
     } elseif {[lsearch $ports $net] >= 0} {
@@ -306,7 +311,12 @@ foreach net [array names vy] {
     set lo [expr [tcl::mathfunc::min {*}$vy($net)] - 0.3]
     set hi [expr [tcl::mathfunc::max {*}$vy($net)] + 0.3]
     foreach v $vx($net) {
-        rect m3 [expr $v-0.2] $lo [expr $v+0.2] $hi
+        if {$net eq "sa" || $net eq "sab"} {
+            # sa/sab: minimum-width met4, above every other track
+            rect m4 [expr $v-0.15] [expr $lo+0.135] [expr $v+0.15] [expr $hi-0.135]
+        } else {
+            rect m3 [expr $v-0.2] $lo [expr $v+0.2] $hi
+        }
     }
     set v [lindex $vx($net) 0]
     if {[lsearch $ports $net] >= 0} {
