@@ -59,6 +59,8 @@ proc reach {net kind x {ch 0}} {
     global trk span chn
     if {$ch == 0} { set ch $chn }
     set key $ch/$net/$kind
+    # a net listed once in a channel: gates and s/d share its track
+    if {![info exists trk($key)]} { set key $ch/$net/[string map {g s s g} $kind] }
     if {![info exists span($key)]} { set span($key) [list $x $x] }
     lassign $span($key) a b
     set span($key) [list [expr min($a,$x)] [expr max($b,$x)]]
@@ -72,7 +74,10 @@ proc chan {gnets sdnets} {
     incr chn
     set nets {}
     foreach n $gnets { lappend nets $n/g }
-    foreach u $up { if {[lsearch $nets [lindex $u 0]/g] < 0} { lappend nets [lindex $u 0]/g } }
+    foreach u $up {
+        set n [lindex $u 0]
+        if {[lsearch $nets $n/g] < 0 && [lsearch $sdnets $n] < 0} { lappend nets $n/g }
+    }
     foreach n $sdnets { lappend nets $n/s }
     set y0 [expr $y + 0.55]
     set i 0
@@ -220,7 +225,7 @@ row [list [list DB1 n $wbc2 $lbc {- dum -}] [list MBCB1 n $wbc2 $lbc {bst sab bs
              [list MBC1 n $wbc2 $lbc {bst sa bst}] [list MBC2 n $wbc2 $lbc {bst sa bst}] \
              [list MBCB2 n $wbc2 $lbc {bst sab bst}] [list DB2 n $wbc2 $lbc {- dum -}]]
 # n-pair in common centroid, dummies, the tail in quarters at the ends (row no taller than the pair)
-chan {sa - sab} {- tail vss sa - sab}
+chan {} {sa - sab - vss tail}
 set wn2 [expr $wn / 2.0]
 set wnt4 [expr $wnt / 4.0]
 row [list [list MNT3 n $wnt4 $lhv {tail sae vss}] [list MNT1 n $wnt4 $lhv {vss sae tail}] \
