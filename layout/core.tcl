@@ -2,7 +2,7 @@
 # kit's device generators and wired by hand.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # writes build/layout/core.gds. the bl/blb axis is x = 0: the bl side left, the blb side right.
-# rows run from the critical cell (y = 0) up to the dout nor; every row sits on a channel of
+# rows run from the critical cell (y = 0) up to the n-pair; every row sits on a channel of
 # horizontal met2 tracks, nets that span rows run on vertical met3 (sa and sab on met4).
 
 # sizes mirror cells/cell1t1c.spice, cells/bctp.spice and cells/sa.spice
@@ -24,8 +24,8 @@ set ww  2.0                 ;# column write devices
 set wpd 1.0;  set wnd 0.42  ;# din inverter
 set wo  1.5;  set wno 0.42  ;# nor and dummy nor
 
-# met3 verticals of the nets that span rows: bl and blb neighbours on the axis, sa and sab
-# between rails, then the lines that swing near sa/sab, in mirrored pairs
+# verticals of the nets that span rows: bl and blb neighbours on the axis, then sa and sab,
+# the other lines in mirrored pairs, pre and the rails outermost: nothing runs beside sa/sab
 array set vx {bl -0.5 blb 0.5 vss {-12.5 12.5} sa -3.0 sab 3.0 vdd {-13.5 13.5} pre {-11.5 11.5}
               din {-6.5 6.5} dinb {-7.5 7.5} pd -8.5 sap 8.5 sapb -9.5 dout 9.5 doutd -10.5}
 set ports {bl blb wl pre res psg bst sae sap we din pd dout vblp vdd vss}
