@@ -2,8 +2,8 @@
 # kit's device generators and wired by hand.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # writes build/layout/core.gds. the bl/blb axis is x = 0: the bl side left, the blb side right.
-# rows run from the critical cell (y = 0) up to the dout nor; every row sits on a channel of
-# horizontal met2 tracks, nets that span rows run on vertical met3.
+# rows run from the critical cell (y = 0) up to the n-pair; every row sits on a channel of
+# horizontal met2 tracks, nets that span rows run on vertical met3 (sa and sab on met4).
 
 # sizes mirror cells/cell1t1c.spice, cells/bctp.spice and cells/sa.spice
 set lhv 0.5                 ;# thick-gate length
@@ -24,9 +24,9 @@ set ww  2.0                 ;# column write devices
 set wpd 1.0;  set wnd 0.42  ;# din inverter
 set wo  1.5;  set wno 0.42  ;# nor and dummy nor
 
-# met3 verticals of the nets that span rows: bl and blb neighbours on the axis, sa and sab
-# between rails, then the lines that swing near sa/sab, in mirrored pairs
-array set vx {bl -0.5 blb 0.5 vss {-1.5 1.5} sa -3.0 sab 3.0 vdd {-4.5 4.5} pre -5.5
+# verticals of the nets that span rows: bl and blb neighbours on the axis, then sa and sab,
+# the other lines in mirrored pairs, pre and the rails outermost: nothing runs beside sa/sab
+array set vx {bl -0.5 blb 0.5 vss {-12.5 12.5} sa -3.0 sab 3.0 vdd {-13.5 13.5} pre {-11.5 11.5}
               din {-6.5 6.5} dinb {-7.5 7.5} pd -8.5 sap 8.5 sapb -9.5 dout 9.5 doutd -10.5}
 set ports {bl blb wl pre res psg bst sae sap we din pd dout vblp vdd vss}
 
@@ -59,6 +59,8 @@ proc reach {net kind x {ch 0}} {
     global trk span chn
     if {$ch == 0} { set ch $chn }
     set key $ch/$net/$kind
+    # a net listed once in a channel: gates and s/d share its track
+    if {![info exists trk($key)]} { set key $ch/$net/[string map {g s s g} $kind] }
     if {![info exists span($key)]} { set span($key) [list $x $x] }
     lassign $span($key) a b
     set span($key) [list [expr min($a,$x)] [expr max($b,$x)]]
@@ -72,7 +74,10 @@ proc chan {gnets sdnets} {
     incr chn
     set nets {}
     foreach n $gnets { lappend nets $n/g }
-    foreach u $up { if {[lsearch $nets [lindex $u 0]/g] < 0} { lappend nets [lindex $u 0]/g } }
+    foreach u $up {
+        set n [lindex $u 0]
+        if {[lsearch $nets $n/g] < 0 && [lsearch $sdnets $n] < 0} { lappend nets $n/g }
+    }
     foreach n $sdnets { lappend nets $n/s }
     set y0 [expr $y + 0.55]
     set i 0
@@ -192,41 +197,44 @@ row [list [list MPH1 p18 [expr $wph/2] $lph {vdd sapb head}] [list DP1 pl $wp2 $
 chan {sapb vss bl - blb} {vss w0 bl blb w1}
 row [list [list MWD n $ww $lhv {vss dinb w0}] [list MW n $ww $lhv {w0 we bl}] \
              [list MWB n $ww $lhv {blb we w1}] [list MWDB n $ww $lhv {w1 din vss}]]
-# sa/sab precharge and the q_r pair, mirrored
-chan {dinb we din} {vss - sa bl blb sab - vdd}
-row [list [list MPS n $wps $lhv {vdd pre sa}] [list MR n $wr $lhv {sa res bl}] \
-             [list MRB n $wr $lhv {blb res sab}] [list MPSB n $wps $lhv {sab pre vdd}]]
+# nfets of the two nors (pd side), the sap and din inverters
+chan {dinb we din} {- vss sapb dinb dout doutd}
+row [list [list MNI n $wni $lhv {sapb sap vss}] [list MD4 n $wno $lhv {vss pd doutd}] \
+          [list MO4 n $wno $lhv {dout pd vss}] [list MND n $wnd $lhv {vss din dinb}]]
+# pfets: the dummy nor (sa side) and the dout nor (sab side) back to back, one vdd well; their
+# gates meet the sa/sab tracks of the channel above
+chan {vdd pd din sap vss} {vdd ndm doutd sapb dinb no dout}
+row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm}] \
+          [list MD2 p $wo $lhv {ndm sa doutd}] [list MO2 p $wo $lhv {dout sab no}] \
+          [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
+# sa/sab precharge and the q_r pair, mirrored, the nors' sa/sab nfets at the ends
+chan {pd din sap vss sa sab} {vss doutd dout vdd bl sa sab blb}
+row [list [list MD3 n $wno $lhv {doutd sa vss}] [list MPS n $wps $lhv {vdd pre sa}] \
+          [list MR n $wr $lhv {sa res bl}] [list MRB n $wr $lhv {blb res sab}] \
+          [list MPSB n $wps $lhv {sab pre vdd}] [list MO3 n $wno $lhv {vss sab dout}]]
 # q pair in common centroid, dummies at the ends
-chan {pre res} {vss - sa - bl blb - sab vdd}
+chan {sa sab - pre res} {vss bl blb sa - sab}
 set wq2 [expr $wq / 2.0]
-row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {sa psg bl}] \
+row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {bl psg sa}] \
              [list MQB1 n $wq2 $lq {blb psg sab}] [list MQB2 n $wq2 $lq {sab psg blb}] \
-             [list MQ2 n $wq2 $lq {bl psg sa}] [list DQ2 n $wq2 $lq {- dum -}]]
+             [list MQ2 n $wq2 $lq {sa psg bl}] [list DQ2 n $wq2 $lq {- dum -}]]
 # boost capacitors in common centroid (b a a b), dummies at the ends
 chan {psg} {vss bst}
 set wbc2 [expr $wbc / 2.0]
 row [list [list DB1 n $wbc2 $lbc {- dum -}] [list MBCB1 n $wbc2 $lbc {bst sab bst}] \
              [list MBC1 n $wbc2 $lbc {bst sa bst}] [list MBC2 n $wbc2 $lbc {bst sa bst}] \
              [list MBCB2 n $wbc2 $lbc {bst sab bst}] [list DB2 n $wbc2 $lbc {- dum -}]]
-# n-pair in common centroid, dummies, tail halves at the ends
-chan {sa - sab} {- tail vss - sa - sab}
+# n-pair in common centroid, dummies, the tail in quarters at the ends (row no taller than the pair)
+chan {} {sa - sab - vss tail}
 set wn2 [expr $wn / 2.0]
-row [list [list MNT1 n [expr $wnt/2] $lhv {vss sae tail}] [list DN1 n $wn2 $lhv {- dum -}] \
-             [list MN1 n $wn2 $lhv {sa sab tail}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
-             [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {tail sab sa}] \
-             [list DN2 n $wn2 $lhv {- dum -}] [list MNT2 n [expr $wnt/2] $lhv {tail sae vss}]]
-# nfets: the sap inverter, the dummy nor (sa side) and the dout nor (sab side) back to back,
-# the din inverter; so that sa and sab have the same neighbours
-chan {sae vdd - sab - sa} {- vss sapb dinb dout doutd}
-row [list [list MNI n $wni $lhv {sapb sap vss}] [list MD4 n $wno $lhv {vss pd doutd}] \
-          [list MD3 n $wno $lhv {doutd sa vss}] [list MO3 n $wno $lhv {vss sab dout}] \
-          [list MO4 n $wno $lhv {dout pd vss}] [list MND n $wnd $lhv {vss din dinb}]]
-# their pfets in the same order, one vdd well
-chan {sa - vdd pd din sap vss - sab} {vdd ndm doutd sapb dinb no dout}
-row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm}] \
-          [list MD2 p $wo $lhv {ndm sa doutd}] [list MO2 p $wo $lhv {dout sab no}] \
-          [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
-chan {sa - vdd pd din sap vss - sab} {}
+set wnt4 [expr $wnt / 4.0]
+row [list [list MNT3 n $wnt4 $lhv {tail sae vss}] [list MNT1 n $wnt4 $lhv {vss sae tail}] \
+             [list DN1 n $wn2 $lhv {- dum -}] \
+             [list MN1 n $wn2 $lhv {tail sab sa}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
+             [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {sa sab tail}] \
+             [list DN2 n $wn2 $lhv {- dum -}] \
+             [list MNT2 n $wnt4 $lhv {tail sae vss}] [list MNT4 n $wnt4 $lhv {vss sae tail}]]
+chan {sa - sab - vdd sae} {}
 
 # storage capacitor: top plate (met4) on sn through a via stack left of it, bottom plate on vss
 set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cs l $cs]
@@ -283,6 +291,11 @@ foreach key [array names span] {
         foreach v $vx($net) {
             set a [expr min($a, $v)]; set b [expr max($b, $v)]
             via2 $v $ty
+            if {$net eq "sa" || $net eq "sab"} {
+                rect m3 [expr $v-0.31] [expr $ty-0.2] [expr $v+0.31] [expr $ty+0.2]
+                rect via3 [expr $v-0.16] [expr $ty-0.16] [expr $v+0.16] [expr $ty+0.16]
+                rect m4 [expr $v-0.2] [expr $ty-0.2] [expr $v+0.2] [expr $ty+0.2]
+            }
         }
         lappend vy($net) $ty
     } elseif {[lsearch $ports $net] >= 0} {
@@ -303,7 +316,12 @@ foreach net [array names vy] {
     set lo [expr [tcl::mathfunc::min {*}$vy($net)] - 0.3]
     set hi [expr [tcl::mathfunc::max {*}$vy($net)] + 0.3]
     foreach v $vx($net) {
-        rect m3 [expr $v-0.2] $lo [expr $v+0.2] $hi
+        if {$net eq "sa" || $net eq "sab"} {
+            # sa/sab: minimum-width met4, above every other track
+            rect m4 [expr $v-0.15] [expr $lo+0.135] [expr $v+0.15] [expr $hi-0.135]
+        } else {
+            rect m3 [expr $v-0.2] $lo [expr $v+0.2] $hi
+        }
     }
     set v [lindex $vx($net) 0]
     if {[lsearch $ports $net] >= 0} {
