@@ -231,3 +231,20 @@ VBLP and VPSG off target at 85 C (R12, R13), third design
   3.8 uA in power-down at ff 85 C from a gate pulled to VDD that fed an
   op-amp's low-threshold pair backwards. Open: the op-amp offsets, and the
   start-up overshoot of VPSG.
+
+SA-node wiring of the drawn core (extracted core)
+  The first drawn core put about 25 fF of wiring on each SA node (13 fF of it
+  to VSS from grounded shields beside long SA verticals): on the core alone
+  (``make core-rows``, extracted) the boost above VDD fell to 250 to 342 mV
+  (453 to 607 mV on the schematic) and the boost capacitor was no longer
+  inverted as PSG rose at 1.62 V -40 C (m_inv -133 mV). Shields cost more
+  than they saved; moving them away only turned most of it into substrate
+  fringe. Fix: the SA-node devices in adjacent rows, the NOR gates beside the
+  SA precharge, SA verticals on minimum-width metal 4 with nothing beside
+  them but the bitlines: 16.0 fF on each node, balanced within 0.05 fF, each
+  switching line's coupling balanced within 0.06 fF; core_boost 285 mV at
+  worst (six of 20 points below 300 mV), m_inv -101 mV at worst (-40 C,
+  1.62 V). Still open: about 10.8 fF is in the devices themselves, and the
+  cross-coupled n-pair holds about 1 fF of the 2.1 fF between SA and SAB. On
+  the way: sharing one track between the NOR gates and the SA precharge
+  drains broke metal spacing (reverted).
