@@ -105,14 +105,21 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - VBLP 0.95 to 1.01 V at VDD 1.8 V: the pfet_01v8 p-side replica pins its
        gate at VSS.
      - binding
-     - low-threshold p side in ``cells/vgen.spice``.
-     - row ``vblp_error`` (≤ 20 mV at each operation start)
+     - low-threshold replicas held at a VDD/2 divider by replica op-amp
+       loops, twelve identical output units each side (``cells/vgen.spice``);
+       still 20 to 31 mV at 85 C (pending).
+     - row ``vblp_error`` (≤ 20 mV at each operation start); rows
+       ``vgen_loop_n_step``, ``vgen_loop_p_step`` (the loops' step response)
    * - R13
      - VPSG capped by VPP less the follower's V_GS: Q below threshold at
        1.62 V −40 C.
      - fatal
-     - VPSG follower reworked in ``cells/vgen.spice``.
-     - rows ``vpsg_error``, ``vpsg_droop``, ``q_saturated``
+     - VPSG from a stack of ten Q replicas in series from VBLP at a fixed
+       current from a V_GS/R reference, under a long-channel follower fed
+       from VPP (``cells/vgen.spice``); the error in the slice is still above
+       50 mV at some points (pending ``vpsg_error``).
+     - rows ``vpsg_error``, ``vpsg_droop``, ``q_saturated``, ``wake_vpsg``;
+       row ``vgen_ref_startup`` (the reference's start-up)
    * - R14
      - Restore weak at 1.62 V cold: the cell is left at 1.21 V and the next
        read of 1 fails.

@@ -1,0 +1,39 @@
+Crossings
+=========
+
+Each block's shortest bench, run once outside CI with the transistors at one
+end and the poly resistors and MIM capacitors at the other (the corners of
+``signoff/crossings.toml``): ``ss_cold_rlow`` and ``ss_hot_rlow`` (ss
+transistors, resistors and capacitors low), ``ff_hot_rhigh`` and
+``ff_cold_rhigh`` (ff transistors, resistors and capacitors high), each at
+1.62 and 1.98 V and at -40 and 85 C where the bench's rows sweep them
+(``make crossings``, which runs ``signoff sim signoff/crossings.toml BENCH
+--corner ss_cold_rlow,ss_hot_rlow,ff_hot_rhigh,ff_cold_rhigh --samples 0``).
+Slow and cold at 1.62 V and fast and hot at 1.62 V are also points of every
+read row in CI.
+
+``blk_wldrv`` (one run a corner, at 1.62 V)
+  WL, PRE and PSG rise 0.59 to 1.15 ns, fall 0.59 to 0.94 ns; 0.52 to
+  0.53 pC from VH for a WL and PRE rise and fall; idle and power-down current
+  below 11 nA. Met.
+
+``blk_vgen`` (the 16 points)
+  VBLP within 8.0 mV of VDD/2 (7.9 mV with ``fast`` high); VPSG within
+  20.3 mV of its replica target (ff, high resistors, 85 C, 1.98 V). Rows
+  ``vgen_ref_startup`` 383 to 916 ns (at most 1500), ``vgen_loop_n_step``
+  at most 0.26 %, ``vgen_loop_p_step`` 13 to 21 % (at most 30). Met.
+
+``blk_pump_pd`` (one run a corner)
+  Pump and detector in power-down with VPP charged: 0.08 to 0.33 nA. With
+  VPP at 0 (power-up with PD high): 0.17 nA (ss, low resistors, -40 C),
+  64 nA (ss, 85 C), 203 nA (ff, high resistors, 85 C), 1.0 nA (ff, -40 C):
+  above the pump's 50 nA share at hot, listed in ``signoff/pending``
+  (``pump-pd-vpp0``); the slice's own ``pd_current`` (VPP decaying from its
+  level) is met.
+
+``blk_core`` (ss_cold_rlow and ff_hot_rhigh, 8 points, extracted core)
+  No wrong bit, restore within 35.5 mV. The boost above VDD is 288 mV at
+  ss, low resistors, 85 C, 1.62 V (at least 300), as on the lock's corners
+  at 1.62 V, from the SA-node wiring (``core_boost`` in
+  ``signoff/pending``). ss_hot_rlow and ff_cold_rhigh differ from these two
+  only in the corner's own temperature, which the bench's points override.
