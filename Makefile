@@ -12,7 +12,7 @@ PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors
 
-.PHONY: all read corners mismatch print-runs wake pd pdstep pump offset retention core-rows crossings test signoff pytest \
+.PHONY: all read corners mismatch print-runs wake pd pdstep pump offset retention core-rows core-typ crossings test signoff pytest \
         column-layout tau-window readme clean
 
 all: read
@@ -72,8 +72,14 @@ crossings: layout-gds
 	@st=0; for b in blk_wldrv blk_vgen blk_pump_pd blk_core; do \
 	  signoff sim signoff/crossings.toml $$b --corner $(XCORNERS) --samples 0 -j 4 || st=1; done; exit $$st
 
+# the sense core's schematic alone at typical (tt, 1.8 V, 27 C): its rows there. the planted
+# circuit faults are schematic faults and aim at it (the benches otherwise simulate the extracted
+# core, which a patched schematic does not change)
+core-typ:
+	signoff sim $(CONFIG) blk_core --schematic --corner tt --samples 0 --at vdd=1.8 --at temp=27
+
 # the sense core alone at the four supply and temperature points of every corner; fails when one of its rows (core_read,
-# core_boost, core_restore) misses. the planted circuit faults aim at it
+# core_boost, core_restore) misses
 core-rows: layout-gds
 	signoff sim $(CONFIG) blk_core --corner $(CORNERS) $(POINTS) --samples 0
 

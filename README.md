@@ -109,7 +109,8 @@ Two commands, on a machine with the tools below:
 | `make pd`, `make pdstep`, `make pump`, `make offset`, `make retention` | one bench at `CORNER` |
 | `make test` | the README's test command: `signoff run signoff/taygeta.toml` (the slice, on the extracted core), `signoff run signoff/core.toml` (the drawn core), then pytest on the project's scripts |
 | `make readme` | puts signoff's table of the last `signoff run` above, headed by the command and the commit |
-| `make core-rows` | the sense core alone on ideal drives and rails (`benches/blocks/core.sp`) at the four supply and temperature points of every corner; fails when one of its rows misses (the planted circuit faults aim at it) |
+| `make core-rows` | the sense core alone on ideal drives and rails (`benches/blocks/core.sp`) at the four supply and temperature points of every corner; fails when one of its rows misses |
+| `make core-typ` | the same on the core's schematic at tt, 1.8 V, 27 C (the planted circuit faults aim at it) |
 | `make seq-lib`, `make seq-test` | the sequencer's Verilator library for d_cosim, and its self-checking bench under Icarus (`make seq-bench` prints its failures without judging them, for sign-off) |
 | `make column-layout` | draws the sense core (`layout/core.tcl`, Magic with the kit's generators), signs it off (`signoff run signoff/core.toml`: DRC, LVS, capacitance extraction and its row on the extracted core), then runs `make read` at tt on the extracted core |
 | `make layout-png` | the picture `doc/core_layout.png` from the GDS (KLayout in batch) |
