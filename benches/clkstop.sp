@@ -14,8 +14,7 @@ taygeta-sense clkstop: clk stopped in idle, then restarted with req high, on the
 *   vpp_restart_v   vpp as the clock restarts
 *   t_wait_ns       clock restart to the read's first edge (pre falling)
 
-.include benches/seq.inc
-.include cells/column.spice
+.include benches/slice.inc
 
 .param tck=4n tstop=2u
 Vdd  vdd 0 {vdd}
@@ -44,23 +43,8 @@ agate [stp rstb] stpb pat_nand
 aand [clkp_d stpb] gclk_d pat_and
 aend req_d end_d pat_end
 apat [we_d din_d req_d end_d gclk_d] [we din req run clk] pat_dac
-.model pat_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model pat_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model pat_ff1 d_dff ic=1 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
-.model pat_ff0 d_dff ic=0 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
-.model pat_buf d_buffer rise_delay=100p fall_delay=100p
 .model pat_late d_buffer rise_delay={tstop} fall_delay=100p
 .model pat_end d_buffer rise_delay=100p fall_delay=40n
-.model pat_inv d_inverter rise_delay=100p fall_delay=100p
-.model pat_and d_and rise_delay=100p fall_delay=100p
-.model pat_nand d_nand rise_delay=100p fall_delay=100p
-.model pat_zero d_pulldown
-
-Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
-+ sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
-+ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
-Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
 
 * the access device's threshold at v_sb = vdd (w=0.42 l=0.5), 100 na*w/l, as in read.sp
 Iat vdd gat {100n*0.42/0.5}

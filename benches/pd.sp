@@ -28,8 +28,7 @@ taygeta-sense pd: the slice in power-down with CLK running at the pin; mean supp
 * transistor slice holds only the analog column (see signoff/pending).
 * The deck exits non-zero (quit 1) on any measure or check that fails.
 
-.include benches/seq.inc
-.include cells/column.spice
+.include benches/slice.inc
 
 .param tck=4n
 Vdd  vdd 0 {vdd}
@@ -39,13 +38,7 @@ Vreq req 0 0
 Vwe  we  0 0
 Vdin din 0 0
 
-Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
-+ sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
-+ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
-Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
-
-* ---- latches at their power-down state for the operating point
+* latches at their power-down state for the operating point
 .ic v(xcol.xpump.m)=0 v(xcol.xpump.mb)={vdd} v(xcol.xpump.yh)=0
 + v(xcol.xdwl.y)=0 v(xcol.xdpre.y)=0 v(xcol.xdpsg.y)=0
 
@@ -64,7 +57,7 @@ let nfail = 0
 let vd = v(vdd)[0]
 let vh = vd/2
 
-* ---- the power-down state at the window's start (1 us)
+* the power-down state at the window's start (1 us)
 let pdi = -1
 meas tran pdi find v(pd_int) at=1u
 if pdi < vh
@@ -85,7 +78,7 @@ if nlow > 0
   let nfail = nfail + 1
 end
 
-* ---- the currents: means over the window, and over 0.2 us to 1 us
+* the currents: means over the window, and over 0.2 us to 1 us
 let iv = 1
 let ic = 1
 let ip = 1

@@ -14,8 +14,7 @@ taygeta-sense pdstep: pd raised in one step of a read of 1, on the whole slice w
 *                  wordline rise after the read
 *   sn_loss_mv     vdd less the storage node 40 ns after power-down entry
 
-.include benches/seq.inc
-.include cells/column.spice
+.include benches/slice.inc
 
 .param tck=4n
 Vdd  vdd 0 {vdd}
@@ -58,25 +57,10 @@ ah6 one q6 NULL NULL h6 NULL pat_ff0
 ah7 one q7 NULL NULL h7 NULL pat_ff0
 ah8 one q8 NULL NULL h8 NULL pat_ff0
 apat [we_d din_d req_d h0 h1 h2 h3 h4 h5 h6 h7 h8] [we din req p0 p1 p2 p3 p4 p5 p6 p7 p8] pat_dac
-.model pat_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model pat_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model pat_ff1 d_dff ic=1 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
-.model pat_ff0 d_dff ic=0 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
 .model pat_ffn d_dff ic=0 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
-.model pat_buf d_buffer rise_delay=100p fall_delay=100p
-.model pat_inv d_inverter rise_delay=100p fall_delay=100p
-.model pat_and d_and rise_delay=100p fall_delay=100p
-.model pat_one d_pullup
-.model pat_zero d_pulldown
 * pd at the pin: high until the wake, then high again from the middle of period pdstep
 Bpd pd 0 v = max(v(pdi), v(p0)*(abs({pdstep}-0)<0.5) + v(p1)*(abs({pdstep}-1)<0.5) + v(p2)*(abs({pdstep}-2)<0.5) + v(p3)*(abs({pdstep}-3)<0.5) +
 + v(p4)*(abs({pdstep}-4)<0.5) + v(p5)*(abs({pdstep}-5)<0.5) + v(p6)*(abs({pdstep}-6)<0.5) + v(p7)*(abs({pdstep}-7)<0.5) + v(p8)*(abs({pdstep}-8)<0.5))
-
-Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
-+ sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
-+ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
-Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
 
 .ic v(xcol.vpp)={vdd+2.3} v(vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
 + v(xcore.xcell.sn)=0

@@ -40,8 +40,7 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 * thresholds are constant-current (100 na*w/l) values of replicas biased at the slice's own
 * nodes through ideal buffers, so that the replicas load nothing.
 
-.include benches/seq.inc
-.include cells/column.spice
+.include benches/slice.inc
 
 .param tck=4n iqref=10u
 Vdd  vdd 0 {vdd}
@@ -70,20 +69,7 @@ adin [s1 s2 s3] din_d pat_or
 areq s11 req_d pat_inv
 aend req_d end_d pat_late
 apat [we_d din_d req_d end_d] [we din req run] pat_dac
-.model pat_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model pat_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model pat_ff1 d_dff ic=1 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
-.model pat_ff0 d_dff ic=0 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
-.model pat_or d_or rise_delay=100p fall_delay=100p
-.model pat_inv d_inverter rise_delay=100p fall_delay=100p
 .model pat_late d_buffer rise_delay=100p fall_delay=40n
-.model pat_zero d_pulldown
-
-Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
-+ sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
-+ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
-Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
 
 * replicas at the slice's nodes, through ideal buffers. boost capacitor (w=4 l=2): its inversion
 * threshold with source and drain at bst's high level, which is vblp through the bst driver

@@ -36,8 +36,7 @@ taygeta-sense wake: the slice leaves power-down with its rails at 0, then writes
 *   v1_write_v  the storage node 1 ns after the write's wordline has fallen
 * The deck exits non-zero (quit 1) on a wrong bit or on any measure that fails.
 
-.include benches/seq.inc
-.include cells/column.spice
+.include benches/slice.inc
 
 .param tck=4n iqref=10u
 Vdd  vdd 0 {vdd}
@@ -45,7 +44,7 @@ Vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1.9n {tck})
 * PD falls at 10 ns (inside a CLK low phase): the wake starts.
 Vpd  pd  0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
-* ---- the pattern: one-hot chain stepped by each rise of PRE (the wake edge,
+* the pattern: one-hot chain stepped by each rise of PRE (the wake edge,
 * then the end of each operation). State 1 holds the write's WE = DIN = 1,
 * state 2 the read's WE = 0 (DIN stays 1), state 3 drops REQ. WE and DIN
 * change only as PRE rises, between operations. 100 ps on every bridge.
@@ -62,26 +61,13 @@ awe [s1 s3] we_d pat_or
 adin [s1 s2] din_d pat_or
 areq s5 req_d pat_inv
 apat [we_d din_d req_d] [we din req] pat_dac
-.model pat_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model pat_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model pat_ff1 d_dff ic=1 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
-.model pat_ff0 d_dff ic=0 clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p
-.model pat_or d_or rise_delay=100p fall_delay=100p
-.model pat_inv d_inverter rise_delay=100p fall_delay=100p
-.model pat_zero d_pulldown
-
-Xseq clk pd req we din vpp_ok dout rdy dout_q pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c
-+ sae_c sap_c we_c pd_int gclk seqd
-Xcol gclk pd_int pump_en gen_en gen_fast pre_c res_c bst_c wl_c psg_c sae_c sap_c we_c vpp_ok
-+ bl blb wl pre res psg bst sae sap wecol vblp vdd 0 column
-Xcore bl blb wl pre res psg bst sae sap wecol din pd_int dout vblp vdd 0 core
 
 * replica of q (w=4.2 l=1.3) at iqref, source at vblp through an ideal buffer: the vpsg target
 Eblp blpc 0 vblp 0 1
 Iqr 0 gqr {iqref}
 Xqr gqr gqr blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 
-* ---- the start from power-down with the internal rails leaked to 0 V
+* the start from power-down with the internal rails leaked to 0 V
 .ic v(xcol.vpp)=0 v(vblp)=0 v(xcol.vpsg)=0 v(xcol.xpump.s1)=0
 + v(bl)=0 v(blb)=0 v(xcore.sa)=0 v(xcore.sab)=0
 + v(xcore.xcell.sn)=0
@@ -135,7 +121,7 @@ if nfail > 0
   quit 1
 end
 
-* ---- the write (op 0) and the read (op 1): PRE falls on each first edge
+* the write (op 0) and the read (op 1): PRE falls on each first edge
 let tw = -1
 let tr = -1
 meas tran tw when v(pre_c)=$&vh fall=1
@@ -166,7 +152,7 @@ let tsn = twf + 1e-9
 let v1w = -1
 meas tran v1w find v(xcore.xcell.sn) at=$&tsn
 
-* ---- the read: DOUT rising after its wordline command, DOUT_Q after c5
+* the read: DOUT rising after its wordline command, DOUT_Q after c5
 let berr = 0
 let twl = -1
 let tdo = -1
@@ -198,7 +184,7 @@ if qk < vh
   let berr = berr + 1
 end
 
-* ---- the second read (op 3, a stored 0): it counts as well
+* the second read (op 3, a stored 0): it counts as well
 let tr2 = -1
 meas tran tr2 when v(pre_c)=$&vh fall=4
 let tq2 = tr2 + 22e-9
@@ -218,7 +204,7 @@ else
   end
 end
 
-* ---- vpsg against its target at the first psg edge
+* vpsg against its target at the first psg edge
 let tp1 = -1
 meas tran tp1 when v(psg_c)=$&vh rise=1
 let verr = -1

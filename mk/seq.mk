@@ -6,7 +6,8 @@
 #   make seq-bench  self-checking bench tb/seq_tb.sv under Icarus at two
 #                   parameter sets; prints "failures = N" (sign-off judges N), and
 #                   exits non-zero only when a set gave no result
-#   make seq-test   the same, and exits non-zero if N > 0
+#   make seq-test   the same, and exits non-zero if N > 0 (the total that
+#                   seq-bench writes to $(SEQ_DIR)/seq_tb.failures)
 #
 # Both need only the tools on PATH (ngspice, verilator, g++, iverilog); they
 # read and write nothing under HOME.
@@ -53,8 +54,12 @@ seq-bench: $(SEQ_RTL) $(SEQ_TB)
 	  total=$$((total + n)); \
 	done; \
 	[ $$bad -eq 0 ] || exit 1; \
+	echo "$$total" > $(SEQ_DIR)/seq_tb.failures; \
 	echo "failures = $$total"
 
-seq-test: seq-bench
-	@n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(SEQ_DIR)/seq_tb_tau*.log | awk '{s += $$1} END {print s + 0}'); \
-	test $$n -eq 0 || { echo "seq-test: $$n failures"; exit 1; }
+# the total that this run of seq-bench wrote (it removes the old one first)
+seq-test:
+	@rm -f $(SEQ_DIR)/seq_tb.failures
+	@$(MAKE) -s seq-bench
+	@n=$$(cat $(SEQ_DIR)/seq_tb.failures); \
+	test "$$n" -eq 0 || { echo "seq-test: $$n failures"; exit 1; }
