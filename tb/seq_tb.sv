@@ -99,6 +99,17 @@ module seq_tb;
   task automatic at_fall; @(negedge clk); endtask
   task automatic after_rise; @(posedge clk); #1; endtask
 
+  // the two edges after vpp_ok is back with REQ high: RDY rises at the second, and no
+  // operation starts before the third
+  task automatic rdy_after_vok(input string what);
+    after_rise();
+    check({what, ", edge 1: rdy low"}, rdy, 1'b0);
+    check({what, ", edge 1: no start"}, pre, 1'b1);
+    after_rise();
+    check({what, ", edge 2: rdy high"}, rdy, 1'b1);
+    check({what, ", edge 2: no start yet"}, pre, 1'b1);
+  endtask
+
   // All operation outputs at idle (precharged) or in power-down.
   task automatic check_idle(input string where);
     check({where, ": pre (idle)"}, pre, 1'b1);
@@ -340,12 +351,7 @@ module seq_tb;
     end
     @(negedge clk);
     vok_kill = 1'b0;
-    after_rise();
-    check("vpp_ok back, edge 1: rdy still low", rdy, 1'b0);
-    check("vpp_ok back, edge 1: no start", pre, 1'b1);
-    after_rise();
-    check("vpp_ok back, edge 2: rdy high", rdy, 1'b1);
-    check("vpp_ok back, edge 2: no start yet", pre, 1'b1);
+    rdy_after_vok("vpp_ok back");
     @(negedge clk);
     op("read after vpp_ok dip", 1'b0, 1'b0);   // starts at edge 3
 
@@ -359,12 +365,7 @@ module seq_tb;
     req = 1'b1; we = 1'b0;
     #20 vok_kill = 1'b0;
     #20 clk_run = 1'b1;
-    after_rise();
-    check("case B (vpp_ok high at restart), edge 1: no start", pre, 1'b1);
-    check("case B (vpp_ok high at restart), edge 1: rdy low", rdy, 1'b0);
-    after_rise();
-    check("case B (vpp_ok high at restart), edge 2: no start", pre, 1'b1);
-    check("case B (vpp_ok high at restart), edge 2: rdy high", rdy, 1'b1);
+    rdy_after_vok("case B (vpp_ok high at restart)");
     @(negedge clk);
     op("case B read (a)", 1'b0, 1'b0);
     // 4b: CLK stopped long enough for VPP to decay in the model; restart with
