@@ -248,3 +248,78 @@ SA-node wiring of the drawn core (extracted core)
   cross-coupled n-pair holds about 1 fF of the 2.1 fF between SA and SAB. On
   the way: sharing one track between the NOR gates and the SA precharge
   drains broke metal spacing (reverted).
+
+VBLP and VPSG off target in the slice (R12, R13), fourth and fifth attempts
+  Fourth attempt, VBLP from a flipped follower: the n-side output became six
+  units of its replica carrying a fixed bias from an internal node that also
+  drove a sourcing pfet (a 0.5 MOhm resistor to a diode set that node's
+  level), and the p-side loop was removed. On ``blk_vgen`` with a 2 uA load
+  step it held VBLP within about 6 mV, but it could not sink: in the slice
+  (``signoff sim signoff/taygeta.toml read --corner tt --samples 0 --at
+  vdd=1.98 --at temp=85``) VBLP read 1.04 to 1.19 V at the operation starts
+  after the start-up overshoot (vblp_error 195 mV), and VPSG followed it up.
+  Putting back a four-unit replica-biased p-side made the block worse (86 mV
+  in fast mode). Not kept. On the way: an output node named like the
+  reference's resistor node (VBLP at 1.96 V); a diode carrying only the
+  replica's 35 nA as the resistor's far end (24 mV under load, fixed with
+  four more units through it); 15 to 22 mV high at 85 C with no load, the Q
+  stack's return current unmatched by its sink.
+  Fifth attempt, the restart: ``benches/blocks/vgen_restart.sp`` (bench
+  ``blk_vgen_restart``: VPP, VBLP and VPSG at their levels, en and fast
+  raised together, then twelve back-to-back loads from a real ``bstdrv`` and
+  a ``wldrv`` on an 80 fF and a 45 fF line; about 10 s a point) shows what the
+  read bench's start shows, since the read starts with the rails at their
+  levels and the generator off, as after a short power-down: VPSG dips
+  196 mV, VBLP misses by 36 mV and BST by 40 mV at tt 1.8 V 27 C. Cause,
+  from the internal nodes: the reference's start-up holds the mirror gate
+  down until the bias diode nr rises, and nr, carrying a quarter of i_r into
+  about 40 mirror gates, overshoots to 0.79 V (0.58 V settled) for about
+  400 ns; every nfet mirror then runs several times its current, so the VPSG
+  sinks pull about 25 uA while the follower's gate is still low (the dip),
+  the follower's gate then overshoots and VPSG overshoots and comes down only
+  at the slow-mode sink current (about 60 mV/us). The p-side VBLP loop wakes
+  about 300 ns after the n-side because its gate floats in power-down (VBLP
+  0.95 V at restart). Tried on copies: ending the start-up pulse on nb (no
+  over-pull, but nr then takes microseconds), a kick into nr (error 52 to
+  105 mV), the VPSG sinks gated on the stack top (dip gone, overshoot
+  +116 mV), both with a weak kick (VPSG error 24 mV, but VBLP 40 mV and the
+  block's settling 1.3 us at -40 C 1.62 V). None kept.
+  Under back-to-back operations both outputs are open-loop followers near
+  0.7 to 0.9 uA: VBLP sags about 35 mV while BST takes about 70 fC an
+  operation (about 2 uA), and in the offset bench's long run of sense cycles
+  VPSG sits about 0.1 V below its start (the PSG line takes about 100 fC an
+  operation from it). Raising VBLP's slow-mode output bias to its fast-mode
+  value (a copy of the tt read deck) gave vblp_error 15.9 mV and bst_level
+  19.6 mV at tt, 18.8 and 23.0 mV at tt 85 C 1.98 V, for about 0.7 pJ more a
+  read; not kept. Open (pending ``vblp_error``, ``vpsg_error``,
+  ``bst_level``): a reference that settles within about 150 ns without
+  overshoot, outputs that source their average load on a loop that senses
+  the output, and a VPSG sink that engages only above target.
+
+SA-node capacitance of the drawn core, second and third passes
+  Second pass: the NOR and dummy-NOR input pfets on SA and SAB from W 1.5 to
+  0.42 (their gates sit on the SA nodes while those are boosted; DOUT drives
+  only the sequencer's input), and the boost capacitors from W 4 to 5.4
+  (L 2, drawn as 2.7-wide halves) to hold the lift over the roughly 30 fF of
+  each extracted node. ``signoff sim signoff/taygeta.toml read --corner
+  fs_hot --samples 0 --at vdd=1.62 --at temp=85``: with the pfets alone
+  (W 4) sa_signal_1 111.0 mV, sa_boost 265 mV, m_inv -80 mV at -40 C; with
+  W 5 sa_boost 299.5 mV; with W 5.4 sa_boost 310.6 mV and m_inv -14.8 mV at
+  -40 C 1.62 V (met at ss_cold and tt there), but sa_signal_1 104.2 mV and
+  m_dep -120 mV: every half micron of boost capacitor costs about 10 mV of
+  stored-1 signal on the core bench, as it adds to C_SA. On blk_core (20
+  points, extracted) core_boost became 356 mV or more. Kept: W 5.4. Shrinking
+  the SA precharge to 0.42 (SA not recharged in the idle period) and Q_r to 1
+  (v0_restore 93 mV: the low bitline not pulled down in c5) failed.
+  Third pass: the tail drawn as two two-finger halves with shared drain strips
+  (6.7 fF of tail wiring against 8.9, sa-tail and sab-tail balanced), the Q
+  and n-pair halves reordered so each SA node sits beside its own bitline:
+  +21 mV of boost, but sa_signal_1 99.1 mV at fs_hot 85 C 1.62 V (SA-SAB up
+  from 2.16 to 2.46 fF), and with W 4.8 102.0 mV and m_inv -28.5 mV at -40 C.
+  Reverted. Per line the couplings still differ although the node totals
+  balance within 0.05 fF (fF): bl-sa 1.00 and blb-sab 0.79, blb-sa 0.81 and
+  bl-sab 0.09, sa-vss 8.15 and sab-vss 9.10, bl-vss 9.08 and blb-vss 5.83 (the
+  cell's stub accounts for about 0.2 fF of it directly; the rest is not
+  traced). Open (pending ``sa_signal_1``, ``boost_inverted``): the
+  n-pair and Q drain drops on metal 1 under the SA tracks (about 50 um of
+  line on each node), and a layout whose per-line couplings are mirrored.
