@@ -20,9 +20,10 @@ XMQB sab psg blb vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3 ad=1.22 as=1.22 pd
 XMR sa res bl vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRB sab res blb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * boost capacitors: nfet, gate on sa (sab), source and drain on bst (0 to vdd/2), body vss.
-* w.l = 4 x 2 = 8 um^2 (~24 ff inverted) lifts sa from vdd to ~2.37 v at tt (2.12 v at 1.62 v ss
-* cold), still inverted at psg rise and depleted once the transfer has drawn the signal node down.
-* larger plates keep sa inverted through the transfer (large c_sa, weak stored-1 signal)
-XMBC bst sa bst vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBCB bst sab bst vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* w.l = 5.4 x 2 = 10.8 um^2 holds the lift above vdd at >= 300 mv over the ~30 ff that the
+* drawn core puts on each sa node (311 mv at fs 1.62 v 85 c), still inverted at psg rise and
+* depleted once the transfer has drawn the signal node down. larger plates keep sa inverted
+* through the transfer (large c_sa, weak stored-1 signal): 4 x 2 gave 257 mv there, 5 x 2 300 mv
+XMBC bst sa bst vss sky130_fd_pr__nfet_g5v0d10v5 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
+XMBCB bst sab bst vss sky130_fd_pr__nfet_g5v0d10v5 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38
 .ends bctp

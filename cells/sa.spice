@@ -30,12 +30,14 @@ XMND dinb din vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 * dout = nor(sab, pd): sab falls for a stored 1 on bl. pd cuts the pull-up and grounds dout, so
 * a floating sab draws nothing in power-down (r5). thick gates take sab up to ~3 v
 XMO1 no pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMO2 dout sab no vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+* the sab input at minimum width: its gate, accumulated while sab is boosted, loads the node,
+* and dout drives only the sequencer's input
+XMO2 dout sab no vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 XMO3 dout sab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XMO4 dout pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 * dummy nor on sa: the same gate load as on sab, so the transfer sees equal capacitance
 XMD1 ndm pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMD2 doutd sa ndm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMD2 doutd sa ndm vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 XMD3 doutd sa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XMD4 doutd pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 .ends sa

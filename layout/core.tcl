@@ -14,7 +14,7 @@ set weq 1.0                 ;# equalise
 set wps 0.7                 ;# sa/sab precharge
 set wq  4.2;  set lq  1.3   ;# q pair
 set wr  2.0                 ;# q_r pair
-set wbc 4.0;  set lbc 2.0   ;# boost capacitors
+set wbc 5.4;  set lbc 2.0   ;# boost capacitors
 set wn  4.0                 ;# n-pair
 set wnt 8.0                 ;# tail
 set wp  4.0;  set lp  0.35  ;# p-pair, pfet_01v8_lvt
@@ -22,7 +22,8 @@ set wph 8.0;  set lph 0.15  ;# head switch, pfet_01v8
 set wpi 2.0;  set wni 0.42  ;# sap inverter
 set ww  2.0                 ;# column write devices
 set wpd 1.0;  set wnd 0.42  ;# din inverter
-set wo  1.5;  set wno 0.42  ;# nor and dummy nor
+set wo  1.5;  set wno 0.42  ;# nor and dummy nor: pd pfet, nfets
+set wos 0.42                ;# nor and dummy nor: the sa/sab pfet
 
 # verticals of the nets that span rows: bl and blb neighbours on the axis, then sa and sab,
 # the other lines in mirrored pairs, pre and the rails outermost: nothing runs beside sa/sab
@@ -205,7 +206,7 @@ row [list [list MNI n $wni $lhv {sapb sap vss}] [list MD4 n $wno $lhv {vss pd do
 # gates meet the sa/sab tracks of the channel above
 chan {vdd pd din sap vss} {vdd ndm doutd sapb dinb no dout}
 row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm}] \
-          [list MD2 p $wo $lhv {ndm sa doutd}] [list MO2 p $wo $lhv {dout sab no}] \
+          [list MD2 p $wos $lhv {ndm sa doutd}] [list MO2 p $wos $lhv {dout sab no}] \
           [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
 # sa/sab precharge and the q_r pair, mirrored, the nors' sa/sab nfets at the ends
 chan {pd din sap vss sa sab} {vss doutd dout vdd bl sa sab blb}
