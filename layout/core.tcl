@@ -104,7 +104,7 @@ proc drop {net x ytop} {
     via1 $x $ty
 }
 
-# a row of devices {name type w l {left gate right} ?nf?} centred on x = xc, in groups split by
+# a row of devices {name type w l {left gate right}} centred on x = xc, in groups split by
 # "gap": a group's devices abut, its first guard ring is tied at its lower left corner to
 # vss (nfets) or vdd (pfets, which share one well over the group)
 proc row {devs {xc 0.0}} {
@@ -114,11 +114,10 @@ proc row {devs {xc 0.0}} {
     set glc 1
     foreach d $devs {
         if {$d eq "gap"} { lappend items gap; set tw [expr $tw + 2.0]; set glc 1; continue }
-        lassign $d name t w l nets nf
-        if {$nf eq ""} { set nf 1 }
+        lassign $d name t w l nets
         # neighbours' rings overlap: only the left device contacts the shared side
         set c [magic::gencell_makecell sky130::sky130_fd_pr__$model($t) \
-                   w $w l $l nf $nf guard 1 topc 1 botc 0 glc $glc]
+                   w $w l $l nf 1 guard 1 topc 1 botc 0 glc $glc]
         set glc 0
         lassign [cellname list property $c FIXED_BBOX] bx1 by1 bx2 by2
         lappend items [list $d $c [expr $bx2 / 200.0] [expr $by2 / 200.0]]
@@ -143,8 +142,7 @@ proc row {devs {xc 0.0}} {
             continue
         }
         lassign $it d c hx hy
-        lassign $d name t w l nets nf
-        if {$nf eq ""} { set nf 1 }
+        lassign $d name t w l nets
         if {$x0 eq ""} {
             set x0 $x
             set body [expr {$t eq "n" ? "vss" : "vdd"}]
@@ -169,19 +167,10 @@ proc row {devs {xc 0.0}} {
             rect m1 [expr $sx-0.115] [expr $ptop-0.23] $cx $ptop
             set sn $body; set dn $body
         } else {
-            lappend up [list $gn [expr $cx - ($nf - 1) * $sd] $ptop]
+            lappend up [list $gn $cx $ptop]
         }
-        if {$nf == 2} {
-            # two fingers: the right net on the shared middle strip, the left on both outer
-            # ones; the gate pads joined in metal 1 over the middle strip
-            rect m1 [expr $cx-$sd-0.23] [expr $ptop-0.23] [expr $cx+$sd+0.23] $ptop
-            drop $sn [expr $cx - 2 * $sd] $dbot
-            drop $dn $cx $dbot
-            drop $sn [expr $cx + 2 * $sd] $dbot
-        } else {
-            drop $sn [expr $cx - $sd] $dbot
-            drop $dn [expr $cx + $sd] $dbot
-        }
+        drop $sn [expr $cx - $sd] $dbot
+        drop $dn [expr $cx + $sd] $dbot
         set x [expr $cx + $hx + 0.1]
         set gtop [expr max($gtop, $cy + $hy)]
         set top [expr max($top, $cy + $hy)]
@@ -224,11 +213,11 @@ chan {pd din sap vss sa sab} {vss doutd dout vdd bl sa sab blb}
 row [list [list MD3 n $wno $lhv {doutd sa vss}] [list MPS n $wps $lhv {vdd pre sa}] \
           [list MR n $wr $lhv {sa res bl}] [list MRB n $wr $lhv {blb res sab}] \
           [list MPSB n $wps $lhv {sab pre vdd}] [list MO3 n $wno $lhv {vss sab dout}]]
-# q pair in common centroid, dummies at the ends; sa and sab each beside their own bitline
+# q pair in common centroid, dummies at the ends
 chan {sa sab - pre res} {vss bl blb sa - sab}
 set wq2 [expr $wq / 2.0]
 row [list [list DQ1 n $wq2 $lq {- dum -}] [list MQ1 n $wq2 $lq {bl psg sa}] \
-             [list MQB1 n $wq2 $lq {sab psg blb}] [list MQB2 n $wq2 $lq {blb psg sab}] \
+             [list MQB1 n $wq2 $lq {blb psg sab}] [list MQB2 n $wq2 $lq {sab psg blb}] \
              [list MQ2 n $wq2 $lq {sa psg bl}] [list DQ2 n $wq2 $lq {- dum -}]]
 # boost capacitors in common centroid (b a a b), dummies at the ends
 chan {psg} {vss bst}
@@ -236,16 +225,16 @@ set wbc2 [expr $wbc / 2.0]
 row [list [list DB1 n $wbc2 $lbc {- dum -}] [list MBCB1 n $wbc2 $lbc {bst sab bst}] \
              [list MBC1 n $wbc2 $lbc {bst sa bst}] [list MBC2 n $wbc2 $lbc {bst sa bst}] \
              [list MBCB2 n $wbc2 $lbc {bst sab bst}] [list DB2 n $wbc2 $lbc {- dum -}]]
-# n-pair in common centroid, dummies, the tail in halves of two fingers at the ends (one tail strip
-# each, row no taller than the pair); sa and sab each beside the tail alike
+# n-pair in common centroid, dummies, the tail in quarters at the ends (row no taller than the pair)
 chan {} {sa - sab - vss tail}
 set wn2 [expr $wn / 2.0]
 set wnt4 [expr $wnt / 4.0]
-row [list [list MNT1 n $wnt4 $lhv {vss sae tail} 2] \
+row [list [list MNT3 n $wnt4 $lhv {tail sae vss}] [list MNT1 n $wnt4 $lhv {vss sae tail}] \
              [list DN1 n $wn2 $lhv {- dum -}] \
-             [list MN1 n $wn2 $lhv {sa sab tail}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
-             [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {tail sab sa}] \
-             [list DN2 n $wn2 $lhv {- dum -}] [list MNT2 n $wnt4 $lhv {vss sae tail} 2]]
+             [list MN1 n $wn2 $lhv {tail sab sa}] [list MNB1 n $wn2 $lhv {tail sa sab}] \
+             [list MNB2 n $wn2 $lhv {sab sa tail}] [list MN2 n $wn2 $lhv {sa sab tail}] \
+             [list DN2 n $wn2 $lhv {- dum -}] \
+             [list MNT2 n $wnt4 $lhv {tail sae vss}] [list MNT4 n $wnt4 $lhv {vss sae tail}]]
 chan {sa - sab - vdd sae} {}
 
 # storage capacitor: top plate (met4) on sn through a via stack left of it, bottom plate on vss
