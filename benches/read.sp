@@ -42,7 +42,7 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 
 .include benches/slice.inc
 
-.param tck=4n iqref=10u
+.param tck=4n iqref=15u
 Vdd  vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1.9n {tck})
 Vpd  pd  0 pwl(0 {vdd} 10n {vdd} 10.1n 0)

@@ -38,7 +38,7 @@ taygeta-sense wake: the slice leaves power-down with its rails at 0, then writes
 
 .include benches/slice.inc
 
-.param tck=4n iqref=10u
+.param tck=4n iqref=15u
 Vdd  vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1.9n {tck})
 * PD falls at 10 ns (inside a CLK low phase): the wake starts.

@@ -17,7 +17,7 @@ taygeta-sense core: the sense core alone writes and reads its cell on ideal driv
 *                   q saturated through the pulse, the lower node depleted as psg leaves vpsg
 *   v1_restore_mv   vdd less the storage node 1 ns after wl falls, after each read of 1
 *   v0_restore_mv   the storage node then, after each read of 0
-.param iqref=10u tr=150p vpp={vdd+2.1}
+.param iqref=15u tr=150p vpp={vdd+2.1}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vblp vblp 0 {vdd/2}

@@ -12,7 +12,7 @@ vgen block bench: start-up, settled VBLP and VPSG against their targets, replica
 *                      value after the 20 mv step of r, in % of the step
 *   idd_on_ua ipp_on_ua idd_fast_ua ipp_fast_ua   supply currents, fast low and high
 *   ioff_na ioff_vpp0_na   vgen's power-down current from vdd and vpp, vpp charged and at 0
-.param iqref=10u
+.param iqref=15u
 Vdd vdd 0 pwl(0 {vdd} 3u {vdd} 3.001u {vdd+0.04})
 * vpp as the regulated pump would hold it (ideal here)
 .param vpp=4.1

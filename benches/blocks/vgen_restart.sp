@@ -12,7 +12,7 @@ vgen restart bench: the generator re-enabled with its rails still charged, then 
 *   rs_bst_mv        |vdd/2 - bst| at the end of c1 (8 ns into each), the worst
 *   rs_vpsg_err_mv   |vpsg - (vblp + v_gs of q at iqref)| as each psg edge rises, the worst
 *   rs_vpp_min_v     the lowest vpp over the run
-.param iqref=10u tck=4n
+.param iqref=15u tck=4n
 Vdd vdd 0 {vdd}
 Vpps vpps 0 4.1
 Rpp vpps vpp 50k
