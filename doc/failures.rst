@@ -323,3 +323,37 @@ SA-node capacitance of the drawn core, second and third passes
   traced). Open (pending ``sa_signal_1``, ``boost_inverted``): the
   n-pair and Q drain drops on metal 1 under the SA tracks (about 50 um of
   line on each node), and a layout whose per-line couplings are mirrored.
+
+Offset on the real boost above its limit (R17), second and third attempts
+  Where the offset comes from, on copies of the offset run deck at tt on the
+  schematic (nominal, no mismatch; ``signoff sim signoff/taygeta.toml offset
+  --schematic --corner tt --samples 0``, vos 0.0 mV): a 5 mV source in series
+  with one gate moves vos by +3.84 mV for Q, +7.68 mV for the n-pair, -0.48 mV
+  for the boost capacitor, 0.47 mV for the p-pair and 0.0 for Q_r. The
+  n-pair counts 1.5 times its own threshold step at the bitline: at the SAE
+  edge the BCTP has turned a -2.89 mV bitline step into only -5.6 mV at the SA
+  nodes (Q's differential transfer over tau = 4 ns takes about 45 % of the
+  bitline differential), and the n-only latch, whose nodes collapse together
+  within 0.5 ns of SAE, resolves near the flip only slowly in the
+  subthreshold region (both nodes at 0.7 to 0.9 V) and then through Q_r
+  and the bitlines' p-pair in c5. With sigma(dVt) of about 8 mV for the
+  n-pair (W 4 L 0.5) and 5 mV for Q this gives about 13 mV, as the runs show:
+  ``signoff sim signoff/taygeta.toml offset --corner tt --samples 40 -j 2``
+  on the extracted core gave 31 of 40 values, mean -10.4 mV, sigma 12.3 mV;
+  six runs had the offset above the ramp's +41 mV and three more than two
+  unresolved cycles. The generator's own mismatch moves VBLP by sigma 12 mV
+  in the same runs, but vos does not follow it (correlation 0.1).
+  Second attempt, a soft-start SAE (the NOR3 pull-ups of ``saegate`` at
+  W 0.42 L 0.25 and at W 0.42 L 1, so that the tail turns on over about 1 to
+  2 ns): the n-pair's weight stayed 7.7 mV per 5 mV. Not kept.
+  Third attempt, more Q overdrive: with VPSG ideal and stiff at the level the
+  generator gives (2.086 V after the warm-up) the n-pair's weight is 5.3 mV
+  per 5 mV; at 2.15 V and 2.22 V it is 4.3 mV. With iqref raised from 10 to
+  15 uA in the generator (VPSG 2.132 V after the warm-up) it is 5.3 mV per
+  5 mV, Q's unchanged (3.84). Forty seeds at tt on the extracted core with
+  15 uA: 35 of 40 values, mean -4.1 mV, sigma 11.1 mV; the five others have
+  four to six unresolved cycles near +37 mV. iqref 15 uA is kept for the
+  stored-1 signal (see the drawn core's notes). Open (pending
+  ``offset_sigma``): a BCTP gain at SAE of 4 or more at small signals (a
+  longer tau or more overdrive, which the letter's window limits), or a latch
+  whose own offset does not reach the bitline at more than its threshold step.
