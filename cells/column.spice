@@ -13,7 +13,9 @@ Xgen  gen_en gen_fast vblp vpsg vpp vdd vss vgen
 
 * level-shifting drivers onto vpp and vpsg. res is a vdd line: at vpp the high sa node
 * would share down into its bitline and stall the restore of a 0 at 1.62 v cold
-Xdwl  wl_c  pd wl  vpp  vdd vss wldrv
+* wl is one cell's gate and ~2 ff of wire: a third of the default output stage rises and
+* falls as fast, and its gate path and junctions take ~60 fc less from vpp an operation
+Xdwl  wl_c  pd wl  vpp  vdd vss wldrv wpo=1 wno=1.5 wnu=0.7 wpg=0.5 wng=0.7
 Xdpre pre_c pd pre vpp  vdd vss wldrv
 Xdpsg psg_c pd psg vpsg vdd vss wldrv
 

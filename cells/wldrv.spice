@@ -1,4 +1,6 @@
-.subckt wldrv in pd out vh vdd vss
+.subckt wldrv in pd out vh vdd vss wpo=3 wno=5 wnu=2 wpg=1 wng=1.5
+* the output stage scales with the line: wpo, wno, wnu (output devices), wpg, wng (g path);
+* the defaults are for a ~40-60 ff line
 * no ratioed fight on a large node: a small cross-coupled shifter (x, y) steers the
 * output pfet's gate g break-before-make, the output pull-down is driven from vdd and
 * turns on only after g has risen, and the first part of a rise comes from vdd (mnu).
@@ -33,18 +35,21 @@ XMN2 y ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5
 XMP1 x y vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 XMP2 y x vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 * g (mpo's gate): up through mpg once y falls; down through mng1-mng2 only once y is high
-* (mpg off) and a is high. w/l 2 and 3: g (~10 ff) moves in ~0.15 ns at ss cold
-XMPG g y vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMNG1 g y ng vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5
-XMNG2 ng a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5
-* output pull-up w/l 6: 60 ff to 3.4 v in ~0.8 ns at ss cold (with mnu), 40 ff to 2.1 v in ~1.1 ns;
+* (mpg off) and a is high. w/l 2 and 3 (defaults): g (~10 ff) moves in ~0.15 ns at ss cold
+XMPG g y vh vh sky130_fd_pr__pfet_g5v0d10v5 w={wpg} l=0.5
+XMNG1 g y ng vss sky130_fd_pr__nfet_g5v0d10v5 w={wng} l=0.5
+XMNG2 ng a vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wng} l=0.5
+* output pull-up w/l 6 (default): 60 ff to 3.4 v in ~0.8 ns at ss cold (with mnu), 40 ff to 2.1 v in ~1.1 ns;
 * its gate charge is the largest overhead taken from vh, so no larger
-XMPO out g vh vh sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* output pull-down on off (vdd gate), w/l 10: 60 ff from 4.3 v within ~0.6 ns; holds out
+XMPO out g vh vh sky130_fd_pr__pfet_g5v0d10v5 w={wpo} l=0.5 ad={0.29*wpo} as={0.29*wpo}
++ pd={2*wpo+0.58} ps={2*wpo+0.58}
+* output pull-down on off (vdd gate), w/l 10 (default): 60 ff from 4.3 v within ~0.6 ns; holds out
 * at vss with pd high, also with vh = 0
-XMNO out off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNO out off vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wno} l=0.5 ad={0.29*wno} as={0.29*wno}
++ pd={2*wno+0.58} ps={2*wno+0.58}
 * vdd-side assist, gate a: lifts out towards vdd - vt from vdd while the shifter switches
 * (that part of the line charge is not drawn from vh); off once out passes vdd - vt, and
 * never conducts back from out (gate at most vdd)
-XMNU vdd a out vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNU vdd a out vss sky130_fd_pr__nfet_g5v0d10v5 w={wnu} l=0.5 ad={0.29*wnu} as={0.29*wnu}
++ pd={2*wnu+0.58} ps={2*wnu+0.58}
 .ends wldrv
