@@ -95,10 +95,10 @@ XB2N c2b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XB3P c2bb c2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XB3N c2bb c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * run = nor(c1b, enb)
-XR1PA rn1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
-XR1PB run c1b rn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
-XR1NA run c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-XR1NB run enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XRNPA rn1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XRNPB run c1b rn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
+XRNNA run c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XRNNB run enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * vpp_ok = nor(c2bb, enb): drives the sequencer input
 XOKPA on1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XOKPB vpp_ok c2bb on1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
@@ -120,12 +120,12 @@ XTG2P m clkb kf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XQP q mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XQN q mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * gclkb = nand3(clk, q, en): drives t1
-XG1PA gclkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
-XG1PB gclkb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
-XG1PC gclkb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
-XG1NA gclkb clk ng1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
-XG1NB ng1 q ng2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
-XG1NC ng2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+XGCPA gclkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
+XGCPB gclkb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
+XGCPC gclkb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25
+XGCNA gclkb clk ng1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+XGCNB ng1 q ng2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
+XGCNC ng2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 * t1 = not gclkb = x, head of the phase chain
 XT1P t1 gclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
 XT1N t1 gclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25
@@ -149,16 +149,18 @@ XK7P k7 k6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XK7N k7 k6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XK8P k8 k7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XK8N k8 k7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-* pre-drivers of the flying-capacitor drivers
-XPAP pai k4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
-XPAN pai k4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
-XPBP pbi k3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25
-XPBN pbi k3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
-* flying-capacitor drivers: pha = x, phb = not x, each two ~145 ff plates with ~0.2 ns edges
-XDAP pha pai vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25
-XDAN pha pai vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
-XDBP phb pbi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25
-XDBN phb pbi vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25
+* pre-drivers of the flying-capacitor drivers: a quarter of the drivers' width
+XPAP pai k4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.25
+XPAN pai k4 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.25
+XPBP pbi k3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.25
+XPBN pbi k3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.25
+* flying-capacitor drivers: pha = x, phb = not x, each two ~145 ff plates. their gate charge
+* was the largest overhead a cycle: w=16/8 took 10 % more from vdd for the same vpp at sf
+* 1.62 v cold, where these slower edges still end within the dead time
+XDAP pha pai vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25
+XDAN pha pai vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25
+XDBP phb pbi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25
+XDBN phb pbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25
 * pb = nand(x, k8), p = not pb
 XPNPA pb t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
 XPNPB pb k8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25
