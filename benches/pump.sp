@@ -13,8 +13,9 @@ Vmwl vpp vhwl 0
 Vmpre vpp vhpre 0
 Vmgen vpp vhgen 0
 Xgen en 0 vblp vpsg vhgen vdd 0 vgen
-Xdwl wlc 0 wl vhwl vdd 0 wldrv
-Xdpre prec 0 pre vhpre vdd 0 wldrv
+* the drivers sized as in the column; the lines keep their upper estimates below
+Xdwl wlc 0 wl vhwl vdd 0 wldrv wpo=1 wno=1.5 wnu=0.7 wpg=0.5 wng=0.7
+Xdpre prec 0 pre vhpre vdd 0 wldrv wpo=1.5 wno=2.5 wnu=1 wpg=0.5 wng=0.7
 Xdpsg psgc 0 psg vpsg vdd 0 wldrv
 Cwl wl 0 60f
 Cpre pre 0 40f
