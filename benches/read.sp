@@ -3,7 +3,7 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 * (benches/seq.inc; make seq-lib first), clk 250 mhz. vpp, vblp and vpsg start at their
 * regulated levels, since wake covers the start from zero; the sequencer still runs its wake
 * order. req stays high until the pattern ends, so operations follow one another as rdy allows
-* (one every 36 ns): op 0 write 1, ops 1 and 2 read, op 3 write 0, ops 4 to 9 read. two reads or
+* (one every 36 ns): op 0 write 1, ops 1 and 2 read, op 3 write 0, ops 4 to 17 read. two reads or
 * more after each write, so a checked read also rests on the restore of the read before it. the
 * lumped rows hold the data that opposes a read of 1 on bl. the run stops 40 ns after req has
 * fallen (the pattern is over), or at 2.5 us.
@@ -20,7 +20,7 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 *   v1_restore_mv     the same after each read of 1; v0_restore_mv: the highest storage node
 *                     after each read of 0; v0_write_mv after the write of 0
 *   energy_pj         vdd charge times vdd, per operation, over the back-to-back reads of ops 4
-*                     to 9 between the first and the last time vpp rises through the middle of
+*                     to 17 between the first and the last time vpp rises through the middle of
 *                     its ripple there: a whole number of pump cycles, vpp at the same level at
 *                     both ends, so the pump's refill is counted wherever it falls
 *   energy_ops        the operations that span holds
@@ -49,7 +49,7 @@ Vpd  pd  0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
 * the pattern: a one-hot chain stepped by each rise of pre (the wake, then the end of each
 * operation); we and din change only then, between operations. state k holds operation
-* k-1's we and din; state 11 drops req. 100 ps on every bridge
+* k-1's we and din; state 19 drops req. 100 ps on every bridge
 apre [pre_c] [pre_d] pat_adc
 as0 s_in pre_d NULL NULL s0 NULL pat_ff1
 as1 s0 pre_d NULL NULL s1 NULL pat_ff0
@@ -63,10 +63,18 @@ as8 s7 pre_d NULL NULL s8 NULL pat_ff0
 as9 s8 pre_d NULL NULL s9 NULL pat_ff0
 as10 s9 pre_d NULL NULL s10 NULL pat_ff0
 as11 s10 pre_d NULL NULL s11 NULL pat_ff0
+as12 s11 pre_d NULL NULL s12 NULL pat_ff0
+as13 s12 pre_d NULL NULL s13 NULL pat_ff0
+as14 s13 pre_d NULL NULL s14 NULL pat_ff0
+as15 s14 pre_d NULL NULL s15 NULL pat_ff0
+as16 s15 pre_d NULL NULL s16 NULL pat_ff0
+as17 s16 pre_d NULL NULL s17 NULL pat_ff0
+as18 s17 pre_d NULL NULL s18 NULL pat_ff0
+as19 s18 pre_d NULL NULL s19 NULL pat_ff0
 azero s_in pat_zero
 awe [s1 s4] we_d pat_or
 adin [s1 s2 s3] din_d pat_or
-areq s11 req_d pat_inv
+areq s19 req_d pat_inv
 aend req_d end_d pat_late
 apat [we_d din_d req_d end_d] [we din req run] pat_dac
 .model pat_late d_buffer rise_delay=100p fall_delay=40n
@@ -118,10 +126,10 @@ let nhead = v(xcol.vpp) - v(gat)
 
 * the operations: pre falls on the first edge of each; an operation lasts 32 ns and the next
 * starts one idle period (4 ns) after it ends
-let tstart = vector(11)
+let tstart = vector(19)
 let seqerr = 0
 let nop = 0
-foreach k 1 2 3 4 5 6 7 8 9 10
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let tsk = -1
   let tek = -1
   meas tran tsk when v(pre_c)=$&vh fall=$k
@@ -149,7 +157,7 @@ if tstart[1] < 0
   quit 1
 end
 let vblperr = 0
-foreach k 1 2 3 4 5 6 7 8 9 10
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let t0 = tstart[$k]
   if t0 > 0
     let vb = -1
@@ -163,7 +171,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10
   end
 end
 
-* the reads: ops 1 and 2 hold a 1, ops 4 to 9 a 0
+* the reads: ops 1 and 2 hold a 1, ops 4 to 17 a 0
 let berr = 0
 let dvsa1 = 1e4
 let dvsa0 = 1e4
@@ -179,7 +187,7 @@ let msat = 1e4
 let mdep = 1e4
 let bstc1 = -1e4
 let vpsgerr = 0
-foreach k 1 2 4 5 6 7 8 9
+foreach k 1 2 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   let t0 = tstart[$k + 1]
   let bit = 1
   let s = 1
@@ -328,7 +336,7 @@ let v1loss = 0
 let v1rest = 0
 let v0write = -1e4
 let v0rest = -1e4
-foreach k 0 1 2 3 4 5 6 7 8 9
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   let t0 = tstart[$k + 1]
   if ( t0 > 0 ) & ( t0 + tk < tend )
     let twf = -1
@@ -368,12 +376,12 @@ if nop > 0
   let vhead = vhead*1e3
 end
 
-* energy: ops 4 to 9, between the first and the last rise of vpp through the middle of its ripple
+* energy: ops 4 to 17, between the first and the last rise of vpp through the middle of its ripple
 let energy = -1
 let eops = -1
 let ta = tstart[5]
-let tb = tstart[10] + tk
-if ( ta > 0 ) & ( tstart[10] > 0 ) & ( tb < tend )
+let tb = tstart[18] + tk
+if ( ta > 0 ) & ( tstart[18] > 0 ) & ( tb < tend )
   let vpmax = -1
   let vpmin = -1
   meas tran vpmax max v(xcol.vpp) from=$&ta to=$&tb
@@ -403,7 +411,7 @@ if energy > 0
   echo "energy_pj = $&energy"
   echo "energy_ops = $&eops"
 else
-  echo "read: energy not taken: ops 4 to 9 did not all run, or vpp did not cycle twice over them"
+  echo "read: energy not taken: ops 4 to 17 did not all run, or vpp did not cycle twice over them"
 end
 let sab = (vboost - vd)*1e3
 echo "nreads = $&nread"

@@ -107,7 +107,9 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - binding
      - low-threshold replicas held at a VDD/2 divider by replica op-amp
        loops, twelve identical output units each side (``cells/vgen.spice``);
-       still 20 to 31 mV at 85 C (pending).
+       still 27 to 38 mV in the slice: the generator's restart overshoots and
+       its open-loop outputs sag under back-to-back operations (pending, five
+       attempts in ``doc/failures.rst``).
      - row ``vblp_error`` (≤ 20 mV at each operation start); rows
        ``vgen_loop_n_step``, ``vgen_loop_p_step`` (the loops' step response)
    * - R13
@@ -116,10 +118,12 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - fatal
      - VPSG from a stack of ten Q replicas in series from VBLP at a fixed
        current from a V_GS/R reference, under a long-channel follower fed
-       from VPP (``cells/vgen.spice``); the error in the slice is still above
-       50 mV at some points (pending ``vpsg_error``).
+       from VPP (``cells/vgen.spice``), iqref 15 µA; the error in the slice is
+       still above 50 mV at 1.98 V, from the restart's overshoot (pending
+       ``vpsg_error``).
      - rows ``vpsg_error``, ``vpsg_droop``, ``q_saturated``, ``wake_vpsg``;
-       row ``vgen_ref_startup`` (the reference's start-up)
+       row ``vgen_ref_startup`` (the reference's start-up); block bench
+       ``blk_vgen_restart`` (the restart with the rails charged)
    * - R14
      - Restore weak at 1.62 V cold: the cell is left at 1.21 V and the next
        read of 1 fails.
@@ -152,7 +156,10 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - The offset bench used an ideal BST step, SAP low and a 3 ns decision.
      - binding
      - the core with its real drivers and generator, SAP on, a ramp read at
-       the latch's output.
+       the latch's output; sigma still 11 to 12 mV at tt: the n-pair's offset
+       reaches the bitline at 1.1 to 1.5 times its threshold step, because
+       the BCTP gives only about 2 at small signals by the SAE edge (pending,
+       three attempts in ``doc/failures.rst``).
      - ``offset_sigma`` at every corner
    * - R18
      - The retention bench voids its runs: a failed ``meas`` stops ngspice.
@@ -182,10 +189,12 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - The ratioed level shifters' crowbar takes ≥ 0.8 pC from VPP an
        operation.
      - binding
-     - level shifters with no crowbar (``cells/wldrv.spice``); still 0.8 pC
-       an operation from VPP at tt, most of it the 60 + 40 fF lines at 4 V.
-     - the pump bench prints Q_VPP of an operation; ``read_energy`` (its
-       measure is pending ``read-energy-window``)
+     - level shifters with no crowbar (``cells/wldrv.spice``), each driver
+       sized for its line (the wordline is about 3 fF in the slice, PRE about
+       31 fF): about 0.33 pC an operation from VPP at tt.
+     - the pump bench prints Q_VPP of an operation (on heavier line loads
+       than the column's); ``read_energy`` over fourteen back-to-back reads
+       at tt
    * - R23
      - VPSG follows VPP, yet the settle count ran from wake: RDY rose with
        VPSG low.

@@ -320,9 +320,18 @@ SA-node capacitance of the drawn core, second and third passes
   balance within 0.05 fF (fF): bl-sa 1.00 and blb-sab 0.79, blb-sa 0.81 and
   bl-sab 0.09, sa-vss 8.15 and sab-vss 9.10, bl-vss 9.08 and blb-vss 5.83 (the
   cell's stub accounts for about 0.2 fF of it directly; the rest is not
-  traced). Open (pending ``sa_signal_1``, ``boost_inverted``): the
-  n-pair and Q drain drops on metal 1 under the SA tracks (about 50 um of
-  line on each node), and a layout whose per-line couplings are mirrored.
+  traced).
+  The fix for the stored-1 signal: more transfer from the reference node.
+  iqref from 10 to 15 uA (VPSG about 45 mV higher): ``signoff sim
+  signoff/taygeta.toml read --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+  --samples 0 --at vdd=1.62,1.98 --at temp=-40,85 -j 3`` with the boost
+  capacitor at W 5.4: sa_signal_1 149 mV or more at all 20 points (fs_hot
+  85 C 1.62 V), sa_boost 311 mV or more, q_saturated +0.9 mV at worst
+  (ss_cold 85 C 1.98 V), m_inv -13 mV at fs_hot -40 C 1.62 V (the one point
+  below zero), m_dep -160 mV at worst (15 of 20 points below zero). Still
+  open (pending ``boost_inverted``): the n-pair and Q drain drops on metal 1
+  under the SA tracks (about 50 um of line on each node), and a layout whose
+  per-line couplings are mirrored.
 
 Offset on the real boost above its limit (R17), second and third attempts
   Where the offset comes from, on copies of the offset run deck at tt on the
