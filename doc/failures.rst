@@ -366,3 +366,34 @@ Offset on the real boost above its limit (R17), second and third attempts
   ``offset_sigma``): a BCTP gain at SAE of 4 or more at small signals (a
   longer tau or more overdrive, which the letter's window limits), or a latch
   whose own offset does not reach the bitline at more than its threshold step.
+
+Read energy above 6 pJ (read bench, tt)
+  6.57 pJ at tt (``signoff sim signoff/taygeta.toml read --corner tt
+  --samples 0 --at vdd=1.8 --at temp=27``). Where it went, from a copy of the
+  run deck with a zero-volt source in each block's supply, over whole pump
+  cycles: the pump 2.52 pC an operation from VDD (1.37 of it the
+  flying-capacitor drivers and their pre-drivers, 0.44 the charge that the
+  stages pass on, 0.37 the bootstrap drivers and window logic, 0.19 the
+  eight-inverter chain, 0.11 the clock gate, 0.04 the detector), for 0.43 pC
+  delivered to VPP (WL driver 133 fC, PRE driver 218, generator 74); the core
+  0.36 pC; the generator 0.17; the WL, PRE and PSG drivers 0.42 from VDD. The
+  wordline in the slice is about 3 fF (one cell's gate and a little wire), so
+  nearly all of the WL driver's 133 fC was its own shifter, gate and junction
+  charge. Fixes: ``wldrv`` takes its output-stage sizes as parameters; the WL
+  driver at a third of the default and the PRE driver (a 31 fF line) at half,
+  the same edges within 0.2 ns; the pump's flying-capacitor drivers from 16/8
+  to 10/5 and their pre-drivers from 4/2 to 2.5/1.25, the same VPP. Junction
+  areas were then put on every device of the pump, the drivers and the SAE
+  gate, so that their charge is counted (lowest VPP at sf_cold -40 C 1.62 V
+  under back-to-back operations 3.427 V, 0 ``vpp_ok`` drops). With the read
+  taking six reads, the pump's bursts (about 150 ns apart at tt) no longer gave
+  two VPP crossings inside the energy span at tt, and the row went unmeasured;
+  the read bench now runs fourteen back-to-back reads of 0 and takes the
+  energy over them: 5.75 pJ at tt with iqref 15 uA. On the way: a wldrv
+  pull-down delayed by two inverters saved nothing with a real load (the
+  crossover shows only unloaded); shifter pull-downs at W 1 took 138 fC
+  instead of 78 at ss cold (a longer fight); flying-capacitor drivers at 6/3
+  were no better than 10/5 and lowered VPP; the PSG driver at 0.6 of the
+  default slowed PSG's rise and turned m_dep at tt from +6 to -0.3 mV (kept
+  at the default). At 1.98 V the energy is higher (6.35 to 6.72 pJ at ff_hot);
+  the row binds at tt.
