@@ -31,7 +31,7 @@ layout-gds:
 	@echo "wrote $(LAYOUT_GDS)"
 
 layout-signoff: layout-gds
-	@st=0; signoff run signoff/core.toml | tee build/layout/signoff.log || st=$$?; \
+	@signoff run signoff/core.toml | tee build/layout/signoff.log; \
 	  tail -n 1 build/layout/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	  { echo "make layout-signoff: the core did not end SIGNOFF PASS or OPEN" >&2; exit 1; }
 
