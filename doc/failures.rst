@@ -366,6 +366,12 @@ Offset on the real boost above its limit (R17), second and third attempts
   ``offset_sigma``): a BCTP gain at SAE of 4 or more at small signals (a
   longer tau or more overdrive, which the letter's window limits), or a latch
   whose own offset does not reach the bitline at more than its threshold step.
+  With the boost capacitor at W 5.4 (kept for the boost rows) the whole run
+  (``bash .ci/run`` on a clean clone at b8bd3b8) gave sigma 18.0 mV at tt
+  (35 of 40 values), 18.8 ss_cold, 18.5 ff_hot, 14.5 sf_cold, 18.1 fs_hot,
+  from its run logs: the larger C_SA lowers the BCTP's small-signal gain
+  further. The best figure stays 11.1 mV (W 4, iqref 15 uA); the choice
+  between the boost rows and the offset is open.
 
 Read energy above 6 pJ (read bench, tt)
   6.57 pJ at tt (``signoff sim signoff/taygeta.toml read --corner tt
