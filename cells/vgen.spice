@@ -101,15 +101,17 @@ XAPO ap enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XMN vdd gn vblp vblp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP vss gp vblp vblp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sink for the stack current that the q replica returns into vblp (same mirror as i_s)
-XNCAN vblp nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6
+XNCAN vblp nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m={2*iu}
 * decoupling 20 pf mim: the bst line takes ~70 fc from vblp an operation (3.5 mv here)
 XCBLP vblp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * vpsg
-* iqref: i_u = 3 units of nr (xiq's m = 3) sets the stack current i_s = 2 i_u ~ 0.8 ua, which
-* reads as q at iqref = 15 ua (10 ua left the reference node's fall, and with it the stored-1
-* signal, too small on the drawn core); iqref moves with xiq's m, and xncan (2x), xnf (3x) and
-* xnfx (6x) follow it. i_u goes through a g5 cascode (gate vdd) into a vpp-domain 1:2 pfet mirror
-XIQ ciq nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+* iqref: i_u = iu units of nr sets the stack current i_s = 2 i_u ~ 0.8 ua at iu = 3, which
+* reads as q at iqref = 15 ua (10 ua, iu = 2, left the reference node's fall, and with it the
+* stored-1 signal, too small on the drawn core); iqref moves with iu alone: xncan (2 iu), xnf
+* (3 iu) and xnfx (6 iu) follow it. i_u goes through a g5 cascode (gate vdd) into a vpp-domain
+* 1:2 pfet mirror
+.param iu=3
+XIQ ciq nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m={iu}
 XIQC pv vdd ciq vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XPD pv pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 XPS gf pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2
@@ -130,7 +132,7 @@ XQ10 q9 qt vblp vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 * output follower mf: 3 units of mfr's 2 at i_f = 3 i_u ~ 1.3 ua (same density), body on vpsg;
 * its current sets how fast vpsg recovers from a psg edge (~0.5 us)
 XMF vpp gf vpsg vpsg sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=3 ad=0.81 as=0.81 pd=6.18 ps=6.18
-XNF cf nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9
+XNF cf nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m={3*iu}
 XNFC vpsg vdd cf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 * fast: 6 units more of each, the follower switched onto vpsg through a g5 pfet (on with
 * ya low), so that vpsg settles 3x faster while waking
@@ -141,7 +143,7 @@ XLN1 ya fe vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XLN2 yb fastb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XLP1 ya yb vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
 XLP2 yb ya vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
-XNFX cfx nr nfx vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=18
+XNFX cfx nr nfx vss sky130_fd_pr__nfet_01v8 w=1 l=2 m={6*iu}
 XNFXS nfx fe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 XNFXC vpsg vdd cfx vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 * off: gf to vss, so mf cannot lift a floating vpsg towards vpp
