@@ -59,8 +59,11 @@ Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 
 .control
 set num_threads=1
+* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
+* circuit; xtrtol keeps spice's own 7, as in the decks without them (doc/benches.rst)
+set xtrtol=7
 stop when v(run) < 0.1
-tran 20p 4u
+tran 200p 4u
 let nerr = 0
 let vd = v(vdd)[0]
 let vh = vd/2

@@ -50,6 +50,9 @@ Vdin din 0 0
 
 .control
 set num_threads=1
+* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
+* circuit; xtrtol keeps spice's own 7, as in the decks without them (doc/benches.rst)
+set xtrtol=7
 tran 200p 2u
 * A failed meas keeps a vector's old value: each measure is preset to a value
 * it can never take here and checked.

@@ -71,7 +71,21 @@ Bpd pd 0 v = max(v(pdi), v(p0)*(abs({pdstep}-0)<0.5) + v(p1)*(abs({pdstep}-1)<0.
 
 .control
 set num_threads=1
-tran 20p 1600n
+* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
+* circuit; xtrtol keeps spice's own 7, as in the decks without them (doc/benches.rst)
+set xtrtol=7
+* the run's length: req falls as pre rises at the end of the read; the run goes on 150 ns past
+* it, which holds power-down entry (within four periods of the read's end), the 40 ns hold of
+* the cell and 30 more periods with no wordline pulse. a read that never ends runs to 1.6 us
+stop when v(req) < 0.2
+tran 200p 1600n
+let treq = time[length(time) - 1]
+if treq < 1.59e-6
+  let tstop2 = treq + 150e-9
+  delete all
+  stop when time > $&tstop2
+  resume
+end
 * a failed meas keeps its preset, a value it cannot take here
 let nerr = 0
 let vd = v(vdd)[0]

@@ -1,12 +1,9 @@
 taygeta-sense read: the slice with its sequencer writes and reads the critical cell
 * the whole schematic slice (cells/column.spice) with the sequencer through d_cosim
-* (benches/seq.inc; make seq-lib first), clk 250 mhz. vpp, vblp and vpsg start at their
-* regulated levels, since wake covers the start from zero; the sequencer still runs its wake
-* order. req stays high until the pattern ends, so operations follow one another as rdy allows
-* (one every 36 ns): op 0 write 1, ops 1 and 2 read, op 3 write 0, ops 4 to 17 read. two reads or
-* more after each write, so a checked read also rests on the restore of the read before it. the
-* lumped rows hold the data that opposes a read of 1 on bl. the run stops 40 ns after req has
-* fallen (the pattern is over), or at 2.5 us.
+* (benches/seq.inc; make seq-lib first), clk 250 mhz, on the read's pattern
+* (benches/readpat.inc: write 1, two reads, write 0, fourteen back-to-back reads of 0). the run
+* stops 40 ns after req has fallen (the pattern is over), or at 2.5 us. the energy of the same
+* pattern is the energy bench's (benches/energy.sp).
 *
 * figures (the worst over the reads; signal figures signed so that the right polarity is positive)
 *   bit_errors        wrong dout_q after a read, a read with no valid dout, or a read not run
@@ -19,11 +16,6 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 *   v1_loss_mv        vdd less the storage node 1 ns after wl has fallen, after the write of 1
 *   v1_restore_mv     the same after each read of 1; v0_restore_mv: the highest storage node
 *                     after each read of 0; v0_write_mv after the write of 0
-*   energy_pj         vdd charge times vdd, per operation, over the back-to-back reads of ops 4
-*                     to 17 between the first and the last time vpp rises through the middle of
-*                     its ripple there: a whole number of pump cycles, vpp at the same level at
-*                     both ends, so the pump's refill is counted wherever it falls
-*   energy_ops        the operations that span holds
 *   bst_c1_mv         |vdd/2 - bst| at the end of c1 (bst on its level within c1)
 *   vsa_boost_v       the boosted sa level as psg rises; sa_boost_mv: that level less vdd
 *   vblp_err_mv       |vblp - vdd/2| as each operation starts
@@ -41,43 +33,9 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 * nodes through ideal buffers, so that the replicas load nothing.
 
 .include benches/slice.inc
+.include benches/readpat.inc
 
-.param tck=4n iqref=15u
-Vdd  vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1.9n {tck})
-Vpd  pd  0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-
-* the pattern: a one-hot chain stepped by each rise of pre (the wake, then the end of each
-* operation); we and din change only then, between operations. state k holds operation
-* k-1's we and din; state 19 drops req. 100 ps on every bridge
-apre [pre_c] [pre_d] pat_adc
-as0 s_in pre_d NULL NULL s0 NULL pat_ff1
-as1 s0 pre_d NULL NULL s1 NULL pat_ff0
-as2 s1 pre_d NULL NULL s2 NULL pat_ff0
-as3 s2 pre_d NULL NULL s3 NULL pat_ff0
-as4 s3 pre_d NULL NULL s4 NULL pat_ff0
-as5 s4 pre_d NULL NULL s5 NULL pat_ff0
-as6 s5 pre_d NULL NULL s6 NULL pat_ff0
-as7 s6 pre_d NULL NULL s7 NULL pat_ff0
-as8 s7 pre_d NULL NULL s8 NULL pat_ff0
-as9 s8 pre_d NULL NULL s9 NULL pat_ff0
-as10 s9 pre_d NULL NULL s10 NULL pat_ff0
-as11 s10 pre_d NULL NULL s11 NULL pat_ff0
-as12 s11 pre_d NULL NULL s12 NULL pat_ff0
-as13 s12 pre_d NULL NULL s13 NULL pat_ff0
-as14 s13 pre_d NULL NULL s14 NULL pat_ff0
-as15 s14 pre_d NULL NULL s15 NULL pat_ff0
-as16 s15 pre_d NULL NULL s16 NULL pat_ff0
-as17 s16 pre_d NULL NULL s17 NULL pat_ff0
-as18 s17 pre_d NULL NULL s18 NULL pat_ff0
-as19 s18 pre_d NULL NULL s19 NULL pat_ff0
-azero s_in pat_zero
-awe [s1 s4] we_d pat_or
-adin [s1 s2 s3] din_d pat_or
-areq s19 req_d pat_inv
-aend req_d end_d pat_late
-apat [we_d din_d req_d end_d] [we din req run] pat_dac
-.model pat_late d_buffer rise_delay=100p fall_delay=40n
+.param iqref=15u
 
 * replicas at the slice's nodes, through ideal buffers. boost capacitor (w=4 l=2): its inversion
 * threshold with source and drain at bst's high level, which is vblp through the bst driver
@@ -95,19 +53,20 @@ Xqr gqr gqr blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 Iat vdd gat {100n*0.42/0.5}
 Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 
-.ic v(xcol.vpp)={vdd+2.0} v(vblp)={vdd/2} v(xcol.vpsg)={vdd/2+1.3}
-+ v(xcore.xcell.sn)=0
-
 .options method=gear
-.save v(vdd) i(vdd) v(req) v(run) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q)
+.save v(vdd) v(req) v(run) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q)
 + v(bl) v(blb) v(xcore.sa) v(xcore.sab) v(bst) v(psg) v(sae)
 + v(wl) v(xcol.vpp) v(vblp) v(xcol.vpsg) v(xcore.xcell.sn)
 + v(gbc) v(gqt) v(gqr) v(blpc) v(gat)
 
 .control
 set num_threads=1
+* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
+* circuit; xtrtol keeps spice's own 7, as in the decks without them, and tstep does not cap the
+* step below 200 ps (doc/benches.rst)
+set xtrtol=7
 stop when v(run) < 0.1
-tran 20p 2500n
+tran 200p 2500n
 * a failed meas keeps a vector's old value: each is preset to a value it cannot take and checked
 let nfail = 0
 let vd = v(vdd)[0]
@@ -376,43 +335,11 @@ if nop > 0
   let vhead = vhead*1e3
 end
 
-* energy: ops 4 to 17, between the first and the last rise of vpp through the middle of its ripple
-let energy = -1
-let eops = -1
-let ta = tstart[5]
-let tb = tstart[18] + tk
-if ( ta > 0 ) & ( tstart[18] > 0 ) & ( tb < tend )
-  let vpmax = -1
-  let vpmin = -1
-  meas tran vpmax max v(xcol.vpp) from=$&ta to=$&tb
-  meas tran vpmin min v(xcol.vpp) from=$&ta to=$&tb
-  let vmid = (vpmax + vpmin)/2
-  let te1 = -1
-  let te2 = -1
-  meas tran te1 when v(xcol.vpp)=$&vmid rise=1 from=$&ta to=$&tb
-  meas tran te2 when v(xcol.vpp)=$&vmid rise=last from=$&ta to=$&tb
-  if ( vpmin > 0 ) & ( te1 > 0 ) & ( te2 > te1 + 2*tk )
-    let qe = 1
-    meas tran qe integ i(vdd) from=$&te1 to=$&te2
-    if qe < 0
-      let eops = (te2 - te1)/tk
-      let energy = -qe*vd/eops*1e12
-    end
-  end
-end
-
 if nfail > 0
   echo "read: $&nfail measure(s) failed"
   quit 1
 end
 let bit_errors = berr
-* a missing energy_pj fails its row; the other figures stand
-if energy > 0
-  echo "energy_pj = $&energy"
-  echo "energy_ops = $&eops"
-else
-  echo "read: energy not taken: ops 4 to 17 did not all run, or vpp did not cycle twice over them"
-end
 let sab = (vboost - vd)*1e3
 echo "nreads = $&nread"
 echo "dvbl1_mv = $&dvbl1"

@@ -78,9 +78,12 @@ Xqr gqr gqr blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 
 .control
 set num_threads=1
+* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
+* circuit; xtrtol keeps spice's own 7, as in the decks without them (doc/benches.rst)
+set xtrtol=7
 * end the run once the read is over (REQ falls as PRE rises after it)
 stop when v(req) < 0.2
-tran 50p 2400n
+tran 200p 2400n
 * A failed meas keeps a vector's old value: each measure is preset to -1 (a
 * time or level it can never take here) and checked.
 let nfail = 0
