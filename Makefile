@@ -10,9 +10,9 @@ CORNERS    := tt,ss_cold,ff_hot,sf_cold,fs_hot
 POINTS     := --at vdd=1.62,1.98 --at temp=-40,85
 PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
-READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv t_access_ns energy_pj bit_errors
+READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv gain0 gain1 t_access_ns bit_errors
 
-.PHONY: all read corners mismatch print-runs wake pd pdstep pump offset retention core-rows core-typ crossings test signoff pytest \
+.PHONY: all read corners mismatch print-runs wake pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest \
         column-layout tau-window readme clean
 
 all: read
@@ -20,21 +20,27 @@ all: read
 include mk/seq.mk
 include mk/layout.mk
 
-# the corner's own supply and temperature only; the figures come from that run's log. it exits 0
-# when the read works (the run gave its figures and no bit error); rows that signoff finds
-# missed at this point are printed, and are on signoff/pending
+# the corner's own supply and temperature only; the figures come from the runs' logs: the read's,
+# then the energy bench's on the same pattern. it exits 0 when the read works (the runs gave
+# their figures and no bit error); rows that signoff finds missed at this point are printed, and
+# are on signoff/pending
 read: seq-lib layout-gds
 	@mkdir -p build
 	@st=0; signoff sim $(CONFIG) read --corner $(CORNER) --samples 0 \
 	  $$($(PYTHON) scripts/corner_point.py $(LIMITS) $(CORNER)) | tee build/read.$(CORNER).log || st=$$?; \
 	  [ $$st -le 1 ] || { echo "make read: signoff sim failed ($$st)" >&2; exit $$st; }; \
-	  logs=($(call RUNS,read)/*/run.log); \
+	  est=0; signoff sim $(CONFIG) energy --corner $(CORNER) --samples 0 \
+	  | tee build/energy.$(CORNER).log || est=$$?; \
+	  [ $$est -le 1 ] || { echo "make read: signoff sim of the energy failed ($$est)" >&2; exit $$est; }; \
+	  logs=($(call RUNS,read)/*/run.log); elogs=($(call RUNS,energy)/*/run.log); \
 	  [ $${#logs[@]} -eq 1 ] && [ -f "$${logs[0]}" ] || { echo "make read: no single run log" >&2; exit 1; }; \
-	  echo "read at $(CORNER) ($${logs[0]}):"; \
+	  [ $${#elogs[@]} -eq 1 ] && [ -f "$${elogs[0]}" ] || { echo "make read: no single energy log" >&2; exit 1; }; \
+	  echo "read at $(CORNER) ($${logs[0]}, $${elogs[0]}):"; \
 	  $(PYTHON) scripts/figures.py "$${logs[0]}" $(READ_FIGS) || exit 1; \
+	  $(PYTHON) scripts/figures.py "$${elogs[0]}" energy_pj || exit 1; \
 	  grep -qx 'bit_errors = 0' "$${logs[0]}" || { echo "make read: bit errors at $(CORNER)" >&2; exit 1; }; \
-	  if [ $$st -ne 0 ]; then echo "make read: the read works; signoff found rows missed at this point:"; \
-	    grep -E '^row .*(missed|not measured)' build/read.$(CORNER).log || true; fi
+	  if [ $$st -ne 0 ] || [ $$est -ne 0 ]; then echo "make read: the read works; signoff found rows missed at this point:"; \
+	    grep -hE '^row .*(missed|not measured)' build/read.$(CORNER).log build/energy.$(CORNER).log || true; fi
 
 # every process corner at both supply and both temperature ends; the read's figures at each point
 # (signoff's verdicts on the rows are in the log; print-runs fails where a run gave no figures)
@@ -58,7 +64,7 @@ print-runs:
 	  $(PYTHON) scripts/figures.py "$$log" $(FIGS) || bad=1; \
 	done; exit $$bad
 
-wake pd pdstep: seq-lib layout-gds
+wake pd pdstep energy: seq-lib layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 pump offset retention: layout-gds

@@ -59,9 +59,8 @@ Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 
 .control
 set num_threads=1
-* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
-* circuit; xtrtol keeps spice's own 7, as in the decks without them (doc/benches.rst)
-set xtrtol=7
+* step control: trtol stays at the 1 that the xspice parts set (spice's own 7 moved the
+* figures by tens of mv); tstep does not cap the step below 200 ps (doc/benches.rst)
 stop when v(run) < 0.1
 tran 200p 4u
 let nerr = 0

@@ -19,9 +19,9 @@ taygeta-sense energy: the energy of a column read, pump included, on the read's 
 
 .control
 set num_threads=1
-* step control: trtol stays at the 1 that the xspice parts set (with spice's own 7, as in the
-* read deck, the charge integral came out 4 % higher at tt), and tstep does not cap the step
-* below 200 ps (within 0.1 % of the 20 ps cap at tt; doc/benches.rst)
+* step control: trtol stays at the 1 that the xspice parts set (with spice's own 7 the charge
+* integral came out 4 % higher at tt), and tstep does not cap the step below 200 ps (within
+* 0.1 % of the 20 ps cap at tt; doc/benches.rst)
 stop when v(run) < 0.1
 tran 200p 2500n
 let vd = v(vdd)[0]

@@ -66,14 +66,13 @@ Bpd pd 0 v = max(v(pdi), v(p0)*(abs({pdstep}-0)<0.5) + v(p1)*(abs({pdstep}-1)<0.
 + v(xcore.xcell.sn)=0
 
 .options method=gear
-.save v(vdd) v(pd) v(pd_int) v(pre_c) v(wl_c) v(dout_q) v(wl) v(pre) v(psg)
+.save v(vdd) v(pd) v(req) v(pd_int) v(pre_c) v(wl_c) v(dout_q) v(wl) v(pre) v(psg)
 + v(bst) v(res) v(sae) v(sap) v(xcore.xcell.sn)
 
 .control
 set num_threads=1
-* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
-* circuit; xtrtol keeps spice's own 7, as in the decks without them (doc/benches.rst)
-set xtrtol=7
+* step control: trtol stays at the 1 that the xspice parts set (spice's own 7 moved the
+* figures by tens of mv); tstep does not cap the step below 200 ps (doc/benches.rst)
 * the run's length: req falls as pre rises at the end of the read; the run goes on 150 ns past
 * it, which holds power-down entry (within four periods of the read's end), the 40 ns hold of
 * the cell and 30 more periods with no wordline pulse. a read that never ends runs to 1.6 us

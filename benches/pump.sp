@@ -28,7 +28,7 @@ Vwlc wlc 0 pulse(0 {vdd} 1.209u 100p 100p 19.9n 36n 78)
 Vpsgc psgc 0 pulse(0 {vdd} 1.213u 100p 100p 3.9n 36n 78)
 .ic v(vpp)=0 v(vpsg)=0 v(vblp)=0
 .save v(vdd) v(vpp) v(vpp_ok) v(vpsg) i(Vddp) i(Vmwl) i(Vmpre) i(Vmgen)
-.tran 0.05n 5u
+.tran 0.2n 5u
 .control
 set num_threads=1
 run

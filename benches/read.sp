@@ -11,6 +11,9 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 *                     (delayed by rdy)
 *   dvsa0_mv dvsa1_mv sa-node differential at the sae edge; dvbl0_mv dvbl1_mv bitline
 *                     differential as the psg command rises
+*   gain0 gain1       the bctp's gain, sa-node differential at the sae edge over the bitline
+*                     differential as the psg command rises, the lowest over the reads of each
+*                     datum (r24)
 *   t_access_ns       wl command to dout at vdd/2 on a read of 1, to the low sa node at vdd/2
 *                     on a read of 0 (dout does not move then)
 *   v1_loss_mv        vdd less the storage node 1 ns after wl has fallen, after the write of 1
@@ -61,10 +64,8 @@ Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 
 .control
 set num_threads=1
-* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
-* circuit; xtrtol keeps spice's own 7, as in the decks without them, and tstep does not cap the
-* step below 200 ps (doc/benches.rst)
-set xtrtol=7
+* step control: trtol stays at the 1 that the xspice parts set (spice's own 7 moved the
+* figures by tens of mv); tstep does not cap the step below 200 ps (doc/benches.rst)
 stop when v(run) < 0.1
 tran 200p 2500n
 * a failed meas keeps a vector's old value: each is preset to a value it cannot take and checked
@@ -136,6 +137,9 @@ let dvsa1 = 1e4
 let dvsa0 = 1e4
 let dvbl1 = 1e4
 let dvbl0 = 1e4
+let gain1 = 1e4
+let gain0 = 1e4
+let ngbad = 0
 let tacc = 0
 let vboost = 1e4
 let droop = 0
@@ -252,6 +256,15 @@ foreach k 1 2 4 5 6 7 8 9 10 11 12 13 14 15 16 17
         end
         let dsam = s*dsak*1e3
         let dblm = s*dblk*1e3
+        * the bctp's gain of this read: sa-node signal at the sae edge over the bitline signal as
+        * psg rises; undefined when the bitline moved the wrong way
+        let gk = 1e4
+        if dblm > 0
+          let gk = dsam/dblm
+        else
+          echo "read: op $k: the bitline signal has the wrong sign; no gain"
+          let ngbad = ngbad + 1
+        end
         if bit = 1
           if dsam < dvsa1
             let dvsa1 = dsam
@@ -259,12 +272,18 @@ foreach k 1 2 4 5 6 7 8 9 10 11 12 13 14 15 16 17
           if dblm < dvbl1
             let dvbl1 = dblm
           end
+          if gk < gain1
+            let gain1 = gk
+          end
         else
           if dsam < dvsa0
             let dvsa0 = dsam
           end
           if dblm < dvbl0
             let dvbl0 = dblm
+          end
+          if gk < gain0
+            let gain0 = gk
           end
         end
         if (tdo - twl)*1e9 > tacc
@@ -344,6 +363,11 @@ let sab = (vboost - vd)*1e3
 echo "nreads = $&nread"
 echo "dvbl1_mv = $&dvbl1"
 echo "dvbl0_mv = $&dvbl0"
+* the lowest gain over the reads of each datum, printed only when every read had one
+if ngbad = 0
+  echo "gain1 = $&gain1"
+  echo "gain0 = $&gain0"
+end
 echo "vsa_boost_v = $&vboost"
 echo "sa_boost_mv = $&sab"
 echo "bst_c1_mv = $&bstc1"

@@ -78,9 +78,8 @@ Xqr gqr gqr blpc 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 
 .control
 set num_threads=1
-* step control: the xspice bridges and d_cosim would cut trtol from 7 to 1 for the whole
-* circuit; xtrtol keeps spice's own 7, as in the decks without them (doc/benches.rst)
-set xtrtol=7
+* step control: trtol stays at the 1 that the xspice parts set (spice's own 7 moved the
+* figures by tens of mv); tstep does not cap the step below 200 ps (doc/benches.rst)
 * end the run once the read is over (REQ falls as PRE rises after it)
 stop when v(req) < 0.2
 tran 200p 2400n

@@ -2,8 +2,8 @@ Design review table
 ===================
 
 Each finding of the design review of the plan (R1 to R10), of the review of
-the first slice (R11 to R23) and each case of the second review of the plan
-(S1 to S5): the failing case in brief, its severity, the fix or the reason for
+the first slice (R11 to R23), of the review of the drawn core and the corners
+(R24 to R28) and each case of the second review of the plan (S1 to S5): the failing case in brief, its severity, the fix or the reason for
 none, and the row, test, fault or run that guards it. Rows named here are
 ``signoff/taygeta.toml``'s (the project's own) or the lock's; a row listed in
 ``signoff/pending`` is not met yet, with its figure there.
@@ -240,3 +240,56 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
        ``clk_stop_idle`` (``benches/clkstop.sp``: the clock stops after a
        write until ``vpp_ok`` falls, restarts with REQ high; the read must
        wait, then read and restore the 1)
+   * - R24
+     - The BCTP amplifies little: at fs_hot 85 C 1.62 V a stored 1 gives
+       ΔV_BL 124 mV and ΔV_SA 138 mV at the SAE edge (gain 1.1); the n-pair's
+       threshold step reaches the bitline at 1.5 times its size.
+     - binding
+     - measured first (this issue): the offset bench prints its small-signal
+       gain ``gain_ss``, a slope fitted beside the flip; the read prints
+       ``gain0`` and ``gain1``, the lowest over its reads of each datum. The
+       design change (gain of 4 or more, the latch resolved before the
+       restore) is the issue on the BCTP's gain.
+     - figures ``offset.gain_ss``, ``read.gain0``, ``read.gain1`` (no limit
+       yet); ``offset_sigma`` pending
+   * - R25
+     - 5 to 11 of the 40 offset runs at each corner gave no value, so
+       ``offset_sigma`` was "not measured" at every corner.
+     - binding
+     - a coarse search for the flip, then steps of at most 1 mV across it;
+       unresolved cycles near the flip counted and printed with the band they
+       span (the offset is the band's middle); a ramp with no flip or a
+       misread still fails (``benches/offset.sp``).
+     - ``offset_sigma`` measured from 40 of 40 runs at all five corners
+   * - R26
+     - The whole CI run took over an hour on 8 cores and about 530
+       CPU-minutes; on 2 cores it would not land.
+     - binding
+     - step control: no step cap below 200 ps in the slice decks (0.2 ns in
+       the pump bench); each deck no longer than its checks need (pdstep ends
+       150 ns after its read); the offset bench's coarse-then-fine ramp.
+       Spice's own trtol with the XSPICE parts (``xtrtol=7``) was tried and
+       dropped: it moved figures by tens of millivolts. Every row's worst
+       figure compared with the run before (``doc/failures.rst``).
+     - ``.ci/run`` timed on a clean clone (wall and user + sys), recorded in
+       the README
+   * - R27
+     - 5.75 pJ at tt without the sequencer, which d_cosim does not count:
+       no room for the sequencer's 2 pJ.
+     - binding
+     - the energy in a bench of its own at tt (``benches/energy.sp``, the
+       read's pattern through ``benches/readpat.inc``), so that the
+       sequencer's transistor netlist costs one run; the slice at 3.7 pJ or
+       less without it; the sequencer's planned energy from the kit's liberty
+       in ``doc/failures.rst``.
+     - ``read_energy`` (``energy.energy_pj`` at tt); the pump bench prints
+       its VDD charge of an operation against the charge it delivers to VPP
+   * - R28
+     - The sequencer's timing and the offset bench's summary stood as long
+       comments in the sources; the README's table said "on the schematic"
+       for rows run on the extracted core.
+     - margin
+     - ``doc/sequencer.rst`` and ``doc/benches.rst`` (reference manual); the
+       sources keep labels; the README says under its table where its
+       figures come from.
+     - read at the next review

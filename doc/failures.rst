@@ -403,3 +403,40 @@ Read energy above 6 pJ (read bench, tt)
   default slowed PSG's rise and turned m_dep at tt from +6 to -0.3 mV (kept
   at the default). At 1.98 V the energy is higher (6.35 to 6.72 pJ at ff_hot);
   the row binds at tt.
+
+The sequencer's planned energy (R21, R27), from the kit's liberty
+  Counted from ``sky130_fd_sc_hd__tt_025C_1v80.lib`` (internal energy of the
+  clock pins at the smallest input slew, pin capacitances, C·V² at 1.8 V for
+  the nets), for back-to-back reads, nine periods of CLK an operation (c0 to
+  c7 and the idle period). ``dfrtp_1``: 16.3 fJ on the rising and 24.8 fJ on
+  the falling clock edge, 1.79 fF of clock pin, so 47 fJ a clocked period
+  with its pin. ``dlclkp_1`` (the clock gate): 6.3 + 20.0 fJ on its clock
+  pin, 4.15 fF. Planned design (R21): a four-flop Johnson counter, clocked
+  through one gate, whose two-input decodes give the command lines; the
+  synchronisers of PD and ``vpp_ok`` and the DOUT_Q capture flop behind a
+  second gate opened only on the edges where they are needed (the last edge
+  of an operation and the idle edge).
+
+  ==============================================  ==========
+  part                                            pJ a read
+  ==============================================  ==========
+  counter: 4 flops' clock pins, 9 periods         1.48
+  its gated clock net (4 pins + about 5 fF wire)  0.35
+  its clock gate (internal + pin)                 0.36
+  counter outputs (8 toggles, about 5 fF each)    0.20
+  the step counter and its gate                   **2.4**
+  decodes and the eight command lines (one
+  charge of about 10 fF of driver gate each)      0.5
+  second gate, synchronisers and capture flop     0.8
+  the CLK input net (two gate pins, wire)         0.4
+  whole sequencer                                 **about 4.1**
+  ==============================================  ==========
+
+  The step counter with its gate matches R27's 2 pJ; the command lines, the
+  synchronisers and the clock input, which R27 leaves out, about double it.
+  With the slice at 3.7 pJ the whole read would come to about 7.8 pJ at tt,
+  over the specification's 6 pJ: either the slice goes to about 1.9 pJ or
+  the sequencer is leaner than planned (fewer clocked periods an operation,
+  synchronisers sampled only at the idle edge from the counter's own gated
+  clock). Open: it binds issue 7's sequencer on transistors (pending
+  ``seq-energy``).

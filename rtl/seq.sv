@@ -1,57 +1,5 @@
-// taygeta-sense access sequencer.
-//
-// One read or write is 7 + TAU periods of CLK, c0..c7 (c3 lasts TAU periods);
-// every step is taken on a rising CLK edge and every control output is a
-// register (glitch-free). Period index p of an operation:
-//   c0 = 0, c1 = 1, c2 = 2, c3 = 3 .. 2+TAU, c4 = 3+TAU, c5 = 4+TAU,
-//   c6 = 5+TAU, c7 = 6+TAU.
-//   c0  PRE falls, on the edge that samples REQ (WE and DIN captured with it)
-//   c1  BST rises
-//   c2  WL rises
-//   c3  PSG high for TAU periods
-//   c4  PSG falls, SAE rises (the slice gates SAE on the PSG line, R9);
-//       on a write WE_COL rises (c4..c6)
-//   c5  DOUT (read) or DIN (write) captured into DOUT_Q; RES and SAP rise
-//   c6  the restore goes on (two periods of restore, R14)
-//   c7  WL and BST fall while the latch holds; WE_COL is already low
-//   end of c7: SAE, SAP, RES fall and PRE rises (idle).
-// A REQ is taken on an idle edge with RDY high. RDY is low during an
-// operation, so a REQ held high starts the next operation after one idle
-// (precharge) period: one operation every 8 + TAU periods.
-//
-// Wake: PD falls -> PD_INT falls and the clock gate opens on the next low
-// phase of CLK; the reset is released on the second gated edge; on the next
-// edge GEN_EN, GEN_FAST, PUMP_EN and PRE rise together. VPSG is fed from VPP
-// and can settle only after it (R23), so the SETTLE count starts on the first
-// edge after VPP_OK has been seen high (awake), and GEN_FAST stays high until
-// it ends. RDY rises with the end of the count (VPP_OK high on two edges by
-// then); afterwards RDY follows VPP_OK at every idle edge. RDY and the VPP_OK
-// synchroniser are cleared asynchronously while VPP_OK is low (a CLK stopped in idle with a decaying
-// VPP cannot leave a stale RDY).
-//
-// Power-down: PD (synchronised, two edges) is taken on the edge that ends an
-// operation, or on any idle edge; PD has priority over a REQ.
-// Once the first synchroniser stage has seen PD, RDY falls and no new REQ is
-// taken, so a PD raised during an operation is taken at its end or on the
-// first or second idle edge after it, even with REQ held high.
-// On that edge every output goes low (PRE too) and PD_INT rises; the clock
-// gate closes in the following low phase of CLK. A PD pulse that falls again
-// before the operation ends clears the synchroniser and is never taken.
-// PD_INT (not the PD pin) drives the pd input of every analog block.
-//
-// Clock gate: GCLK = CLK & cg_en, cg_en a latch with reset (D = 1, enable
-// = CLK low and PD low, reset = slp). On power-down entry slp takes pd_st on
-// the falling GCLK edge, when CLK is already low, and clears cg_en: the last
-// gated pulse is whole. In power-down the latch enable is static low (PD
-// high) and slp holds cg_en reset, so with CLK running at the pin only the
-// inputs of two static gates toggle: no latch, flop or clock buffer of the
-// sequencer sees the pin clock (R4). When PD falls, pd_st and slp clear at
-// once and cg_en sets in the next low phase of CLK: the first gated pulse is
-// a whole CLK high phase.
-//
-// Supply power-up: if cg_en comes up low, the sequencer is held in reset with
-// PD_INT high until PD falls; if it comes up high, the state runs to idle (at
-// most 2^PW periods) and then takes PD if PD is high.
+// taygeta-sense access sequencer: c0..c7 an operation, the wake order, power-down
+// and the clock gate. Timing and behaviour: doc/sequencer.rst.
 
 module seq #(
   parameter int TAU    = 1,    // PSG width, CLK periods
