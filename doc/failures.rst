@@ -440,3 +440,27 @@ The sequencer's planned energy (R21, R27), from the kit's liberty
   synchronisers sampled only at the idle edge from the counter's own gated
   clock). Open: it binds issue 7's sequencer on transistors (pending
   ``seq-energy``).
+
+CI time (R26): step control, first attempt with spice's own trtol
+  The whole CI run took over an hour on 8 cores. The slice's decks ran
+  ``tran 20p`` with trtol 1 (the XSPICE parts cut it from 7 for the whole
+  circuit). On copies of the read's run deck at tt, 1.8 V, 27 C
+  (``signoff sim signoff/taygeta.toml read --corner tt --samples 0 --at
+  vdd=1.8 --at temp=27``, then ngspice on the run folder's deck): 460 s of
+  CPU alone at ``tran 20p``; ``tran 200p`` with trtol 1 gave every figure
+  within 1.6 mV of it (energy 5.745 against 5.750 pJ, ``m_sat_mv`` 129.3
+  against 127.7) in about three quarters of the time; ``set xtrtol=7``
+  (spice's own 7) took half the time again (23,800 time points against
+  47,300) but moved ``m_sat_mv`` by +10 to +16 mV, ``vpp_head_mv`` by -6 to
+  +13 mV and the energy by 2 to 4 %; ``xtrtol=7`` with ``tran 20p`` stopped
+  at 138 ns with "timestep too small". The whole read (20 points, ``tran
+  200p``, ``xtrtol=7``, build/cmp) then moved ``q_saturated`` at ss_cold
+  85 C 1.98 V from -5.7 to +36.6 mV, a pending row turned met, and copies of
+  that point's deck gave ``m_sat_mv`` 29.2, 36.6 and 56.1 mV and
+  ``vpp_head_mv`` 619, 589 mV at 100, 200 and 50 ps: with trtol 7 the
+  figures are not converged. Not kept: the slice's decks keep trtol 1.
+  Kept: ``tran 200p`` in the slice's decks, ``tran 0.2n`` in the pump bench
+  (no XSPICE part: at tt 85 C 1.98 V ``vpp_max_v`` 3.976 against 3.993 V at
+  0.05 ns, the pump's VDD charge 3.62 against 3.73 pC an operation; at
+  ss_cold -40 C 1.98 V, the row's worst point, 4.421 against 4.419 V), and
+  the pdstep deck ending 150 ns after its read (it ran to 1.6 us).
