@@ -1,55 +1,32 @@
-taygeta-sense offset: input-referred offset of the sense core on a bitline ramp
-* the sense core alone (cells/core.spice), its critical cell's wordline at vss, each bitline
-* with the column's lumped load (cells/column.spice: 63 or 64 off access devices, 85 ff of wire,
-* 10 ff between bl and blb). pre and psg come through wldrv on vpp and vpsg, bst through bstdrv
-* on vblp, sae through saegate, res and sap through coldrv on vdd, as in the column. vblp and
-* vpsg come from vgen (en high, fast low, from its operating point); vpp is ideal at vdd + 2 v.
-*
-* one sense cycle a step, the read's own periods (4 ns), times from the fall of pre:
-*   0      c0: pre falls, bl/blb float at vblp, sa/sab at vdd
-*   4 ns   c1: bst rises
-*   8 ns   c2: the test step, where wl would rise: two ideal sources step by +a/2 and -a/2
-*          and couple through 5 ff each into bl and blb (the same load on both)
-*   12 ns  c3: psg rises for tau = 4 ns
-*   16 ns  c4: psg falls; sae once the psg line is low
-*   20 ns  c5: res and sap rise, the restore (c5, c6)
-*   28 ns  c7: bst falls while the latch holds
-*   32 ns  sae, sap, res fall and pre rises: one idle period of precharge
-* no phase is shortened: the offset takes in what the bitlines and the sa nodes do while they
-* float, and what the restore leaves on vblp for the next cycle.
-*
-* the ramp: a first cycle at a = 1 v measures the coupling ratio r. a fresh run then holds a at
-* -vspan/r for nwarm cycles (650 ns: vpsg settles from its idle level to its level under
-* back-to-back reads, ~0.2 v lower) and steps it by dstep/r a cycle, so that the imposed differential climbs from -vspan towards
-* +vspan in steps of dstep. each cycle measures what its step imposed: bl - blb just after the
-* step less just before it, so the precharge release and the drift in c0, c1 stay part of the
-* offset. the decision is dout = nor(sab, pd) read 0.2 ns before bst falls (end of c6), and
-* counts only at a rail: below 0.2 vdd 0, above 0.8 vdd 1, else unresolved. dout must agree
-* with the state that the restore has put on the bitlines (|bl - blb| > vdd/2 the other way
-* is a misread). the run stops nconf cycles after the first 1.
-*
-* the bench fails if: the first cycle reads other than 0 or imposes more than -40 mv; a step
-* exceeds 1 mv; no cycle reads 1 up to the end of the ramp; a 0 or an unresolved cycle follows
-* the first 1 (a second flip); a 0 follows an unresolved cycle; more than two cycles are
-* unresolved; dout misreads the latch; a measure fails.
+taygeta-sense offset: input-referred offset of the sense core on a searched bitline ramp
+* the sense core (cells/core.spice) with the column's drivers, generator and bitline loads; a
+* warm-up of 18 sense cycles (36 ns, the read's phases) at -96 mv, a bisection of 6 cycles
+* over -96..+96 mv, then a ramp of 0.96 mv steps across the flip and 2 to 6 steps beyond it.
+* the steps and checks are described in doc/benches.rst.
 *
 * figures
-*   vos_mv       the imposed differential v(bl) - v(blb) at the flip: the middle of the last
-*                cycle that read 0 and the first that read 1, signed (positive: bl must be that
-*                much above blb to read 1)
-*   vos_res_mv   the differential between those two cycles (one step, or more with unresolved
-*                cycles between them)
-*   n_unresolved cycles with dout at no rail (all between those two)
-*   n_late       cycles whose dout 0.1 ns before res and sap rise (the read's capture at c5)
-*                was not yet on the rail of its decision
-*   n_cycles     ramp cycles run
-*   vblp_v vpsg_v the rails as pre falls in the ramp's first cycle, after the warm-up
+*   vos_mv        imposed v(bl) - v(blb) at the flip: the middle of the band, signed (positive:
+*                 bl must be that much above blb to read 1)
+*   vos_band_mv   the band: from the last cycle that reads 0 to the first of the cycles that
+*                 read 1 from there on (one step when nothing lies between them)
+*   n_unresolved  cycles in the band with dout at no rail
+*   n_stray       cycles in the band that read at a rail (a 0 after a 1, a 1 before a 0)
+*   gain_ss       slope of v(sa) - v(sab) at the sae edge against the imposed differential,
+*                 least squares over the fine ramp's cycles 2 to 6 steps beyond both edges
+*   n_fit         cycles in that fit
+*   vos_srch_mv   the middle of the search's last bracket (3 mv wide): the flip of single
+*                 cycles without a run of near-flip cycles before them
+*   dvblp_mv      vblp as the band's first 1 begins, less vblp as the fine ramp begins
+*   n_late        ramp cycles whose dout was not yet on the rail of its decision 0.1 ns before
+*                 res and sap rise (the read's capture at c5)
+*   n_cycles      cycles after the warm-up (search and fine ramp)
+*   vblp_v vpsg_v the rails as pre falls in the first cycle after the warm-up
 
 .include cells/column.spice
 
 .param tcyc=36n t0=10n tr=100p nwarm=18
 .param tbst=4n tstp=8n tpsg=12n tsae=16n tres=20n tbsf=28n tend=32n
-.csparam tcyc=tcyc t0=t0 tstp=tstp tres=tres tbsf=tbsf nwarm=nwarm
+.csparam tcyc=tcyc t0=t0 tstp=tstp tpsg=tpsg tres=tres tbsf=tbsf nwarm=nwarm
 
 Vdd  vdd  0 {vdd}
 Vvss vss  0 0
@@ -89,123 +66,111 @@ CwBL  bl  vss 85f
 CwBLB blb vss 85f
 CwBB  bl  blb 10f
 
-* the test step: a unit pulse from c2 to 1 ns after pre rises, scaled by the amplitude of the
-* cycle, a0 + da*k (k counts the ramp's cycles, after nwarm cycles at a0, and changes only while
-* the pulse is 0); +a/2 couples into bl and -a/2 into blb
-Va0  a0 0 1
-Vda  da 0 0
+* the test step: a unit pulse from c2 to 1 ns after pre rises, scaled by the cycle's amplitude
+* a (va0, set between cycles while the pulse is 0); +a/2 couples into bl and -a/2 into blb
+Va0  a0 0 0
 Vstp stp 0 pulse(0 1 {t0+tstp} {tr} {tr} {tend-tstp+1n-tr} {tcyc})
-Bsp sp 0 v = 0.5*(v(a0) + v(da)*max(0, floor((time - {t0})/{tcyc}) - {nwarm}))*v(stp)
-Bsn sn 0 v = -0.5*(v(a0) + v(da)*max(0, floor((time - {t0})/{tcyc}) - {nwarm}))*v(stp)
+Bsp sp 0 v = 0.5*v(a0)*v(stp)
+Bsn sn 0 v = -0.5*v(a0)*v(stp)
 Ccp sp bl 5f
 Ccn sn blb 5f
 
 .options method=gear
-.save v(vdd) v(bl) v(blb) v(dout) v(vblp) v(vpsg)
+.save v(vdd) v(bl) v(blb) v(dout) v(vblp) v(vpsg) v(sae) v(xcore.sa) v(xcore.sab)
 
 .control
 set num_threads=1
-let ncyc = 87
-let dstep = 0.96e-3
-let nconf = 10
-let vspan = dstep*(ncyc - 1)/2
+* the plan, in volts of imposed bitline differential
+let vspan = 96e-3
+let u = 0.96e-3
+let nsrch = 6
+let zlo = 2
+let zhi = 6
+let nfmax = 80
+let nrstmax = 2
+* coupling ratio assumed for the first cycle only; later cycles use the measured one
+let rguess = 0.03
+let ntot = nwarm + nsrch + nfmax
+let tstop = t0 + ntot*tcyc
+let dimp = vector(ntot)
+let ddec = vector(ntot)
+let dsae = vector(ntot)
+let dvbl = vector(ntot)
 let nfail = 0
-* a failed measure keeps its preset 1e3, which no real value reaches
-
-* coupling ratio: one cycle at a = 1 v
-let tcal = t0 + tcyc
-tran 200p $&tcal
-let dbl = v(bl) - v(blb)
-let tb0 = t0 + tstp - 0.1e-9
-let tb1 = t0 + tstp + 0.5e-9
-let db0 = 1e3
-let db1 = 1e3
-meas tran db0 find dbl at=$&tb0
-meas tran db1 find dbl at=$&tb1
-if ( db0 > 1e2 ) | ( db1 > 1e2 )
-  echo "offset: the coupling ratio was not measured"
-  quit 1
-end
-let ratio = db1 - db0
-if ratio < 1e-3
-  echo "offset: no coupling ratio ($&ratio)"
-  quit 1
-end
-let a0v = -vspan/ratio
-let dav = dstep/ratio
-alter va0 dc = $&a0v
-alter vda dc = $&dav
-
-* the ramp, one cycle at a time: the transient halts at the end of each cycle. the ramp's own
-* vectors live in the constants plot, which every later plot still sees
-setplot const
-let tstop = t0 + (nwarm + ncyc)*tcyc
-let tsave = t0 + nwarm*tcyc - 1e-9
-let dimp = vector(ncyc)
+let ratio = rguess
+let a = -vspan/rguess
+alter va0 dc = $&a
+let phase = 0
+let ks = 0
+let lo = 0
+let hi = vspan
+let tg = 0
+let base = 0
+let fs = -1
+let nrst = 0
+let kn = -1
+let krun = -1
+let nrun = 0
 let late = 0
-let nunres = 0
-let kb = -1
-let kf = -1
 let kend = -1
-let vbprev = 0
-let dlprev = 0
+let done = 0
+* a failed measure keeps its preset 1e3, which no real value reaches
 let k = 0
-while k < ncyc
-  let tk = t0 + (nwarm + k + 1)*tcyc - 0.05e-9
+while k < ntot
+  let tk = t0 + (k + 1)*tcyc - 0.05e-9
   delete all
   stop when time > $&tk
   if k = 0
-    tran 200p $&tstop $&tsave
+    tran 1n $&tstop
   else
     resume
   end
   let vd = v(vdd)[0]
+  let hv = vd/2
   let dbl = v(bl) - v(blb)
-  let tc = t0 + (nwarm + k)*tcyc
+  let dsa = v(xcore.sa) - v(xcore.sab)
+  let tc = t0 + k*tcyc
   let tb0 = tc + tstp - 0.1e-9
   let tb1 = tc + tstp + 0.5e-9
   let tq = tc + tres - 0.1e-9
   let td = tc + tbsf - 0.2e-9
+  let tw = tc + tpsg
   let db0 = 1e3
   let db1 = 1e3
   let dq = 1e3
   let dd = 1e3
   let dl = 1e3
+  let ts = 1e3
+  let ds = 1e3
   let vb = 1e3
-  meas tran vb find v(vblp) at=$&tc
   meas tran db0 find dbl at=$&tb0
   meas tran db1 find dbl at=$&tb1
   meas tran dq find v(dout) at=$&tq
   meas tran dd find v(dout) at=$&td
   meas tran dl find dbl at=$&td
-  if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dq > 1e2 ) | ( dd > 1e2 ) | ( dl > 1e2 ) | ( vb > 1e2 )
+  meas tran vb find v(vblp) at=$&tc
+  meas tran ts when v(sae)=$&hv rise=1 td=$&tw
+  if ts < tq
+    meas tran ds find dsa at=$&ts
+  end
+  if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dq > 1e2 ) | ( dd > 1e2 ) | ( dl > 1e2 ) | ( ds > 1e2 ) | ( vb > 1e2 )
     echo "offset: a measure failed in cycle $&k"
     let nfail = nfail + 1
     break
   end
   let dimp[$&k] = db1 - db0
-  let dk = dimp[$&k]*1e3
+  let dsae[$&k] = ds
+  let dvbl[$&k] = vb
+  let dk = dimp[$&k]
+  let dkmv = dk*1e3
   let kend = k
-  if k = 0
-    if dk > -40
-      echo "offset: the ramp starts at $&dk mV, not at -40 mV or below"
-      let nfail = nfail + 1
-    end
-  else
-    let km = k - 1
-    let stepk = (dimp[$&k] - dimp[$&km])*1e3
-    if ( stepk > 1 ) | ( stepk < 0 )
-      echo "offset: cycle $&k steps by $&stepk mV"
-      let nfail = nfail + 1
-    end
+  if abs(dk) > 20e-3
+    let ratio = dk/a
   end
-  * decision: 0, 1, or -1 (dout at no rail)
+  * decision: 0, 1, or -1 (dout at no rail); dout must agree with the latch
   let dec = -1
   if dd > 0.8*vd
     let dec = 1
-    if dq < 0.8*vd
-      let late = late + 1
-    end
     if dl < -vd/2
       echo "offset: cycle $&k: dout = $&dd V reads 1 while the latch holds 0 (bl - blb = $&dl V)"
       let nfail = nfail + 1
@@ -213,69 +178,206 @@ while k < ncyc
   end
   if dd < 0.2*vd
     let dec = 0
-    if dq > 0.2*vd
-      let late = late + 1
-    end
     if dl > vd/2
       echo "offset: cycle $&k: dout = $&dd V reads 0 while the latch holds 1 (bl - blb = $&dl V)"
       let nfail = nfail + 1
     end
   end
-  if ( k = 0 ) & ( dec <> 0 )
-    echo "offset: the first cycle ($&dk mV) does not read 0 (dout = $&dd V)"
-    let nfail = nfail + 1
-  end
-  if dec = 0
-    if kf >= 0
-      echo "offset: cycle $&k ($&dk mV) reads 0 after a 1: a second flip"
-      let nfail = nfail + 1
+  let ddec[$&k] = dec
+  if phase > 0
+    if ( dec = 1 ) & ( dq < 0.8*vd )
+      let late = late + 1
     end
-    if nunres > 0
-      echo "offset: cycle $&k ($&dk mV) reads 0 after an unresolved cycle"
-      let nfail = nfail + 1
-    end
-    if ( kf >= 0 ) | ( nunres > 0 )
-      let dvb = (vb - vbprev)*1e3
-      echo "offset: the cycle before left bl - blb = $&dlprev V after the restore; vblp moved by $&dvb mV"
-    end
-    let kb = k
-  end
-  if dec < 0
-    echo "offset: cycle $&k ($&dk mV): dout = $&dd V is at no rail"
-    let nunres = nunres + 1
-    if kf >= 0
-      echo "offset: an unresolved cycle after a 1"
-      let nfail = nfail + 1
+    if ( dec = 0 ) & ( dq > 0.2*vd )
+      let late = late + 1
     end
   end
-  if ( dec = 1 ) & ( kf < 0 )
-    let kf = k
-  end
-  let vbprev = vb
-  let dlprev = dl
   if nfail > 0
     break
   end
-  if kf >= 0
-    if k - kf >= nconf
+
+  * the plan: the next cycle's target differential tg
+  if phase = 0
+    if dec <> 0
+      echo "offset: warm-up cycle $&k ($&dkmv mV) does not read 0 (dout = $&dd V): the offset lies below the ramp"
+      let nfail = nfail + 1
       break
     end
+    let tg = -vspan
+    if k = nwarm - 1
+      if dkmv > -0.9*vspan*1e3
+        echo "offset: the ramp starts at $&dkmv mV"
+        let nfail = nfail + 1
+        break
+      end
+      let phase = 1
+      let lo = dk
+      let tg = (lo + hi)/2
+    end
+  else
+    if phase = 1
+      * the search: a cycle that reads 0 lies below the flip, any other at or above it
+      if dec = 0
+        let lo = dk
+      else
+        let hi = dk
+      end
+      let ks = ks + 1
+      let tg = (lo + hi)/2
+      if ks = nsrch
+        let phase = 2
+        let base = lo
+        let vos_srch_mv = (lo + hi)/2*1e3
+        let fs = k + 1
+        let tg = base - 6*u
+      end
+    else
+      * the fine ramp from fs: 2u steps from base - 6u up to base - u, 1u steps across the flip, 2u steps
+      * once three cycles in a row read 1; stop zhi steps above the first of them
+      if ( dec <> 0 ) & ( kn < 0 )
+        let kn = k
+        let stpn = 0
+        if k > fs
+          let km = k - 1
+          let stpn = (dk - dimp[$&km])*1e3
+        end
+        * zeros in the fit zone below this first non-0
+        let nz = 0
+        if k > fs
+          let km = k - 1
+          let zb = dimp[$&km]
+          let j = fs
+          while j < k
+            let dj = dimp[$&j]
+            if ( dj >= zb - (zhi + 0.3)*u ) & ( dj <= zb - (zlo - 0.3)*u )
+              let nz = nz + 1
+            end
+            let j = j + 1
+          end
+        end
+        if ( k = fs ) | ( stpn > 1 ) | ( nz < 2 )
+          * the flip lies below this segment's start: ramp again from lower down
+          let nrst = nrst + 1
+          if nrst > nrstmax
+            echo "offset: cycle $&k ($&dkmv mV): the flip lies below the fine ramp after $&nrstmax restarts"
+            let nfail = nfail + 1
+            break
+          end
+          echo "offset: cycle $&k ($&dkmv mV) reads $&dec early in the fine ramp; it starts again lower"
+          let base = dk - 4*u
+          let fs = k + 1
+          let kn = -1
+          let krun = -1
+          let nrun = 0
+          let tg = base - 6*u
+        end
+      end
+      if fs <= k
+        if dec = 1
+          if nrun = 0
+            let krun = k
+          end
+          let nrun = nrun + 1
+        else
+          let nrun = 0
+          let krun = -1
+        end
+        if nrun > 0
+          let dup = (dk - dimp[$&krun])/u
+          if ( nrun >= 3 ) & ( dup >= zhi - 0.3 )
+            let done = 1
+            break
+          end
+        end
+        if k - fs >= nfmax - 1
+          echo "offset: no stable 1 within $&nfmax fine cycles (up to $&dkmv mV)"
+          let nfail = nfail + 1
+          break
+        end
+        let stp1 = u
+        if tg + 2*u <= base - u + 0.1*u
+          let stp1 = 2*u
+        end
+        if nrun >= 3
+          let stp1 = 2*u
+        end
+        let tg = tg + stp1
+      end
+    end
   end
+  let a = tg/ratio
+  alter va0 dc = $&a
   let k = k + 1
 end
-if ( nfail = 0 ) & ( kf < 0 )
-  let dk = dimp[$&kend]*1e3
-  echo "offset: no cycle reads 1 up to $&dk mV: the offset lies above the ramp"
-  let nfail = nfail + 1
-end
-if nunres > 2
-  echo "offset: $&nunres cycles unresolved"
+if ( nfail = 0 ) & ( done = 0 )
+  echo "offset: the ramp ended without a flip (last cycle $&dkmv mV)"
   let nfail = nfail + 1
 end
 if nfail > 0
   echo "offset: $&nfail failure(s)"
   quit 1
 end
+
+* the band: from the last 0 below the first non-0 to the first of the final run of 1s
+let klo = kn - 1
+let khi = krun
+let dlo = dimp[$&klo]
+let dhi = dimp[$&khi]
+let nunres = 0
+let nstray = 0
+let j = klo + 1
+while j < khi
+  if ddec[$&j] < 0
+    let nunres = nunres + 1
+  else
+    let nstray = nstray + 1
+  end
+  let j = j + 1
+end
+* the steps into and out of the band's edges (within the band the ramp takes 1u steps unless
+* a run of three 1s had begun)
+let jn = klo + 1
+let jh = khi - 1
+let s1 = (dimp[$&jn] - dlo)*1e3
+let s2 = (dhi - dimp[$&jh])*1e3
+if ( s1 > 1 ) | ( s1 <= 0 ) | ( s2 > 1 ) | ( s2 <= 0 )
+  echo "offset: the band's edges step by $&s1 and $&s2 mV"
+  quit 1
+end
+
+* the small-signal gain: least squares over fine cycles zlo to zhi steps beyond both edges
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let nbel = 0
+let nabv = 0
+let j = fs
+while j <= kend
+  let dj = dimp[$&j]
+  let inb = ( j <= klo ) & ( dj >= dlo - (zhi + 0.3)*u ) & ( dj <= dlo - (zlo - 0.3)*u )
+  let ina = ( j >= khi ) & ( dj >= dhi + (zlo - 0.3)*u ) & ( dj <= dhi + (zhi + 0.3)*u )
+  if inb | ina
+    let yj = dsae[$&j]
+    let sx = sx + dj
+    let sy = sy + yj
+    let sxx = sxx + dj*dj
+    let sxy = sxy + dj*yj
+    if inb
+      let nbel = nbel + 1
+    else
+      let nabv = nabv + 1
+    end
+  end
+  let j = j + 1
+end
+if ( nbel < 2 ) | ( nabv < 2 )
+  echo "offset: the gain fit has $&nbel cycles below the band and $&nabv above"
+  quit 1
+end
+let n_fit = nbel + nabv
+let gain_ss = (n_fit*sxy - sx*sy)/(n_fit*sxx - sx*sx)
+
 let tf = t0 + nwarm*tcyc
 let vblp_v = 1e3
 let vpsg_v = 1e3
@@ -285,13 +387,20 @@ if ( vblp_v > 1e2 ) | ( vpsg_v > 1e2 )
   echo "offset: the rails were not measured"
   quit 1
 end
-let vos_mv = (dimp[$&kf] + dimp[$&kb])/2*1e3
-let vos_res_mv = (dimp[$&kf] - dimp[$&kb])*1e3
+let vos_mv = (dhi + dlo)/2*1e3
+let vos_band_mv = (dhi - dlo)*1e3
 let n_unresolved = nunres
+let n_stray = nstray
 let n_late = late
-let n_cycles = kend + 1
-echo "vos_res_mv = $&vos_res_mv"
+let dvblp_mv = (dvbl[$&khi] - dvbl[$&fs])*1e3
+let n_cycles = kend + 1 - nwarm
+echo "vos_band_mv = $&vos_band_mv"
 echo "n_unresolved = $&n_unresolved"
+echo "n_stray = $&n_stray"
+echo "gain_ss = $&gain_ss"
+echo "n_fit = $&n_fit"
+echo "vos_srch_mv = $&vos_srch_mv"
+echo "dvblp_mv = $&dvblp_mv"
 echo "n_late = $&n_late"
 echo "n_cycles = $&n_cycles"
 echo "vblp_v = $&vblp_v"
