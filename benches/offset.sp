@@ -153,7 +153,14 @@ while k < ntot
   if ts < tq
     meas tran ds find dsa at=$&ts
   end
-  if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dq > 1e2 ) | ( dd > 1e2 ) | ( dl > 1e2 ) | ( ds > 1e2 ) | ( vb > 1e2 )
+  let mf = 0
+  if ( db0 > 1e2 ) | ( db1 > 1e2 ) | ( dq > 1e2 ) | ( dd > 1e2 )
+    let mf = 1
+  end
+  if ( dl > 1e2 ) | ( ds > 1e2 ) | ( vb > 1e2 )
+    let mf = 1
+  end
+  if mf > 0
     echo "offset: a measure failed in cycle $&k"
     let nfail = nfail + 1
     break
@@ -199,7 +206,7 @@ while k < ntot
   * the plan: the next cycle's target differential tg
   if phase = 0
     if dec <> 0
-      echo "offset: warm-up cycle $&k ($&dkmv mV) does not read 0 (dout = $&dd V): the offset lies below the ramp"
+      echo "offset: warm-up cycle $&k ($&dkmv mV) reads $&dec, not 0 (offset below the ramp)"
       let nfail = nfail + 1
       break
     end
@@ -232,8 +239,8 @@ while k < ntot
         let tg = base - 6*u
       end
     else
-      * the fine ramp from fs: 2u steps from base - 6u up to base - u, 1u steps across the flip, 2u steps
-      * once three cycles in a row read 1; stop zhi steps above the first of them
+      * the fine ramp from fs: 2u steps from base - 6u up to base - u, 1u steps across the
+      * flip, 2u steps once three cycles in a row read 1; stop zhi steps above the first of them
       if ( dec <> 0 ) & ( kn < 0 )
         let kn = k
         let stpn = 0
@@ -259,11 +266,11 @@ while k < ntot
           * the flip lies below this segment's start: ramp again from lower down
           let nrst = nrst + 1
           if nrst > nrstmax
-            echo "offset: cycle $&k ($&dkmv mV): the flip lies below the fine ramp after $&nrstmax restarts"
+            echo "offset: cycle $&k ($&dkmv mV): the flip lies below the fine ramp again"
             let nfail = nfail + 1
             break
           end
-          echo "offset: cycle $&k ($&dkmv mV) reads $&dec early in the fine ramp; it starts again lower"
+          echo "offset: cycle $&k ($&dkmv mV) reads $&dec early in the fine ramp; it starts lower"
           let base = dk - 4*u
           let fs = k + 1
           let kn = -1
