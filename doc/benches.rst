@@ -99,6 +99,49 @@ The blocks' benches
   The sense core alone on ideal drives and rails that follow the corner:
   write 1, read, read, write 0, read, read. The planted circuit faults aim at
   its rows through ``make core-typ``.
+``offset`` (``benches/offset.sp``)
+  The sense core with the column's drivers, the generator and the lumped
+  bitline loads, its critical cell's wordline at VSS; one sense cycle of
+  36 ns with the read's phases a step, the test step coupled through 5 fF
+  into each bitline at c2 (+a/2 and -a/2), the decision read at DOUT 0.2 ns
+  before BST falls (0 below 0.2 VDD, 1 above 0.8 VDD, else unresolved; a
+  DOUT that disagrees with the latch's bitlines is a misread). One transient
+  stops at the end of every cycle; between cycles the deck reads the
+  cycle's measures and sets the next amplitude on a DC source while the step
+  pulse is at 0. Each cycle records its imposed ``v(bl) - v(blb)`` (0.5 ns
+  after the step less 0.1 ns before), its decision and the SA-node
+  differential at the SAE edge.
+
+  - Warm-up: 18 cycles (650 ns) at -96 mV, each reading 0; the first takes
+    the coupling ratio (with an assumed 0.03 it lands near -94 mV), and
+    every cycle above 20 mV refreshes it.
+  - Search: six bisection cycles between the last warm-up cycle and
+    +96 mV, a bracket about 3 mV wide (its middle is ``vos_srch_mv``).
+  - Fine ramp, u = 0.96 mV: from 6u below the bracket's low end in 2u steps
+    to 1u below it, then 1u steps across the flip; after three 1s in a row
+    2u steps, until that run of 1s reaches 6u above its first cycle. It
+    starts again 10u lower (at most twice) when the first cycle not reading
+    0 has too few 0s below it.
+  - Band: from the last 0 before the first cycle that does not read 0 to
+    the first of the final run of 1s; ``vos_mv`` is its middle,
+    ``vos_band_mv`` its width, ``n_unresolved`` and ``n_stray`` the cycles
+    inside it at no rail and at a rail.
+  - ``gain_ss``: the least-squares slope of the SA-node differential at the
+    SAE edge against the imposed differential over the fine ramp's cycles
+    2u to 6u beyond each edge (at least two each side; ``n_fit``).
+  - ``dvblp_mv``: VBLP's rise over the fine ramp. Also ``n_late`` (decisions
+    not yet at their rail at the read's capture edge), ``n_cycles``,
+    ``vblp_v`` and ``vpsg_v``.
+  - A run fails on a failed measure, a warm-up cycle not reading 0, a
+    misread, a third early flip, no stable 1 within 80 fine cycles, a step
+    over 1 mV at a band edge, or too few cycles for the fit.
+  - ``tran 1n``, gear, trtol 7 (no XSPICE part): the pulse edges, not the
+    cap, set the steps (``tran 2n`` and ``5n`` gave 3% fewer points).
+
+  The bench's PRE driver has wldrv's default sizes and its bitline wire is
+  85 fF and 10 fF, where ``cells/column.spice`` has the sized PRE driver and
+  77.8 fF and 9.15 fF; kept so that the old and the new bench compare on the
+  same seeds (open).
 ``blk_vgen``, ``blk_vgen_restart``, ``blk_wldrv``, ``blk_pump_pd``,
 ``blk_pump_trip``, ``blk_seq_cosim``
   One block each, while designing; ``blk_vgen`` carries the generator's rows.

@@ -464,3 +464,86 @@ CI time (R26): step control, first attempt with spice's own trtol
   0.05 ns, the pump's VDD charge 3.62 against 3.73 pC an operation; at
   ss_cold -40 C 1.98 V, the row's worst point, 4.421 against 4.419 V), and
   the pdstep deck ending 150 ns after its read (it ran to 1.6 us).
+
+Offset not measured at any corner (R25), and the offset bench's time (R26)
+  The ramp bench gave 31 to 39 values of 40 a corner. The new bench
+  (``benches/offset.sp``: a six-cycle bisection after the unchanged
+  warm-up, then a fine ramp of 0.96 mV steps across the flip, the band of
+  unresolved cycles counted instead of a void run) runs 17 to 36 cycles
+  after the warm-up against up to 87 (about 45 % of the old bench's time a
+  run at tt, nominal: 71.9 against 159.9 s of CPU side by side). The same
+  40 seeds at tt (``signoff sim signoff/taygeta.toml offset --corner tt
+  --samples 40``, old bench in a worktree at 1f22a7c):
+
+  ====  ============================  =======  ====  ========  =======
+  seed  old vos_mv                    new      band  unresol.  gain_ss
+  ====  ============================  =======  ====  ========  =======
+  1     -9.66                         -8.70    0.95  0         1.78
+  2     38.42                         35.52    1.92  1         1.05
+  3     1.38                          0.85     1.92  1         1.46
+  4     -10.58                        -10.60   0.96  0         1.46
+  5     23.99                         22.30    2.88  2         1.04
+  6     none: no 1 up to +41.3 mV     52.88    4.80  3         0.88
+  7     -7.23                         -7.17    1.92  1         1.60
+  8     23.48                         22.23    2.88  2         1.11
+  9     -30.73                        -30.48   0.96  0         1.57
+  10    8.66                          7.48     2.88  2         1.28
+  11    -30.75                        -31.00   1.92  1         1.48
+  12    -19.64                        -19.36   0.96  0         1.64
+  13    -18.72                        -17.53   0.96  0         1.90
+  14    none: no 1 up to +41.3 mV     40.53    3.84  3         1.04
+  15    10.56                         8.88     1.92  1         1.33
+  16    11.54                         10.02    1.92  1         1.36
+  17    -4.77                         -4.47    0.96  0         1.37
+  18    -13.04                        -12.17   1.91  1         1.48
+  19    -17.75                        -17.02   1.92  1         1.78
+  20    none: no 1 up to +41.3 mV     51.67    2.88  2         1.07
+  21    -8.14                         -7.49    2.88  2         1.61
+  22    -14.87                        -14.49   2.88  2         1.59
+  23    none: no 1 up to +41.3 mV     48.84    2.88  2         1.13
+  24    -0.54                         -0.78    0.96  0         1.37
+  25    17.78                         16.83    3.84  3         0.93
+  26    18.75                         15.32    4.80  4         0.86
+  27    19.19                         17.37    2.88  2         1.12
+  28    -18.19                        -16.94   1.92  1         1.59
+  29    -7.26                         -7.27    1.91  1         1.27
+  30    -1.04                         -1.33    1.91  1         1.47
+  31    11.53                         10.94    1.92  1         1.07
+  32    14.37                         14.33    2.88  2         1.30
+  33    7.65                          6.87     1.92  1         1.14
+  34    none: >2 unresolved, 35.5 mV  30.82    6.72  4         0.61
+  35    6.19                          5.85     1.92  1         1.33
+  36    -13.91                        -14.00   1.92  1         1.42
+  37    32.19                         27.03    6.72  5         0.74
+  38    -30.20                        -29.94   1.92  1         1.77
+  39    -28.84                        -28.49   0.96  0         1.71
+  40    -2.91                         -3.20    1.92  1         1.49
+  ====  ============================  =======  ====  ========  =======
+
+  Old: 35 values, mean -1.23 mV, sigma 18.30 mV. New: 40 values, mean
+  4.10 mV, sigma 22.65 mV (on the old bench's 35 seeds: mean -1.73, sigma
+  17.26); new less old -0.50 mV on average (sd 1.34). ``gain_ss`` 1.33 on
+  average (0.61 to 1.90). With eight seeds at the other corners: ss_cold
+  sigma 25.7 mV, ff_hot 18.2, fs_hot 28.2 (8 of 8 each), sf_cold 13.5 mV
+  from 5 of 8: seeds 1, 4 and 6 there fail on a misread at the flip (DOUT
+  0.09 to 0.19 V, a 0, while bl - blb is +0.83 to +1.19 V: the SA side and
+  the bitline side of the split latch disagree). Open: the misread at
+  sf_cold is a design fault, and the row cannot be measured there until it
+  is mended.
+
+  Found with it: the fine ramp pushes the flip ahead of itself. Near the
+  flip with bl above blb the 0s resolve slowly and leave the restore
+  unfinished; each such cycle lifts VBLP by 1.5 to 4 mV when the bitlines
+  are equalised, and the flip follows at about half of VBLP's rise (over the
+  40 seeds ``vos_mv - vos_srch_mv`` follows ``dvblp_mv`` with correlation
+  0.93; VBLP rises up to 46 mV at tt). ``gain_ss`` follows the same drift
+  (1.57 on average for the negative offsets, 0.97 above 15 mV): it does not
+  stand yet for R24's small-signal gain. Both belong to the BCTP's gain and
+  the latch's resolution (the issue on the BCTP's gain).
+
+  Attempts on the bench's time: a step cap of 2 ns or 5 ns instead of 1 ns
+  gave 3 % fewer points (the pulse edges, about 17 points each, set the
+  steps); the step pulse's fall moved onto the 32 ns edge saved 2 %; not
+  kept. In a ``let`` a ``>`` is read by ngspice as an output redirect, which
+  voided a run: the measure check uses plain ``if``s. About 46 s of CPU a run
+  remains (the warm-up about 45 %, signoff's model parse about 20 %).
