@@ -547,3 +547,37 @@ Offset not measured at any corner (R25), and the offset bench's time (R26)
   kept. In a ``let`` a ``>`` is read by ngspice as an output redirect, which
   voided a run: the measure check uses plain ``if``s. About 46 s of CPU a run
   remains (the warm-up about 45 %, signoff's model parse about 20 %).
+
+Read energy above 3.7 pJ without the sequencer (R27), first attempt
+  The slice draws 5.75 pJ a read at tt (``signoff sim signoff/taygeta.toml
+  energy --corner tt``), with no room for the sequencer. Where it goes, from
+  scratch copies of the energy deck with each block's VDD on its own source,
+  charge an operation: the pump 2025 fC from VDD for 353 fC delivered to VPP
+  (its flying-capacitor drivers 852, the stages' input 360, the bootstrap
+  drivers 210, the pre-drivers 190, the delay chain 139, the clock gate 112,
+  the window logic 116, the detector 46; VPP's charge: PRE 174, the generator
+  94, WL 85); outside the pump the core 349, the generator 172, the PSG
+  driver 164, the PRE driver 126, the WL driver 115, the SAE gate 93, SAP 54,
+  RES 49, BST 45.
+  Attempt (a helper's, on a branch, not merged): the pump clocked through a
+  two-bit Johnson counter, so each phase lasts two periods of the gated clock
+  and moves four times the charge (flying capacitors 17 x 17 um, about
+  580 fF, stage switches and their bootstraps 1.5 times, the counter's
+  outputs forming the non-overlapping switch windows in place of the last
+  four inverters of the delay chain), and the PRE driver's VDD-side logic at
+  half size (a new ``wlg`` parameter of ``wldrv``). Energy at tt 4.83 pJ (the
+  pump 1.75 pC from VDD against 2.40, VDD charge over VPP charge 4.2 against
+  5.7 on the pump bench); every read, wake, pump (1.98 V, -40 C), pd and
+  clkstop check that was run held (``v1_loss_mv`` 45.7 mV at sf_cold -40 C
+  1.98 V; at a third of the WL driver's logic it was 51.6 mV, so the WL
+  driver kept its full logic). Not merged: short of 3.7 pJ, and not yet run
+  at the pump's 85 C points, pdstep, wake at the other corners or the block
+  benches. What remains above the floor: three times the VPP charge for a
+  two-stage pump (about 1.26 pC) and the core's 0.35 pC are fixed; about
+  0.5 pC of pump overhead is left (clock gate 112 fC, counter and detector
+  91, bootstraps 82, drivers 80, pre-drivers 52). Reaching 3.7 pJ needs about
+  0.6 pC more from VDD, which the pump's overhead alone cannot give: the VPP
+  charge has to fall (PRE's 174 fC on a 31 fF line, by charge recycling to
+  VDD on its fall and its first volts from VDD on its rise, about 0.13 pC
+  est.; the generator's bias of about 2.4 uA from VPP returned to VDD).
+  Open.
