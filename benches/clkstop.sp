@@ -59,8 +59,10 @@ Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 
 .control
 set num_threads=1
-* step control: trtol stays at the 1 that the xspice parts set (spice's own 7 moved the
-* figures by tens of mv); tstep does not cap the step below 200 ps (doc/benches.rst)
+* step control: spice's own trtol of 7 (the xspice parts would set 1), which halves the run;
+* this deck's figures (times, error counts, stored levels) moved by 1.4 mv or less at tt, unlike
+* the read's window margins; tstep does not cap the step below 200 ps (doc/benches.rst)
+set xtrtol=7
 stop when v(run) < 0.1
 tran 200p 4u
 let nerr = 0

@@ -71,8 +71,10 @@ Bpd pd 0 v = max(v(pdi), v(p0)*(abs({pdstep}-0)<0.5) + v(p1)*(abs({pdstep}-1)<0.
 
 .control
 set num_threads=1
-* step control: trtol stays at the 1 that the xspice parts set (spice's own 7 moved the
-* figures by tens of mv); tstep does not cap the step below 200 ps (doc/benches.rst)
+* step control: spice's own trtol of 7 (the xspice parts would set 1), which halves the run;
+* this deck's figures (times, error counts, stored levels) moved by 1.4 mv or less at tt, unlike
+* the read's window margins; tstep does not cap the step below 200 ps (doc/benches.rst)
+set xtrtol=7
 * the run's length: req falls as pre rises at the end of the read; the run goes on 150 ns past
 * it, which holds power-down entry (within four periods of the read's end), the 40 ns hold of
 * the cell and 30 more periods with no wordline pulse. a read that never ends runs to 1.6 us

@@ -544,7 +544,7 @@ Offset not measured at any corner (R25), and the offset bench's time (R26)
   Attempts on the bench's time: a step cap of 2 ns or 5 ns instead of 1 ns
   gave 3 % fewer points (the pulse edges, about 17 points each, set the
   steps); the step pulse's fall moved onto the 32 ns edge saved 2 %; not
-  kept. In a ``let`` a ``>`` is read by ngspice as an output redirect, which
+  kept. In a ``let`` the sign ">" is read by ngspice as an output redirect, which
   voided a run: the measure check uses plain ``if``s. About 46 s of CPU a run
   remains (the warm-up about 45 %, signoff's model parse about 20 %).
 

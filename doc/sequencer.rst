@@ -17,22 +17,22 @@ output is a register, so no output glitches. Period index p of an
 operation: c0 = 0, c1 = 1, c2 = 2, c3 = 3 .. 2 + TAU, c4 = 3 + TAU,
 c5 = 4 + TAU, c6 = 5 + TAU, c7 = 6 + TAU.
 
-========  =================================================================
-step      what happens on its first edge
-========  =================================================================
-c0        PRE falls, on the edge that samples REQ (WE and DIN are captured
-          with it)
-c1        BST rises
-c2        WL rises
-c3        PSG high for TAU periods
-c4        PSG falls, SAE rises (the slice gates SAE on the PSG line, R9);
-          on a write WE_COL rises (c4 to c6)
-c5        DOUT (read) or DIN (write) is captured into DOUT_Q; RES and SAP
-          rise
-c6        the restore goes on (two periods of restore, R14)
-c7        WL and BST fall while the latch holds; WE_COL is already low
-end of c7 SAE, SAP and RES fall and PRE rises (idle)
-========  =================================================================
+==========  =================================================================
+step        what happens on its first edge
+==========  =================================================================
+c0          PRE falls, on the edge that samples REQ (WE and DIN are captured
+            with it)
+c1          BST rises
+c2          WL rises
+c3          PSG high for TAU periods
+c4          PSG falls, SAE rises (the slice gates SAE on the PSG line, R9);
+            on a write WE_COL rises (c4 to c6)
+c5          DOUT (read) or DIN (write) is captured into DOUT_Q; RES and SAP
+            rise
+c6          the restore goes on (two periods of restore, R14)
+c7          WL and BST fall while the latch holds; WE_COL is already low
+end of c7   SAE, SAP and RES fall and PRE rises (idle)
+==========  =================================================================
 
 A REQ is taken on an idle edge with RDY high. RDY is low during an
 operation, so a REQ held high starts the next operation after one idle
