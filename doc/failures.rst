@@ -545,7 +545,7 @@ Offset not measured at any corner (R25), and the offset bench's time (R26)
   gave 3 % fewer points (the pulse edges, about 17 points each, set the
   steps); the step pulse's fall moved onto the 32 ns edge saved 2 %; not
   kept. In a ``let`` the sign ">" is read by ngspice as an output redirect, which
-  voided a run: the measure check uses plain ``if``s. About 46 s of CPU a run
+  voided a run: the measure check uses plain ``if`` lines. About 46 s of CPU a run
   remains (the warm-up about 45 %, signoff's model parse about 20 %).
 
 Read energy above 3.7 pJ without the sequencer (R27), first attempt
