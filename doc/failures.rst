@@ -112,7 +112,7 @@ VPP charge of an operation and vpp_ok dropping (R15, R22)
 Pump too weak at 1.62 V cold under back-to-back operations (R15), four attempts
   ``benches/pump.sp`` at 1.62 V -40 C: VPP 3.50 V at ss_cold and 3.16 V at
   sf_cold under an operation every 36 ns, and ``vpp_ok`` rises only once they
-  stop. Cause: the stage pfets have VDD - |Vt| of gate drive (about 0.4 V at sf
+  stop. Cause: the stage pfets have VDD less the magnitude of Vt of gate drive (about 0.4 V at sf
   cold); the pump's output resistance is about 70 kOhm against 28 kOhm ideal.
   Attempts: flying capacitors 72 to 145 fF with wider switches and a 4 pF
   reservoir (3.49 V at ss); 288 fF with switches 4/8 (3.69 V ss, 3.45 V sf, not
