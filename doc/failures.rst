@@ -581,3 +581,30 @@ Read energy above 3.7 pJ without the sequencer (R27), first attempt
   VDD on its fall and its first volts from VDD on its rise, about 0.13 pC
   est.; the generator's bias of about 2.4 uA from VPP returned to VDD).
   Open.
+
+CI time (R26): the step control kept, compared with the README's table at b8bd3b8
+  Run with the kept decks (``signoff sim signoff/taygeta.toml BENCH`` at the
+  points named); each figure against the same point of the whole run at
+  b8bd3b8:
+
+  - read at tt 1.8 V 27 C (trtol 1, ``tran 200p``): every figure within
+    1.1 mV (``m_sat_mv`` 128.8 against 127.7, ``dvsa1_mv`` 250.07 against
+    250.2, ``vpp_head_mv`` 661.3 against 661.0, ``t_access_ns`` 10.228
+    against 10.225).
+  - pdstep at ff_hot, pdstep 8 and 0 (``xtrtol=7``): ``pd_keeps_cell``
+    40.5 mV against 41.9 (its worst point), errors 0; at tt pdstep 3
+    29.3 mV against 30.7 (trtol 1 and ``tran 200p``: 30.74).
+  - wake at ss_cold (``xtrtol=7``): 1519.9 ns against 1511.9 (0.5 %),
+    ``vpsg_err_mv`` 28.9 against 28.7, no wrong read.
+  - clkstop at tt (``xtrtol=7``): no error, ``vpp_restart_v`` 2.871 against
+    2.867 V, ``t_wait_ns`` 84.26 against 84.25.
+  - pump at ss_cold -40 C 1.98 V (``tran 0.2n``): ``vpp_max_v`` 4.421
+    against 4.419 V.
+
+  Moved by more than 1 mV: ``pd_keeps_cell`` (-1.4 mV) and the wake's time
+  (+8 ns); the finer step (trtol 1, ``tran 200p`` at tt: 30.74 mV, within
+  0.01 mV of the 20 ps run) shows the trtol 1 figure is the right one, and
+  the 1.4 mV is the looser step's error, inside the row's 9.5 mV of margin.
+  Not compared yet, because the whole run had not ended: the read's other
+  20 points at trtol 1, the pump's other nine points, the wake's and the
+  clock stop's other corners.
