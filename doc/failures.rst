@@ -591,6 +591,18 @@ CI time (R26): the step control kept, compared with the README's table at b8bd3b
     1.1 mV (``m_sat_mv`` 128.8 against 127.7, ``dvsa1_mv`` 250.07 against
     250.2, ``vpp_head_mv`` 661.3 against 661.0, ``t_access_ns`` 10.228
     against 10.225).
+  - read, the worst over its 21 points (the whole run at 9ed2031, trtol 1,
+    ``tran 200p``): ``dvsa0_mv`` 241.3 against 240.5, ``dvsa1_mv`` 140.2
+    against 140.1, ``t_access_ns`` 11.62 against 11.61, ``v1_loss_mv``
+    46.42 against 46.41, ``bst_c1_mv`` 53.09 against 53.07, ``sa_boost_mv``
+    294.0 against 293.3, ``vblp_err_mv`` 48.71 against 48.69,
+    ``vpsg_err_mv`` 140.0 against 139.9, ``vpsg_droop_mv`` 8.48 against
+    8.49, ``m_inv_mv`` -12.46 against -12.45, ``m_sat_mv`` -6.03 against
+    -5.67, ``m_dep_mv`` -164.4 against -164.2, ``v1_restore_mv`` 39.61
+    against 39.59, ``t_psg_sae_ns`` 0.347 against 0.347, ``vpp_head_mv``
+    478.9 against 480.4 (-1.5 mV, 0.3 %), no bit or sequence error; each at
+    the same point as before. The BCTP's gain: ``gain0`` at least 2.44
+    (fs_hot 85 C 1.62 V), ``gain1`` at least 1.12 (ss_cold 85 C 1.62 V).
   - pdstep at ff_hot, pdstep 8 and 0 (``xtrtol=7``): ``pd_keeps_cell``
     40.5 mV against 41.9 (its worst point), errors 0; at tt pdstep 3
     29.3 mV against 30.7 (trtol 1 and ``tran 200p``: 30.74).
@@ -601,10 +613,12 @@ CI time (R26): the step control kept, compared with the README's table at b8bd3b
   - pump at ss_cold -40 C 1.98 V (``tran 0.2n``): ``vpp_max_v`` 4.421
     against 4.419 V.
 
-  Moved by more than 1 mV: ``pd_keeps_cell`` (-1.4 mV) and the wake's time
+  Moved by more than 1 mV: ``vpp_head_mv`` (-1.5 mV, 0.3 %, a minimum over
+  the pattern that follows the pump's phase), ``pd_keeps_cell`` (-1.4 mV)
+  and the wake's time
   (+8 ns); the finer step (trtol 1, ``tran 200p`` at tt: 30.74 mV, within
   0.01 mV of the 20 ps run) shows the trtol 1 figure is the right one, and
   the 1.4 mV is the looser step's error, inside the row's 9.5 mV of margin.
-  Not compared yet, because the whole run had not ended: the read's other
-  20 points at trtol 1, the pump's other nine points, the wake's and the
+  Not compared yet, because the whole run had not ended: the pump's other
+  nine points, the wake's and the
   clock stop's other corners.
