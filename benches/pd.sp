@@ -50,8 +50,6 @@ Vdin din 0 0
 
 .control
 set num_threads=1
-* step control: trtol stays at the 1 that the xspice parts set (spice's own 7 moved the
-* figures by tens of mv); tstep does not cap the step below 200 ps (doc/benches.rst)
 tran 200p 2u
 * A failed meas keeps a vector's old value: each measure is preset to a value
 * it can never take here and checked.
