@@ -622,3 +622,32 @@ CI time (R26): the step control kept, compared with the README's table at b8bd3b
   Not compared yet, because the whole run had not ended: the pump's other
   nine points, the wake's and the
   clock stop's other corners.
+
+CI time (R26): the simulator's own options, second attempt
+  Copies of the read's run deck at tt, 1.8 V, 27 C (``signoff sim
+  signoff/taygeta.toml read --corner tt``, then ngspice on the deck of the
+  tt point with ``rusage all``, two copies at a time, 2026-12-23): 330 s of
+  CPU, 47,329 time points (11,110 rejected), 166,914 iterations; 250 s of it
+  is device evaluation (matrix load), 37 s factoring, 15 s solving, on 2,172
+  equations. So the time is the models' evaluation at each step:
+
+  - the Sparse 1.3 solver in place of KLU (``.options sparse``): 322 s, the
+    same points;
+  - ``itl4=40``: the same 47,329 points and iterations: no step is cut for
+    a failed Newton loop, all the rejections are the truncation error's;
+  - ``bypass=1`` (skip a device whose terminals did not move): 255 s, but
+    ``m_sat_mv`` 129.3 to 47.4, ``m_dep_mv`` 5.1 to 47.1, ``vpsg_err_mv``
+    97.8 to 120.8: wrong;
+  - ``method=trap``: 289 s (35,262 points), ``m_sat_mv`` +2.8 mV,
+    ``m_dep_mv`` +1.9 mV;
+  - ``xtrtol=2``: 266 s (37,096 points), ``m_sat_mv`` +8.3 mV.
+
+  None kept: the two that save time move the window's margins by more than
+  1 mV. The read's cost is set by the pump's and the sequencer's edges
+  (about 160 time points a 4 ns clock period) and by the devices evaluated
+  at each (the pump 137 and the generator 97 of about 400); the pump
+  clocked at half rate (a branch, the energy's attempt) cuts its edges.
+  What a whole run costs on this machine is the lock's count of runs (200
+  offset runs, 23 reads, 45 pdstep runs) times these per-run costs: the
+  budget is not met, and the lead is asked to decide how CI is to fit on a
+  machine of this kind.
