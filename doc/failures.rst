@@ -651,3 +651,50 @@ CI time (R26): the simulator's own options, second attempt
   offset runs, 23 reads, 45 pdstep runs) times these per-run costs: the
   budget is not met, and the lead is asked to decide how CI is to fit on a
   machine of this kind.
+
+The sequencer's own energy (R21): the clocking rebuilt, over its 2 pJ
+  The RTL clocked all 33 of its flops on every gated edge (about 14 pJ a
+  read by the liberty figures above). Rebuilt (``rtl/seq.sv``,
+  ``doc/sequencer.rst``, Clocking): a four-flop Johnson step counter whose
+  two-flop decodes are the command lines, three clock gates, and PD's first
+  synchroniser stage on GCLK. Two faults on the way, both caught by checks
+  added to ``tb/seq_tb.sv`` with the change: the end of an operation
+  decoded from two of the counter's flops (c7 as d and not c) ended an
+  operation in a stray state such as 0101 and left WL and PSG high in idle
+  (the check sets each of the 16 states with BUSY high; fixed: the whole
+  state of c7 ends an operation); and PD's first stage on the idle gate saw
+  a PD raised during an operation only at its last edge, so RDY rose for
+  one period with PD pending (fixed: the first stage on GCLK, +0.42 pJ).
+  On the slice (``signoff sim signoff/taygeta.toml read --corner tt
+  --samples 0 --at vdd=1.8 --at temp=27``, and ``pdstep --corner tt``): the
+  read's figures as before (``m_sat_mv`` 128.8, ``vpp_head_mv`` 661.3,
+  ``dvsa1_mv`` 250.07, ``t_access_ns`` 10.228); a PD raised during a read is
+  now taken on the first idle edge after it, one precharge period later, as
+  a PD raised in idle always was, so ``sn_loss_mv`` is 34.5 mV at every
+  step (the old RTL on the same deck: 29.3 at step 3, 34.5 at step 8, the
+  row's worst point, unchanged).
+  Planned energy of a read (back-to-back, 9 GCLK edges), from the same
+  liberty figures (dfrtp_1 47 fJ, dlclkp_1 about 40 fJ a clocked period
+  with its pin):
+
+  ==============================================  ==========
+  part                                            pJ a read
+  ==============================================  ==========
+  step counter, 4 flops on 8 edges                1.50
+  DOUT_Q on the counter's gate, 8 edges           0.38
+  7 flops on the idle gate, 2 edges               0.66
+  PD's first stage on GCLK, 9 edges               0.42
+  gates: two on 9 edges, one on 2                 0.80
+  gated clock wires (about 5 fF each)             0.31
+  counter outputs (8 toggles, about 5 fF each)    0.20
+  decodes and the eight command lines             0.5
+  the CLK input net                               0.4
+  whole sequencer                                 **about 5.2**
+  ==============================================  ==========
+
+  Against R27's 2 pJ it is still 2.6 times over; the clocked flops alone
+  (63 flop clockings a read) cost 3.0 pJ. Reaching 2 pJ needs fewer clocked
+  periods an operation or cheaper storage than the kit's flops (for
+  example latches on alternate phases, or a shorter operation); open, with
+  ``seq-energy`` pending, until the sequencer's netlist on transistors
+  gives the figure from a simulation.
