@@ -626,7 +626,10 @@ CI time (R26): the step control kept, compared with the README's table at b8bd3b
 CI time (R26): the simulator's own options, second attempt
   Copies of the read's run deck at tt, 1.8 V, 27 C (``signoff sim
   signoff/taygeta.toml read --corner tt``, then ngspice on the deck of the
-  tt point with ``rusage all``, two copies at a time, 2026-12-23): 330 s of
+  tt point with ``rusage all``, two copies at a time, 2026-12-23; run
+  without signoff's start-up file, so without ``ngbehavior=hsa``: the
+  figures below differ from signoff's own run by up to 0.5 mV, and each
+  option is compared with the same set-up): 330 s of
   CPU, 47,329 time points (11,110 rejected), 166,914 iterations; 250 s of it
   is device evaluation (matrix load), 37 s factoring, 15 s solving, on 2,172
   equations. So the time is the models' evaluation at each step:
@@ -698,3 +701,28 @@ The sequencer's own energy (R21): the clocking rebuilt, over its 2 pJ
   example latches on alternate phases, or a shorter operation); open, with
   ``seq-energy`` pending, until the sequencer's netlist on transistors
   gives the figure from a simulation.
+
+Offset runs void at sf_cold and ss_cold (R25): the mechanism of the "misread"
+  The offset bench at sf_cold (``signoff sim signoff/taygeta.toml offset
+  --corner sf_cold --samples 6``, 2026-12-24): 3 of 6 runs stop on a cycle
+  near the flip where DOUT is 0.09 to 0.19 V while the bitlines are 0.8 to
+  1.2 V apart towards 1. Sample 1's deck rerun with signoff's start-up file
+  (the same failure at cycle 30) and its waveforms written out: SAE rises
+  at 17.5 ns into the cycle with SA and SAB at 1.9 V and 4 mV apart; by
+  19 ns both have fallen to 0.84 and 0.64 V and by 20 ns to 0.81 and 0.50 V,
+  and there they stay (0.85 and 0.46 V at 27.8 ns). The n-pair decided the
+  right way (SA above SAB, a 1), but the tail drew both nodes down to the
+  slow n-pair's threshold before they parted, so the pair that should pull
+  SAB to 0 has 0.8 V of gate drive and all but stops. DOUT, the NOR of SAB,
+  sees 0.46 to 0.50 V at its input and rises only to 0.17 V by the check
+  (0.1 V at 20.5 ns, where the sequencer captures DOUT at c5). The p-pair
+  on the bitlines, fast at sf, took BL to 1.62 V within 6 ns of SAP; the
+  restore passes SAB's 0.44 V onto BLB. So near the flip at the cold, slow-n
+  corners the n-latch leaves its low node half-way: DOUT is not a logic
+  level when it is captured, and the restored 0 is 0.44 V. Not a fault of
+  the bench (it rightly fails a DOUT that is at no rail while the latch
+  holds a decision). The fix is the latch's: a pull-up that holds the high
+  SA node, DOUT taken from a node that reaches its rail, or the n-pair
+  fired while the common level is still high. It belongs to the issue on
+  the BCTP's gain (R24); until then ``offset_sigma`` is not measured at
+  sf_cold and ss_cold.
