@@ -1,0 +1,107 @@
+taygeta-sense: datasheet
+========================
+
+Reference manual of the macro. Every figure names where it comes from: the
+sense core extracted from its layout with the periphery on its schematic
+(the slice benches), the schematic alone, or the kit's liberty (planned, not
+simulated). The whole specification's figures over corners are the results
+table of the README, which ``scripts/readme_table.py`` writes from
+``signoff run signoff/taygeta.toml`` and which names the commit it ran on.
+What is not met yet, with its best figure, is ``signoff/pending``.
+
+This is a first cut: the plots, the column model's figures and the τ window
+are not in it yet (see the last section).
+
+What it is
+----------
+
+One column of an embedded 1T1C DRAM for a low-power radio SoC's packet
+buffer, on SKY130: a 128-row folded bitline pair (64 cells on each bitline),
+sensed by a boosted charge-transfer preamplifier (BCTP) in front of a split
+n/p latch, with its wordline pump, its half-VDD and PSG generator, its
+drivers and an access sequencer. It is powered down between bursts; data
+are lost in power-down. The drawn part is the sense core (the critical
+cell, precharge and equalise, the charge-transfer pair Q, the boost
+capacitors, the latch and the column write); the pump, the drivers, the
+generator and the sequencer are on their schematics (the sequencer as RTL).
+
+Pins
+----
+
+The SoC sees the sequencer's pins. All are VDD-level CMOS.
+
+==========  =====  ===============================================================
+pin         dir    function
+==========  =====  ===============================================================
+CLK         in     clock, 4 ns nominal (250 MHz); must run through an operation;
+                   may stop in idle
+PD          in     power-down request, asynchronous
+REQ         in     operation request, taken on an idle edge with RDY high
+WE          in     1: write, 0: read; captured with REQ
+DIN         in     write data; captured with REQ
+DOUT_Q      out    read data, valid from the edge that starts c5 until the next
+                   capture; 0 in power-down
+RDY         out    the macro takes a REQ on the next idle edge; low during an
+                   operation, while VPP is low and in power-down
+VDD, VSS    supply 1.62 to 1.98 V
+==========  =====  ===============================================================
+
+Internal levels, made in the macro: VPP (the wordline, PRE and RES supply,
+about 3.4 to 4.4 V, from the pump), VBLP (VDD/2, the bitline precharge),
+VPSG (VBLP plus the gate-source voltage of a replica of Q, the high level of
+the PSG pulse).
+
+Operating conditions
+--------------------
+
+==================  ======================================================
+supply VDD          1.62 to 1.98 V (1.8 V typical)
+temperature         -40 to 85 C
+process             SKY130 corners tt, ss, ff, sf, fs (the sign-off's five:
+                    tt, ss_cold, ff_hot, sf_cold, fs_hot, each at both
+                    supply ends and both temperature ends where a row asks)
+clock               4 ns period
+==================  ======================================================
+
+Operation
+---------
+
+A read or a write is eight CLK periods, c0 to c7, followed by one idle
+(precharge) period: one operation every 36 ns with REQ held high. c0 PRE
+falls; c1 BST rises and lifts the SA nodes above VDD; c2 WL rises and the
+cell shares its charge with the bitline; c3 PSG pulses to VPSG for one
+period and Q moves the bitline signal onto the SA nodes; c4 PSG falls and
+SAE fires the latch (a write drives its data here); c5 DOUT is captured
+into DOUT_Q, RES and SAP restore the cell; c7 WL and BST fall; then SAE,
+SAP and RES fall and PRE rises. Wake: PD falls, the generator and the pump
+start, RDY rises once VPP is up and a count of 100 periods has let VBLP and
+VPSG settle. Power-down: PD is taken at the end of a running operation or
+in idle; every line goes low and the clock is gated. Edge by edge, with a
+diagram: ``doc/sequencer.rst``.
+
+Figures
+-------
+
+Each row of the specification, with its limit, its worst figure over the
+corners and points it is judged at, and where that is: the results table of
+the README, from the last whole run (command and commit named there). Rows
+measured on the slice benches are "on the schematic" in signoff's words
+(its kind models), but the sense core in them is the netlist extracted from
+its layout.
+
+Read energy: 5.75 pJ at tt, pump included, without the sequencer, whose
+current d_cosim does not draw (``energy`` bench; ``make read`` on a clean
+clone at 09c80cc). The sequencer's own share is planned at about 5.2 pJ a
+read from the kit's tt liberty (``doc/failures.rst``, "The sequencer's own
+energy"); it is not simulated yet.
+
+Not built yet
+-------------
+
+The column model and its agreement with the transistors, the τ window
+(``make tau-window``), the sequencer's pass through the stock OpenROAD flow,
+the sequencer on the kit's standard-cell transistors in the energy and
+power-down benches, and this sheet's plots (read waveforms at tt and at the
+cold low-supply corner, ΔV_SA over supply and temperature, the offset
+distribution, the wake, the τ window, the layout). Each is a row or key of
+``signoff/pending``.

@@ -52,7 +52,8 @@ its layout (`layout/core.tcl`, `signoff/core.toml`) with the periphery
 extracted core included. The `blk_*` rows run their one block on its
 schematic. A row in `signoff/pending` is not met yet; that file gives its
 worst figure and where. How each bench runs, and its step control:
-`doc/benches.rst`.
+`doc/benches.rst`. The macro's datasheet (pins, operating conditions,
+operation, where each figure comes from): `doc/datasheet.rst`.
 
 ### CI time
 
