@@ -30,21 +30,21 @@ Pins
 
 The SoC sees the sequencer's pins. All are VDD-level CMOS.
 
-==========  =====  ===============================================================
-pin         dir    function
-==========  =====  ===============================================================
-CLK         in     clock, 4 ns nominal (250 MHz); must run through an operation;
-                   may stop in idle
-PD          in     power-down request, asynchronous
-REQ         in     operation request, taken on an idle edge with RDY high
-WE          in     1: write, 0: read; captured with REQ
-DIN         in     write data; captured with REQ
-DOUT_Q      out    read data, valid from the edge that starts c5 until the next
-                   capture; 0 in power-down
-RDY         out    the macro takes a REQ on the next idle edge; low during an
-                   operation, while VPP is low and in power-down
-VDD, VSS    supply 1.62 to 1.98 V
-==========  =====  ===============================================================
+==========  ======  ===============================================================
+pin         dir     function
+==========  ======  ===============================================================
+CLK         in      clock, 4 ns nominal (250 MHz); must run through an operation;
+                    may stop in idle
+PD          in      power-down request, asynchronous
+REQ         in      operation request, taken on an idle edge with RDY high
+WE          in      1: write, 0: read; captured with REQ
+DIN         in      write data; captured with REQ
+DOUT_Q      out     read data, valid from the edge that starts c5 until the next
+                    capture; 0 in power-down
+RDY         out     the macro takes a REQ on the next idle edge; low during an
+                    operation, while VPP is low and in power-down
+VDD, VSS    supply  1.62 to 1.98 V
+==========  ======  ===============================================================
 
 Internal levels, made in the macro: VPP (the wordline, PRE and RES supply,
 about 3.4 to 4.4 V, from the pump), VBLP (VDD/2, the bitline precharge),
