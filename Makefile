@@ -13,7 +13,7 @@ RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv gain0 gain1 t_access_ns bit_errors
 
 .PHONY: all read corners mismatch print-runs wake pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest \
-        column-layout tau-window readme clean
+        column-layout tau-window readme clean flow flow-bench
 
 all: read
 
@@ -88,6 +88,16 @@ core-typ:
 # core_boost, core_restore) misses
 core-rows: layout-gds
 	signoff sim $(CONFIG) blk_core --corner $(CORNERS) $(POINTS) --samples 0
+
+# the sequencer (rtl/seq.sv) through the stock OpenROAD flow at $(FLOW_HOME), sky130hd, slow and
+# fast corners (flow/config.mk, flow/constraint.sdc), all of it under build/flow. flow-bench is the
+# bench `flow`'s command: it prints setup_slack_ns, hold_slack_ns and drc_violations, and fails
+# when a step or a report does; `make flow` runs that bench through signoff
+flow-bench:
+	flow/run.sh
+
+flow:
+	signoff sim $(CONFIG) flow
 
 tau-window:
 	@echo "make tau-window: the column model and its tau-window sweep are not built yet; see signoff/pending." >&2
