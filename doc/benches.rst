@@ -148,3 +148,58 @@ The blocks' benches
   same seeds (open).
 ``blk_vgen``, ``blk_vgen_restart``, ``blk_wldrv``, ``blk_pump_pd``, ``blk_pump_trip``, ``blk_seq_cosim``
   One block each, while designing; ``blk_vgen`` carries the generator's rows.
+
+The sequencer's flow
+--------------------
+
+``flow`` (``make -s flow-bench``, ``flow/run.sh``)
+  The sequencer alone (``rtl/seq.sv``, top ``seq``; not the d_cosim wrapper)
+  through the stock OpenROAD flow at ``$FLOW_HOME`` (OpenROAD-flow-scripts,
+  platform sky130hd), synthesis to the final report, every step on one
+  thread, all of it written under ``build/flow`` (``WORK_HOME``; the flow
+  runs with ``build/flow`` as its working directory). ``flow/config.mk``
+  gives it both corners in every timing step (``CORNERS = slow fast``: the
+  kit's ``ss_100C_1v60`` and ``ff_n40C_1v95`` Liberty), a hold margin of
+  0.1 ns, the tree without the builder's latency balancing
+  (``-no_insertion_delay``), and its own repair after the tree
+  (``SKIP_CTS_REPAIR_TIMING = 1``; ``flow/post_cts.tcl`` reads the SDC
+  again with the tree built, then repairs and legalises). The flow's metric
+  reports are off (``SKIP_REPORT_METRICS = 1``: PD gates the clock, and
+  their ``report_checks -from`` never ends); ``flow/final_slack.tcl`` writes
+  the worst setup and hold slack at each corner on the routed design with
+  its extracted parasitics.
+
+  Constraints (``flow/constraint.sdc``): CLK (port ``clk``) at 4 ns, 5 %
+  derate early and late on cells and nets, uncertainty 0.2 ns setup and
+  0.05 ns hold, inputs driven by ``buf_4``, 10 fF on every output. Port
+  budgets count from the built tree's mean arrival (``/opt/signoff/sdc.tcl``):
+
+  - REQ, WE, DIN from the SoC's registers on the same CLK: max 1.5 ns, min 0.
+  - DOUT from the sense amplifier, taken on the c5 edge one period after SAE
+    rose: max 2.5 ns (SAE's register and driver, then the latch and DOUT's
+    1.5 ns), min 0.
+  - PD and VPP_OK, asynchronous and synchronised inside: a bound of 2 ns
+    from the pin, no hold.
+  - RDY, DOUT_Q to the SoC's registers: max 2.0 ns, min 0.
+  - The column's controls (PRE, BST, WL, PSG, SAE, SAP, RES, WE_COL,
+    PUMP_EN, GEN_EN, GEN_FAST): max 2.5 ns (valid 1.5 ns after the edge),
+    min 0. PD_INT, a level: a bound of 4 ns from its register or latch. GCLK,
+    the pump's gated clock: none.
+  - Power-down entry: slp's rise and cg_en's fall may close the clock gate
+    one period later (setup 2): the extra GCLK edge finds every register in
+    reset or with D = Q (the reasons in the SDC).
+
+  Figures: ``setup_slack_ns`` and ``hold_slack_ns``, the worst over both
+  corners (``6_corner_slack.rpt``), and ``drc_violations``, the detailed
+  router's (the entries of ``5_route_drc.rpt``, which must agree with the
+  router's last count in its log). A failed step, a missing report or an
+  unread line fails the bench.
+
+  The runs that made the rows' figures: ``signoff sim signoff/taygeta.toml
+  flow`` on 2026-12-24 at 00:07 and 00:12 UTC (branch h-flow, the second on
+  these files), both: setup 0.103 ns (slow; 0.932 at fast), hold 0.087 ns
+  (fast; 0.287 at slow), 0 violations. 208 s and 224 s wall, 209 s and
+  225 s of CPU (user and sys, one thread; the machine shared); 145 cells,
+  1663 um2 of them in a 3771 um2 core. About 100 to 110 s of it is the
+  routers' pin access, done once by the global and once by the detailed
+  router (48 to 56 s each).

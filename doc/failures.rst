@@ -622,3 +622,56 @@ CI time (R26): the step control kept, compared with the README's table at b8bd3b
   Not compared yet, because the whole run had not ended: the pump's other
   nine points, the wake's and the
   clock stop's other corners.
+
+The sequencer's stock flow
+--------------------------
+
+Each attempt ran ``flow/run.sh`` (the bench ``flow``) on 2026-12-23/24; the
+slack of a run stopped before routing was read with OpenSTA on its tree.
+
+Flow hangs after global routing (first run)
+  The global routing step sat in its metric report for 10 minutes (killed).
+  Cause: PD gates CLK ahead of the ports' reference pin (the clock gate's
+  latch enable, ~CLK & ~PD), and the flow's ``report_checks -from`` then
+  never ends. Fix: ``SKIP_REPORT_METRICS = 1``; ``flow/final_slack.tcl``
+  writes the slack at each corner instead.
+
+PD_INT and the column's outputs miss setup (first run, after the tree: -3.37 ns)
+  PD_INT, from the clock gate's latch (opened by CLK low), was held to the
+  column's output budget of 1.0 ns after the edge, which the latch's path
+  cannot meet; the flops' clock-to-output at ss 100 C 1.60 V (0.7 ns) and
+  the pin buffer missed 1.0 ns too (-0.33 ns). Fix: PD_INT, a power-down
+  level that no step waits on, keeps a 4 ns bound (set_max_delay) instead;
+  the controls are due 1.5 ns after their edge.
+
+Clock gating check at GCLK's AND, -1.12 ns (third run, routed)
+  The tree builder balanced the latch's enable against the registers behind
+  the gate: 5 to 6 delay buffers ahead of the latch, which then opened about
+  1.2 ns late. ``-delay_buffer_derate 0`` did not stop them (the third run).
+  Fix: ``-no_insertion_delay`` in ``CTS_ARGS``. The same run: REQ to WE_COL
+  -0.39 ns with the SoC's inputs at 2.0 ns (about 1.8 ns of decode at the
+  slow corner), and PD's recovery at slp -0.13 ns at the fast corner. Fixes:
+  the SoC's inputs at 1.5 ns; PD constrained as the asynchronous input it
+  is (synchronised by pd_s1, pd_s2), as VPP_OK was: a 2 ns bound from the
+  pin, without the clock's latency.
+
+The clock gate's close on power-down entry, -0.55 ns (fourth run, after the tree; the fifth run's start cleared its directory during routing)
+  slp rises on a falling GCLK edge and clears cg_en through the latch; GCLK's
+  tree (1.4 ns at the slow corner), slp's clock-to-output (0.7 ns) and the
+  latch (0.5 ns) exceed the half period before CLK's next rise at the AND.
+  Moving slp's clock to the gate's output and a larger AND gave -0.27 ns in
+  a trial, not kept. A late close lets one more GCLK edge through with
+  every register of the gated tree in reset (pd_int has held rs since
+  pd_st rose) or with D = Q, so it changes nothing. Fix: that close has
+  two periods (set_multicycle_path -setup 2 from slp and through cg_en's
+  fall; hold where it was); cg_en's rise on wake keeps one. The fifth run
+  met the three rows, and the bench's run through signoff gave the same
+  figures (``doc/benches.rst``).
+
+Seen in the netlist, not simulated (open)
+  Synthesis has no latch with reset on sky130hd's map and builds cg_en as a
+  plain latch (dlxtp) with D = ~slp and enable (~CLK & ~PD) | slp. When PD
+  falls while CLK is high, slp's clear raises D while the enable closes: the
+  latch may take the 1 and open GCLK inside a high phase (a short first
+  pulse), which the RTL's latch with reset does not do. To check on the
+  gate-level netlist or to map the latch to ``dlrtp``.

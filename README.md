@@ -92,8 +92,8 @@ with the sequencer's 400 ns settle count.
 Still to come, estimated from the runs that exist: the gate-level sequencer
 on transistors in the energy and pd benches (about 300 to 600 transistors of
 standard cells beside the slice's: about twice those six runs, +25
-CPU-minutes); the stock OpenROAD flow on the sequencer (a small block on
-sky130hd, 1 to 3 minutes); the column model's parameter runs and one
+CPU-minutes); the stock OpenROAD flow on the sequencer (built: 208 to 224 s
+wall, 3.5 to 3.8 CPU-minutes on one thread, `doc/benches.rst`); the column model's parameter runs and one
 transistor read at tt (about +20 CPU-minutes). With them the run needs about
 1,150 CPU-minutes here: within 30 minutes on 8 cores only with about five
 times less simulation, which keeping every row, point and sample allows
