@@ -12,7 +12,7 @@ PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv gain0 gain1 t_access_ns bit_errors
 
-.PHONY: all read corners mismatch print-runs wake pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest \
+.PHONY: all read corners mismatch print-runs wake pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest model \
         column-layout tau-window readme clean
 
 all: read
@@ -89,8 +89,13 @@ core-typ:
 core-rows: layout-gds
 	signoff sim $(CONFIG) blk_core --corner $(CORNERS) $(POINTS) --samples 0
 
+# the column model against the transistors at typical (the lock's model_agreement): the block
+# decks of benches/model/, the model (model/column.sv) under Icarus and the read, one command bench
+model: seq-lib layout-gds
+	signoff sim $(CONFIG) model --corner tt
+
 tau-window:
-	@echo "make tau-window: the column model and its tau-window sweep are not built yet; see signoff/pending." >&2
+	@echo "make tau-window: the tau-window sweep on the column model (model/column.sv) is not built yet; see signoff/pending." >&2
 	@exit 1
 
 # the README's test command: the whole sign-off of the slice and of the drawn core, then the

@@ -148,3 +148,122 @@ The blocks' benches
   same seeds (open).
 ``blk_vgen``, ``blk_vgen_restart``, ``blk_wldrv``, ``blk_pump_pd``, ``blk_pump_trip``, ``blk_seq_cosim``
   One block each, while designing; ``blk_vgen`` carries the generator's rows.
+
+The column model
+----------------
+
+``model`` (``scripts/model_bench.py``, a command bench)
+  The column model ``model/column.sv`` (real-number SystemVerilog for Icarus,
+  ``iverilog -g2012``) with its top ``model/tb_column.sv``, and the block
+  decks of ``benches/model/`` that give every one of its parameters. Each
+  deck is run as ``.include $SIGNOFF_HEADER`` and ``.include
+  $SIGNOFF_NETLIST`` (the kit's models at the corner, and the cells, the
+  core extracted) followed by the deck's body, one ngspice process at a time
+  and one thread each, beside the transistor read (``benches/read.sp``
+  unchanged, a few measures appended). Its decks, logs, parameters
+  (``model_params.svh``), tables and the model's reads
+  (``model_reads.log``) stay in ``$SIGNOFF_DIR``. It exits non-zero when a
+  simulation, a measure, a parse or a step fails. Run at tt only (the lock's
+  ``model_agreement``), by ``make model``.
+
+  The block decks:
+
+  - ``q.sp``: Q (in ``bctp``, precharge and restore devices off) on sources,
+    its drain current over V_G 0.5 to 3.0 V (25 mV), V_D 0.5 to 3.0 V
+    (50 mV) and V_S (the bitline) 0.5 to 1.7 V (0.1 V): a table of 66,963
+    points.
+  - ``csa.sp``: the SA node's capacitance on the sense core (every control
+    low, BST at VBLP), ``dq/dv`` of an ac source on SA with SAB an ac
+    ground, both at V from 0.6 to 2.6 V in 20 mV steps.
+  - ``cbl.sp``: C_BL and C_BLB (the column with the core, the selected
+    cell's wordline off), C_s (the cell's storage node, its mean at 0, VDD/2
+    and VDD), and V_T,A (the access device at 100 nA·W/L, source at VDD, as
+    the read's replica).
+  - ``pump.sp``: the pump and the generator on their drivers' load (as
+    ``benches/pump.sp``), 20 back-to-back operations: VPP's regulated level,
+    its sag in an operation (mean of 20), its recovery slope after the last,
+    and the settled VBLP and VPSG.
+  - ``rails.sp``: the sequencer (d_cosim) wakes the pump and the generator as
+    the read's pattern does (rails from the read's levels, PD falling at
+    10 ns, REQ high); the drivers drive the BCTP and one cell's gate, the
+    bitlines are C_BL and C_BLB. VPSG and VBLP as each operation's PSG
+    command rises (19 operations in 1.2 us).
+  - ``boost.sp``: the column's drivers and the core on the read's phases with
+    the wordline and SAE low, rails on sources at the pump block's levels:
+    the boosted SA level V_SA0 as the PSG line passes VBLP rising, the SA
+    nodes' common mode as PSG falls through VDD/2, and the PSG line's
+    waveform.
+  - ``latch.sp``, seeds 1 to 8: the latch's offset with the kit's mismatch
+    on (``.option seed`` before the header, ``MC_MM_SWITCH=1``). A stand-in
+    for the offset bench, which takes minutes a seed: the n-pair's static
+    balance point, the differential of the SA nodes (at the boost block's
+    common mode, SAE high) at which its two drain currents are equal. It
+    leaves out the Q pair, the loads' and capacitances' mismatch and the
+    latch's dynamics, so it is not the lock's ``offset_sigma``.
+
+  The model's equations (one read of operation n after the wake; even rows
+  on BL, odd rows on BLB, which hold the complement):
+
+  - rails: V_PSG,n and V_BLP,n from ``rails.sp`` (the last row after its
+    19 operations); BST's high level is V_BLP,n.
+  - charge sharing: V_X = V_BLP,n + C_s/(C_s + C_X)·(V_sn - V_BLP,n) on the
+    cell's line X; the other line stays at V_BLP,n.
+  - boost: both SA nodes at V_SA0,n = VDD + (V_SA0 - VDD)·V_BLP,n/V_BLP.
+  - charge transfer, the BCTP letter's eqn. 1 integrated in 10 ps steps over
+    the PSG line's waveform scaled by V_PSG,n/V_PSG:
+    dV_SA = -I_Q(V_PSG, V_SA, V_X)·dt/C_SA(V_SA), dV_X = I_Q·dt/(C_X + C_s),
+    the same for /SA on the other line; I_Q trilinear in Q's table.
+  - C_SA = C_dep + (C_inv - C_dep)/(1 + exp(-(V_SA - V_BST - V_T,BC)/W_BC)):
+    the boost capacitor's move from inversion to depletion, fitted (least
+    squares) to the ``csa.sp`` table.
+  - latch: DOUT high when ``V_SA - V_/SA > V_os``; the read restores VDD (at
+    most VPP - V_T,A) or 0 into the cell.
+  - VPP: VPP - dVPP_op within an operation, then
+    min(VPP_reg, VPP - dVPP_op + r_rec·T_op).
+
+  The top runs, for each of the eight offsets, all 0, all 1, a checkerboard
+  (row r holds r mod 2) and a walking 1 (for each row k: a 1 written at k,
+  every row read, a 0 written back), each from the wake: 134,144 reads. It
+  prints the model's lowest signal of each datum over them
+  (``model_dvsa0_mv``, ``model_dvsa1_mv``), the wrong bits and VPP; each
+  read goes to ``model_reads.log`` (seed, pattern, row, written, read,
+  dV_SA, VPP). ``dvsa_error_pct`` compares the model with the transistor
+  read on the read's first read of each datum (op 1, a 1; op 4, a 0), the
+  model given the level that the cell held as that read's wordline rose.
+
+  Parameters and figures at tt (``signoff sim signoff/taygeta.toml model
+  --corner tt``, 2026-12-24, the run that the commit adding this section
+  names):
+
+  ==========================  ==========================================
+  parameter                   value
+  ==========================  ==========================================
+  V_BLP, V_PSG (settled)      0.897 V, 2.210 V
+  V_PSG,n, V_BLP,n, op 1      2.332 V, 0.881 V (op 4: 2.324 V, 0.879 V;
+                              op 18: 2.217 V, 0.874 V)
+  V_SA0                       2.297 V (common mode as PSG falls 2.058 V)
+  C_s, C_BL, C_BLB            25.5 fF, 141.1 fF, 137.2 fF
+  C_inv, C_dep                58.7 fF, 40.7 fF
+  V_T,BC, W_BC                0.75 V, 0.09 V (fit within 0.57 fF from
+                              1.5 to 2.6 V; 8.1 fF at 0.8 V, below the
+                              transfer's range)
+  I_Q at V_PSG, V_S = V_BLP   10.2 uA
+  V_T,A                       1.030 V
+  VPP_reg, dVPP_op, r_rec     3.693 V, 86.9 mV, 11.5 mV/ns
+  V_os, 8 seeds               mean 3.5 mV, sigma 11.3 mV (stand-in)
+  ==========================  ==========================================
+
+  Against the transistors: op 1 (a 1, stored 1.762 V) 246.8 mV against
+  250.1 mV; op 4 (a 0, stored -0.066 V) 521.9 mV against 472.8 mV;
+  ``dvsa_error_pct`` 10.39 (limit 15). The transistor read's own worst
+  figures are ``dvsa1_mv`` 250.1 and ``dvsa0_mv`` 350.3 mV (the latter at
+  a late read on settled rails). The model's own signals: ``model_dvsa1_mv``
+  218.8 mV, ``model_dvsa0_mv`` 375.9 mV, no wrong bit in 134,144 reads,
+  VPP at least 3.606 V.
+
+  Time: 447 s wall and 14.4 min of CPU (two processes at once): the
+  transistor read 443 s, the block decks 410 s in series beside it (rails
+  241 s, pump 134 s, the rest 35 s), the model 5 s.
+
+  Not done: ``make tau-window`` (the PSG width and Q's W/L swept on the
+  model) and the sequencer's Icarus bench around the model.

@@ -622,3 +622,32 @@ CI time (R26): the step control kept, compared with the README's table at b8bd3b
   Not compared yet, because the whole run had not ended: the pump's other
   nine points, the wake's and the
   clock stop's other corners.
+
+The column model against the transistors (model bench, tt), first cut
+  ``signoff sim signoff/taygeta.toml model --corner tt`` (2026-12-24, run
+  folder /tmp/hm_model): ``dvsa_error_pct`` 25.7 (limit 15). The model
+  gave 185.8 mV for the first read of a 1 (op 1) and 396.5 mV for the first
+  read of a 0 (op 4), against 250.1 and 472.8 mV on transistors, on the same
+  stored levels (1.762 V and -0.066 V). Cause: the model's rails were the
+  generator's settled levels from the pump block (VPSG 2.210 V, VBLP
+  0.897 V, the generator started from its operating point), while the read
+  runs its first operations on the generator's restart after the wake:
+  VPSG 2.331 and 2.319 V, VBLP 0.878 and 0.871 V at ops 1 and 4 (the
+  overshoot of ``vpsg_error``, pending). 120 mV more on Q's gate is about
+  60 % more of Q's current at V_S = VBLP. Fix: a block run of the rails
+  through the read's own wake (``benches/model/rails.sp``: the sequencer
+  through d_cosim, the pump, the generator and the drivers on the BCTP's
+  load), whose VPSG and VBLP at each operation's PSG edge the model takes
+  for that operation (2.332 and 2.324 V, 0.881 and 0.879 V at ops 1 and 4),
+  with the boost's lift scaled by BST's swing, V_BLP,n.
+
+The column model against the transistors (model bench, tt), second attempt: met
+  With the rails of each operation from ``benches/model/rails.sp``,
+  ``signoff sim signoff/taygeta.toml model --corner tt`` (2026-12-24, run
+  folder /tmp/hm_model2): ``dvsa_error_pct`` 10.39 (limit 15): 246.8 mV
+  against 250.1 mV for the 1 (1.3 %), 521.9 mV against 472.8 mV for the 0
+  (10.4 %). What is left, not yet modelled: the wordline's kick into BL as it
+  rises (the read's bitline signals are 147 and 125 mV where charge sharing
+  alone gives about 136 mV for both: about +11 mV on BL, which lowers a 0's
+  signal), PSG's coupling into the SA nodes through Q's overlap at its edges,
+  and VBLP's load of the latch's restore (the rails block has no latch).
