@@ -263,7 +263,9 @@ The column model
 
   Time: 447 s wall and 14.4 min of CPU (two processes at once): the
   transistor read 443 s, the block decks 410 s in series beside it (rails
-  241 s, pump 134 s, the rest 35 s), the model 5 s.
+  241 s, pump 134 s, the rest 35 s), the model 5 s. A second run of the same
+  commit with the project's two rows added (``--out /tmp/hm_model3``) gave
+  the same figures in 504 s wall and 15.4 min of CPU on the shared machine.
 
   Not done: ``make tau-window`` (the PSG width and Q's W/L swept on the
   model) and the sequencer's Icarus bench around the model.

@@ -93,8 +93,9 @@ Still to come, estimated from the runs that exist: the gate-level sequencer
 on transistors in the energy and pd benches (about 300 to 600 transistors of
 standard cells beside the slice's: about twice those six runs, +25
 CPU-minutes); the stock OpenROAD flow on the sequencer (a small block on
-sky130hd, 1 to 3 minutes); the column model's parameter runs and one
-transistor read at tt (about +20 CPU-minutes). With them the run needs about
+sky130hd, 1 to 3 minutes). The column model's bench (`model`: its block
+decks and one transistor read at tt) is built and took 14.4 to 15.4 CPU-minutes,
+447 to 504 s wall (`doc/benches.rst`), within the 20 estimated. With them the run needs about
 1,150 CPU-minutes here: within 30 minutes on 8 cores only with about five
 times less simulation, which keeping every row, point and sample allows
 only through faster decks than step control gives (`doc/failures.rst`,
