@@ -111,6 +111,7 @@ def start(name, deck, **kw):
     log = open(DIR / f"{name}.log", "w")
     t0 = time.time()
     proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=DIR, stdout=log, stderr=subprocess.STDOUT)
+    RUNNING.append(proc)
     return (name, proc, log, t0)
 
 
@@ -128,6 +129,7 @@ def finish(job):
 
 
 WALL = {}
+RUNNING = []  # ngspice processes started here: ended if the bench stops on a failure
 
 
 def run(name, deck, **kw):
@@ -366,12 +368,21 @@ def main():
         print(f"{k} = {val:.6g}")
 
 
+def stop_running():
+    for proc in RUNNING:
+        if proc.poll() is None:
+            proc.terminate()
+            proc.wait()
+
+
 if __name__ == "__main__":
     try:
         main()
     except Failed as error:
+        stop_running()
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)
     except Exception as error:  # a parse or step that broke: never a pass
+        stop_running()
         print(f"model bench: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
