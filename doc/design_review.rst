@@ -182,14 +182,9 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
    * - R21
      - The gated clock runs every flop while awake: about 13 pJ an operation.
      - binding
-     - built in the RTL (``rtl/seq.sv``, ``doc/sequencer.rst``, Clocking): a
-       four-flop Johnson step counter and DOUT_Q on a gate open during
-       operations, the synchronisers, BUSY, PRE and the captured inputs on a
-       gate open on idle edges and the last edge of an operation, the wake
-       and settle flops on a third; about 5 pJ a read planned from the
-       kit's liberty, over R27's 2 pJ; not yet counted in a simulation.
-     - ``make seq-test`` (the step counter from all 16 states; RDY low at the
-       end of an operation with PD pending); pending ``seq-energy``
+     - not built yet: a step counter during operations, the rest behind clock
+       gates.
+     - pending ``seq-energy``
    * - R22
      - The ratioed level shifters' crowbar takes ≥ 0.8 pC from VPP an
        operation.

@@ -655,10 +655,12 @@ CI time (R26): the simulator's own options, second attempt
   budget is not met, and the lead is asked to decide how CI is to fit on a
   machine of this kind.
 
-The sequencer's own energy (R21): the clocking rebuilt, over its 2 pJ
-  The RTL clocked all 33 of its flops on every gated edge (about 14 pJ a
-  read by the liberty figures above). Rebuilt (``rtl/seq.sv``,
-  ``doc/sequencer.rst``, Clocking): a four-flop Johnson step counter whose
+The sequencer's own energy (R21): the clocking rebuilt, first attempt (branch seq-gated, not on main)
+  The RTL clocks all 33 of its flops on every gated edge (about 14 pJ a
+  read by the liberty figures above). Rebuilt on the branch ``seq-gated``
+  (its ``rtl/seq.sv``, ``rtl/seq_icg.sv`` and ``doc/sequencer.rst``,
+  Clocking; main keeps the old RTL, see the end of this note): a four-flop
+  Johnson step counter whose
   two-flop decodes are the command lines, three clock gates, and PD's first
   synchroniser stage on GCLK. Two faults on the way, both caught by checks
   added to ``tb/seq_tb.sv`` with the change: the end of an operation
@@ -702,6 +704,20 @@ The sequencer's own energy (R21): the clocking rebuilt, over its 2 pJ
   example latches on alternate phases, or a shorter operation); open, with
   ``seq-energy`` pending, until the sequencer's netlist on transistors
   gives the figure from a simulation.
+  Why it is not on main: through the stock flow (``make flow-bench`` with
+  the kit's clock-gate cell standing in for ``rtl/seq_icg.sv``'s latch and
+  AND, 2026-12-24) the design missed: setup -2.80 ns and hold -0.66 ns at
+  the slow corner, hold -0.20 ns at the fast one, 0 routing violations; and
+  the flow's final report hung for 20 minutes in its images (GUI-0111, a
+  clock-tree load pin with no net) until it was stopped. With the behavioural
+  latch and AND in the flow, OpenSTA stopped on an assertion in its latch
+  pessimism search (CRPR) during the repair after the tree, and once the
+  tree took its default non-default rule, on ODB-0445 (``-apply_ndr none``
+  then). The worst paths were not read. Main keeps the RTL whose flow meets
+  the three flow rows until these are mended; the branch also holds the
+  clock-gate latch rewritten as a plain latch (D = ~CLK & ~PD, open while
+  that or slp is high), which removes the race the flow's note below
+  describes.
 
 Offset runs void at sf_cold and ss_cold (R25): the mechanism of the "misread"
   The offset bench at sf_cold (``signoff sim signoff/taygeta.toml offset

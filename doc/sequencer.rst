@@ -1,8 +1,7 @@
 The access sequencer: timing
 ============================
 
-Reference manual, ``rtl/seq.sv`` (module ``seq``, with its clock gate
-``rtl/seq_icg.sv``; parameters ``TAU``, the PSG
+Reference manual, ``rtl/seq.sv`` (module ``seq``, parameters ``TAU``, the PSG
 width in CLK periods, default 1, and ``SETTLE``, the periods from the first
 VPP_OK that VBLP and VPSG are given to settle, default 100: 0.4 us at 4 ns).
 In the benches it runs inside ngspice through d_cosim (``rtl/seq_cosim.sv``
@@ -13,9 +12,8 @@ One operation
 -------------
 
 A read or a write lasts 7 + TAU periods of CLK, steps c0 to c7, c3 lasting
-TAU periods. Every step is taken on a rising CLK edge; every control
-output is a register or a decode of at most two step-counter flops, of
-which one changes on an edge, so no output glitches (see Clocking). Period index p of an
+TAU periods. Every step is taken on a rising CLK edge and every control
+output is a register, so no output glitches. Period index p of an
 operation: c0 = 0, c1 = 1, c2 = 2, c3 = 3 .. 2 + TAU, c4 = 3 + TAU,
 c5 = 4 + TAU, c6 = 5 + TAU, c7 = 6 + TAU.
 
@@ -70,13 +68,10 @@ Power-down
 ----------
 
 PD (synchronised over two edges) is taken on the edge that ends an
-operation, or on any idle edge; PD has priority over a REQ. The first
-synchroniser stage runs on every gated edge, the second only on idle edges
-and the edge that ends an operation (see Clocking). Once the first stage
-has seen PD, RDY falls (or stays low at the end of an operation) and no new
-REQ is taken, so a PD raised during an operation is taken on the first idle
-edge after it (in idle, on the second or third edge after it), even with
-REQ held high. On that edge every output goes
+operation, or on any idle edge; PD has priority over a REQ. Once the first
+synchroniser stage has seen PD, RDY falls and no new REQ is taken, so a PD
+raised during an operation is taken at its end or on the first or second
+idle edge after it, even with REQ held high. On that edge every output goes
 low (PRE too) and PD_INT rises; the clock gate closes in the following low
 phase of CLK. A PD pulse that falls again before the operation ends clears
 the synchroniser and is never taken. PD_INT, not the PD pin, drives the pd
@@ -95,46 +90,12 @@ the pin clock (R4). When PD falls, pd_st and slp clear at once and cg_en
 sets in the next low phase of CLK: the first gated pulse is a whole CLK high
 phase.
 
-Clocking
---------
-
-Only what changes on an edge is clocked on it (R21). Below GCLK three clock
-gates (``rtl/seq_icg.sv``: a latch open while its clock is low, and an AND)
-each feed one group of flops:
-
-==========  =============================================  ======================
-gate        flops                                          open on
-==========  =============================================  ======================
-gck_j       the step counter (four flops) and DOUT_Q       every edge of an
-                                                           operation (BUSY high)
-gck_s       BUSY, PRE, the captured WE and DIN, VPP_OK's   idle edges and the
-            synchroniser and RDY, PD's second stage        edge that ends an
-                                                           operation
-gck_w       the wake flop (PUMP_EN, GEN_EN), GEN_FAST,     reset to the end of
-            the settle count, PD taken, the reset          the settle count, and
-            synchroniser; slp on its falling edge          the edge that takes PD
-==========  =============================================  ======================
-
-gck_w's gate is clocked by gck_s, since each of its edges is one of gck_s's.
-PD's first synchroniser stage runs on GCLK itself. The step counter is a
-Johnson counter {a, b, c, d}: c0 0000, c1 1000, c2 1100, c3 1110 (held TAU
-periods by a small count), c4 1111, c5 0111, c6 0011, c7 0001; idle is
-0000 with BUSY low. One flop changes on each edge, and each command line is
-a decode of at most two of them (BST a or c, WL b or c, PSG c and not d,
-SAE d, RES and SAP d and not a, WE_COL c and d with the captured WE), so
-none can glitch. PRE is a flop of gck_s, GEN_FAST of gck_w, PUMP_EN and
-GEN_EN the wake flop itself.
-
 Supply power-up
 ---------------
 
 If cg_en comes up low, the sequencer is held in reset with PD_INT high until
-PD falls; if it comes up high, the state runs to idle and then takes PD if
-PD is high: the step counter's first stage takes any of its 16 states into
-its eight-state cycle within three edges, and an operation ends only on the
-whole state of c7, so a stray state ends within eleven edges (the bench sets
-each of the 16 states with BUSY high and checks this, and the idle outputs
-after it).
+PD falls; if it comes up high, the state runs to idle (at most 2^PW periods,
+PW the width of the step counter) and then takes PD if PD is high.
 
 CLK must run through an operation; a clock stopped in idle is covered above
 (the ``clk_stop_idle`` row, ``benches/clkstop.sp``).

@@ -14,7 +14,7 @@
 
 SEQ_DIR     ?= build/seq
 SEQ_LIB     := $(SEQ_DIR)/seq_cosim.so
-SEQ_RTL     := rtl/seq.sv rtl/seq_icg.sv rtl/seq_cosim.sv
+SEQ_RTL     := rtl/seq.sv rtl/seq_cosim.sv
 SEQ_TB      := tb/seq_tb.sv
 # parameter sets of the bench: TAU:SETTLE (the default, and a wide PSG pulse)
 SEQ_TB_SETS ?= 1:100 3:37
@@ -31,7 +31,7 @@ $(SEQ_LIB): $(SEQ_RTL)
 	@mkdir -p $(SEQ_DIR)
 	ln -sf $(CURDIR)/rtl/seq_cosim.sv $(SEQ_DIR)/seq_cosim.v
 	cd $(SEQ_DIR) && HOME=$(CURDIR)/$(SEQ_DIR) ngspice vlnggen -- -sv -Wall \
-	    --top-module seq_cosim $(CURDIR)/rtl/seq.sv $(CURDIR)/rtl/seq_icg.sv seq_cosim.v > vlnggen.log 2>&1 \
+	    --top-module seq_cosim $(CURDIR)/rtl/seq.sv seq_cosim.v > vlnggen.log 2>&1 \
 	    || { tail -30 vlnggen.log; exit 1; }
 	@test -f $(SEQ_LIB) || { tail -30 $(SEQ_DIR)/vlnggen.log; echo "seq-lib: $(SEQ_LIB) not built"; exit 1; }
 	@echo "seq-lib: $(SEQ_LIB)"
@@ -43,7 +43,7 @@ seq-bench: $(SEQ_RTL) $(SEQ_TB)
 	  tau=$${set%%:*}; settle=$${set##*:}; \
 	  log=$(SEQ_DIR)/seq_tb_tau$$tau.log; \
 	  if iverilog -g2012 -P seq_tb.TAU=$$tau -P seq_tb.SETTLE=$$settle \
-	       -o $(SEQ_DIR)/seq_tb_tau$$tau $(SEQ_TB) rtl/seq.sv rtl/seq_icg.sv > $$log 2>&1 \
+	       -o $(SEQ_DIR)/seq_tb_tau$$tau $(SEQ_TB) rtl/seq.sv > $$log 2>&1 \
 	     && vvp -n $(SEQ_DIR)/seq_tb_tau$$tau >> $$log 2>&1; then :; fi; \
 	  n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log | tail -1); \
 	  if [ -z "$$n" ]; then bad=1; echo "seq_tb TAU=$$tau: no result (see $$log)"; tail -5 $$log; continue; fi; \

@@ -29,21 +29,14 @@ module seq #(
   output logic gclk            // gated clock (stopped in power-down), for the slice's pump
 );
 
+  localparam int C4 = 3 + TAU;
+  localparam int C5 = 4 + TAU;
+  localparam int C6 = 5 + TAU;
+  localparam int C7 = 6 + TAU;
+  localparam int PW = $clog2(C7 + 1);
   localparam int SW = $clog2(SETTLE + 1);
-  localparam int TW = (TAU > 1) ? $clog2(TAU) : 1;
 
   logic take_pd;   // PD is taken on this edge
-
-  // Clocking (R21): only the step counter runs on every edge of an operation. Each group of
-  // flops sits behind its own clock gate, open only on the edges where the group can change:
-  //   gck_j  step counter and DOUT_Q     edges of an operation (busy)
-  //   gck_s  VPP_OK synchroniser, RDY,   idle edges and the edge that ends an operation
-  //          PD's second stage, busy,
-  //          PRE, the captured WE and DIN
-  //   gck_w  wake, settle count, PD      from reset until the settle count ends, and the
-  //          taken, reset synchroniser   edge that takes PD (each an edge of gck_s)
-  // The command lines are two-input decodes of a four-flop Johnson counter, one flop of which
-  // changes on each edge, so none can glitch. Timing: doc/sequencer.rst.
 
   // ---------------------------------------------------------------- clock gate
   // pd_st : power-down taken; set on a gated rising edge, cleared while PD is low.
@@ -57,15 +50,13 @@ module seq #(
   logic slp;
   logic cg_en;
   logic cg_g;
-  logic gck_j, gck_s, gck_w;
-  logic en_j, en_s, en_w;
 
-  always_ff @(posedge gck_w or negedge pd) begin
-    if (!pd)          pd_st <= 1'b0;
+  always_ff @(posedge gclk or negedge pd) begin
+    if (!pd)       pd_st <= 1'b0;
     else if (take_pd) pd_st <= 1'b1;
   end
 
-  always_ff @(negedge gck_w or negedge pd) begin
+  always_ff @(negedge gclk or negedge pd) begin
     if (!pd) slp <= 1'b0;
     else     slp <= pd_st;
   end
@@ -80,37 +71,28 @@ module seq #(
   assign gclk   = clk & cg_en;
   assign pd_int = pd_st | ~cg_en;   // pd_st moves first, cg_en second, both the same way: no glitch
 
-  // the group gates (rtl/seq_icg.sv). Every edge on which gck_w must run is one of gck_s's,
-  // so gck_w's gate hangs on gck_s and sees two edges an operation, not nine
-  seq_icg u_gj (.clk(gclk),  .en(en_j), .gck(gck_j));
-  seq_icg u_gs (.clk(gclk),  .en(en_s), .gck(gck_s));
-  seq_icg u_gw (.clk(gck_s), .en(en_w), .gck(gck_w));
-
   // ------------------------------------------------------- reset synchroniser
   // Asserted asynchronously with PD_INT, released on the second gated edge.
   logic [1:0] rs;
   logic       rst_n;
 
-  always_ff @(posedge gck_w or posedge pd_int) begin
+  always_ff @(posedge gclk or posedge pd_int) begin
     if (pd_int) rs <= 2'b00;
     else        rs <= {rs[0], 1'b1};
   end
-
   assign rst_n = rs[1];
 
   // --------------------------------------------------------- PD synchroniser
-  // The first stage runs on every edge, so that a PD raised during an operation holds RDY
-  // low at its end; the second stage runs on gck_s, where PD can be taken.
   logic pd_s1, pd_s2;
 
   always_ff @(posedge gclk or negedge pd) begin
-    if (!pd) pd_s1 <= 1'b0;
-    else     pd_s1 <= 1'b1;
-  end
-
-  always_ff @(posedge gck_s or negedge pd) begin
-    if (!pd) pd_s2 <= 1'b0;
-    else     pd_s2 <= pd_s1;
+    if (!pd) begin
+      pd_s1 <= 1'b0;
+      pd_s2 <= 1'b0;
+    end else begin
+      pd_s1 <= 1'b1;
+      pd_s2 <= pd_s1;
+    end
   end
 
   // ----------------------------------------------------- VPP_OK synchroniser
@@ -121,36 +103,26 @@ module seq #(
 
   assign vok_clr = ~vpp_ok | ~rst_n;
 
-  always_ff @(posedge gck_s or posedge vok_clr) begin
+  always_ff @(posedge gclk or posedge vok_clr) begin
     if (vok_clr) vok_s1 <= 1'b0;
     else         vok_s1 <= 1'b1;
   end
 
   // ------------------------------------------------------------ state
-  // step counter j = {a, b, c, d}: c0 0000, c1 1000, c2 1100, c3 1110 (held TAU periods),
-  // c4 1111, c5 0111, c6 0011, c7 0001; idle is 0000 with busy low
-  logic          ja, jb, jc, jd;
-  logic [TW-1:0] tc;       // periods spent in c3 (TAU > 1)
   logic          busy;     // an operation runs
+  logic [PW-1:0] p;        // period index within the operation
   logic          we_r, din_r;
   logic          awake;    // out of reset, not in power-down
-  logic          settled;  // the settle count has ended
   logic [SW-1:0] cnt;      // settle count, from the first VPP_OK
 
-  logic          in_c3, in_c4, hold, last, start;
-  logic          busy_n, awake_n, settled_n;
+  logic          last, start;
+  logic          busy_n, awake_n, we_n, settled_n;
+  logic [PW-1:0] p_n;
   logic [SW-1:0] cnt_n;
 
-  assign in_c3   = jc && !jd;
-  assign in_c4   = ja && jd;
-  assign hold    = (TAU > 1) && in_c3 && (tc != TW'(TAU - 1));
-  assign last    = busy && ({ja, jb, jc, jd} == 4'b0001);   // whole state: no stray state ends an operation
+  assign last    = busy && (p == PW'(C7));
   assign take_pd = pd_s2 && (!busy || last);
   assign start   = !busy && awake && rdy && req && !pd_s1 && !take_pd;  // a pending PD blocks a REQ
-
-  assign en_j = busy;
-  assign en_s = !busy || last;
-  assign en_w = !awake || !settled || take_pd;
 
   always_comb begin
     awake_n = !take_pd;
@@ -158,6 +130,9 @@ module seq #(
     else if (start)   busy_n = 1'b1;
     else if (last)    busy_n = 1'b0;
     else              busy_n = busy;
+    if (busy && !last) p_n = p + 1'b1;
+    else               p_n = '0;
+    we_n = start ? we : we_r;
     if (take_pd)                           cnt_n = '0;
     else if (awake && (vok_s1 || cnt != '0) && cnt != SW'(SETTLE))
                                            cnt_n = cnt + 1'b1;
@@ -165,64 +140,55 @@ module seq #(
     settled_n = (cnt_n == SW'(SETTLE));
   end
 
-  // the step counter: a Johnson counter whose first stage also takes it back into the
-  // eight-state cycle from any state within three edges (a state left by power-up)
-  always_ff @(posedge gck_j or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
-      {ja, jb, jc, jd} <= 4'b0000;
-      tc     <= '0;
-      dout_q <= 1'b0;
+      busy     <= 1'b0;
+      p        <= '0;
+      we_r     <= 1'b0;
+      din_r    <= 1'b0;
+      awake    <= 1'b0;
+      cnt      <= '0;
+      dout_q   <= 1'b0;
+      pump_en  <= 1'b0;
+      gen_en   <= 1'b0;
+      gen_fast <= 1'b0;
+      pre      <= 1'b0;
+      res      <= 1'b0;
+      bst      <= 1'b0;
+      wl       <= 1'b0;
+      psg      <= 1'b0;
+      sae      <= 1'b0;
+      sap      <= 1'b0;
+      we_col   <= 1'b0;
     end else begin
-      if (!hold) {ja, jb, jc, jd} <= {!jd && (ja || !(jb || jc)), ja, jb, jc};
-      tc <= hold ? tc + 1'b1 : '0;
-      if (in_c4) dout_q <= we_r ? din_r : dout;   // captured on the edge that starts c5
-    end
-  end
-
-  always_ff @(posedge gck_s or negedge rst_n) begin
-    if (!rst_n) begin
-      busy  <= 1'b0;
-      we_r  <= 1'b0;
-      din_r <= 1'b0;
-      pre   <= 1'b0;
-    end else begin
-      busy <= busy_n;
+      busy     <= busy_n;
+      p        <= p_n;
+      awake    <= awake_n;
+      cnt      <= cnt_n;
       if (start) begin
         we_r  <= we;
         din_r <= din;
       end
-      pre <= awake_n && !busy_n;
-    end
-  end
-
-  always_ff @(posedge gck_w or negedge rst_n) begin
-    if (!rst_n) begin
-      awake    <= 1'b0;
-      settled  <= 1'b0;
-      cnt      <= '0;
-      gen_fast <= 1'b0;
-    end else begin
-      awake    <= awake_n;
-      settled  <= settled_n;
-      cnt      <= cnt_n;
+      if (take_pd)
+        dout_q <= 1'b0;
+      else if (busy_n && p_n == PW'(C5))
+        dout_q <= we_r ? din_r : dout;
+      pump_en  <= awake_n;
+      gen_en   <= awake_n;
       gen_fast <= awake_n && !settled_n;
+      pre      <= awake_n && !busy_n;
+      bst      <= busy_n && p_n >= PW'(1)  && p_n <= PW'(C6);
+      wl       <= busy_n && p_n >= PW'(2)  && p_n <= PW'(C6);
+      psg      <= busy_n && p_n >= PW'(3)  && p_n <  PW'(C4);
+      sae      <= busy_n && p_n >= PW'(C4);
+      res      <= busy_n && p_n >= PW'(C5);
+      sap      <= busy_n && p_n >= PW'(C5);
+      we_col   <= busy_n && we_n && p_n >= PW'(C4) && p_n <= PW'(C6);
     end
   end
-
-  assign pump_en = awake;
-  assign gen_en  = awake;
-
-  // command lines: two-input decodes of the step counter
-  assign bst    = ja || jc;               // c1 .. c6
-  assign wl     = jb || jc;               // c2 .. c6
-  assign psg    = jc && !jd;              // c3
-  assign sae    = jd;                     // c4 .. c7
-  assign res    = jd && !ja;              // c5 .. c7
-  assign sap    = jd && !ja;
-  assign we_col = we_r && jc && jd;       // c4 .. c6, on a write
 
   // RDY: second stage of the VPP_OK synchroniser; low during an operation.
-  always_ff @(posedge gck_s or posedge vok_clr) begin
+  always_ff @(posedge gclk or posedge vok_clr) begin
     if (vok_clr) rdy <= 1'b0;
     else         rdy <= awake_n && !busy_n && settled_n && vok_s1 && !pd_s1;
   end

@@ -230,10 +230,6 @@ module seq_tb;
       check({name, " end: res"}, res, 1'b0);
       check({name, " end: we_col"}, we_col, 1'b0);
       check({name, " end: dout_q holds"}, dout_q, exp_q);
-      // a PD raised before the last period and still high has reached the first
-      // synchroniser stage: RDY stays low, no new REQ is invited
-      if (pd_rise >= 0 && pd_rise < C7 && pd_fall < 0)
-        check({name, " end: rdy low with PD pending"}, rdy, 1'b0);
     end else begin
       check_pd_state({name, " end (PD taken)"});
     end
@@ -463,23 +459,6 @@ module seq_tb;
     @(negedge clk);
     wake_and_write("wake3", 1'b1, 40);
     op("final read 1", 1'b0, 1'b0);
-
-    // ---- the step counter from any of its 16 states (as power-up may leave it with the gate
-    // open): set in an idle low phase with busy high, it must reach c7 and end the operation
-    // within 3 + 8 edges, back in idle with the counter at 0000
-    for (k = 0; k < 16; k++) begin : anystate
-      int e;
-      @(negedge clk);
-      {dut.ja, dut.jb, dut.jc, dut.jd} = k[3:0];
-      dut.busy = 1'b1;
-      e = 0;
-      while (dut.busy && e < 12) begin after_rise(); e++; end
-      check_true($sformatf("step counter from state %b: operation ended within 11 edges (%0d)", k[3:0], e),
-                 !dut.busy && e <= 11);
-      check($sformatf("step counter from state %b: back at 0000", k[3:0]),
-            |{dut.ja, dut.jb, dut.jc, dut.jd}, 1'b0);
-      check_idle($sformatf("step counter from state %b", k[3:0]));
-    end
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
