@@ -230,6 +230,10 @@ module seq_tb;
       check({name, " end: res"}, res, 1'b0);
       check({name, " end: we_col"}, we_col, 1'b0);
       check({name, " end: dout_q holds"}, dout_q, exp_q);
+      // a PD raised before the last period and still high has reached the first
+      // synchroniser stage: RDY stays low, no new REQ is invited
+      if (pd_rise >= 0 && pd_rise < C7 && pd_fall < 0)
+        check({name, " end: rdy low with PD pending"}, rdy, 1'b0);
     end else begin
       check_pd_state({name, " end (PD taken)"});
     end
