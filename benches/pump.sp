@@ -14,8 +14,8 @@ Vmpre vpp vhpre 0
 Vmgen vpp vhgen 0
 Xgen en 0 vblp vpsg vhgen vdd 0 vgen
 * the drivers sized as in the column; the lines keep their upper estimates below
-Xdwl wlc 0 wl vhwl vdd 0 wldrv wpo=1 wno=1.5 wnu=0.7 wpg=0.5 wng=0.7
-Xdpre prec 0 pre vhpre vdd 0 wldrv wpo=1.5 wno=2.5 wnu=1 wpg=0.5 wng=0.7
+Xdwl wlc 0 wl vhwl vdd 0 wldrv wpo=1 wno=1.5 wnu=0.7 wpg=0.5 wng=0.7 wlg=0.3
+Xdpre prec 0 pre vhpre vdd 0 wldrv wpo=1.5 wno=2.5 wnu=1 wpg=0.5 wng=0.7 wlg=0.5
 Xdpsg psgc 0 psg vpsg vdd 0 wldrv
 Cwl wl 0 60f
 Cpre pre 0 40f
@@ -103,6 +103,9 @@ if ( qa > 0 & qb > 0 & qc > 0 & qp < 0 )
   echo "q_vpp_pc = $&qvpp"
   echo "q_vpp_gen_pc = $&qgen"
   echo "q_vdd_pump_pc = $&qvdd"
+* vdd charge drawn for each unit of charge delivered to vpp (3 at best for two stages, r27)
+  let qratio = qvdd/qvpp
+  echo "q_ratio = $&qratio"
   echo "e_pump_pj = $&epump"
 else
   let fail = 1

@@ -126,99 +126,139 @@ XGCPC gclkb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd
 XGCNA gclkb clk ng1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGCNB ng1 q ng2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGCNC ng2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* t1 = not gclkb = x, head of the phase chain
+* t1 = not gclkb: the gated clock (ck of the phase counter; gclkb is its ckb)
 XT1P t1 gclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT1N t1 gclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* clock phases: x = t1 (gclk) runs down a chain of eight inverters k1..k8 (l = 0.25 for
-* off-leakage). the flying capacitors switch from k3/k4; each stage switch has its own gate, bootstrapped on a small
-* capacitor and turned on only inside a window p = x and k8 (x high) or q = nor(x, k8)
-* (x low), so every switch is off while the flying nodes move (no reversion)
-XK1P k1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK1N k1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* phase counter: a two-bit johnson counter (a, b) on the rising edges of t1, 00 -> 10 -> 11 ->
+* 01: x = a, the flying capacitors' phase, toggles every second gated clock (8 ns half periods),
+* and b is x delayed by one clock. so each edge of x moves four times the charge of one half
+* period at the clock rate on the same switches, and the per-edge costs (drivers' and
+* pre-drivers' gates, bootstraps, windows, the delay chain) are paid a quarter as often for the
+* same charge (r27). the stage switches conduct only inside p = a and b (x high, 4 ns after its
+* edge) or q = nor(a, b) (x low): windows 4 ns long that close as x toggles, ahead of the
+* flying nodes, which follow x through k1..k4, a pre-driver and a driver.
+* static master-slave transmission-gate flops, minimum devices; each slave's output is
+* nor(s, enb), so en low resets the counter to 00 (defined state at power-up and in power-down)
+* flop FA: d = fbs, q = a
+XFAT1N fam gclkb fbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAT1P fam t1 fbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAM1N famb fam vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAM1P famb fam vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAM2N famf famb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAM2P famf famb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAT2N fam t1 famf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAT2P fam gclkb famf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAT3N fas t1 famb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAT3P fas gclkb famb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAS1PA far enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFAS1PB a fas far vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFAS1NA a fas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAS1NB a enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAS2N fasf a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAS2P fasf a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAT4N fas gclkb fasf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFAT4P fas t1 fasf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* flop FB: d = a, q = b
+XFBT1N fbm gclkb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBT1P fbm t1 a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBM1N fbmb fbm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBM1P fbmb fbm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBM2N fbmf fbmb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBM2P fbmf fbmb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBT2N fbm t1 fbmf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBT2P fbm gclkb fbmf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBT3N fbs t1 fbmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBT3P fbs gclkb fbmb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBS1PA fbr enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFBS1PB b fbs fbr vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFBS1NA b fbs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBS1NB b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBS2N fbsf b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBS2P fbsf b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBT4N fbs gclkb fbsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFBT4P fbs t1 fbsf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* x = a runs down four inverters k1..k4 (l = 0.25 for off-leakage); the flying-capacitor
+* drivers switch from k3/k4, a few gate delays after a window has closed on x's edge
+XK1P k1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK1N k1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK2P k2 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK2N k2 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK3P k3 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK3N k3 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK4P k4 k3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK4N k4 k3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK5P k5 k4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK5N k5 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK6P k6 k5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK6N k6 k5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK7P k7 k6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK7N k7 k6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XK8P k8 k7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XK8N k8 k7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pre-drivers of the flying-capacitor drivers: a quarter of the drivers' width
 XPAP pai k4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPAN pai k4 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XPBP pbi k3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPBN pbi k3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* flying-capacitor drivers: pha = x, phb = not x, each two ~145 ff plates. their gate charge
-* was the largest overhead a cycle: w=16/8 took 10 % more from vdd for the same vpp at sf
-* 1.62 v cold, where these slower edges still end within the dead time
+* flying-capacitor drivers: pha = x, phb = not x, each two ~580 ff plates. w=10/5 (sized for
+* 145 ff plates at the clock rate) edges 580 ff in ~1-2 ns, inside the 4 ns before a window
+* opens; their gate charge is now paid once per 8 ns half period
 XDAP pha pai vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDAN pha pai vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDBP phb pbi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDBN phb pbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* pb = nand(x, k8), p = not pb
-XPNPA pb t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPNPB pb k8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPNNA pb t1 pn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPNNB pn1 k8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pb = nand(a, b), p = not pb
+XPNPA pb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPNPB pb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPNNA pb a pn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPNNB pn1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPIP pi pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPIN pi pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* q = nor(x, k8), qb = not q
-XQNPA qn1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XQNPB qq k8 qn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XQNNA qq t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQNNB qq k8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* q = nor(a, b), qb = not q
+XQNPA qn1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XQNPB qq b qn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XQNNA qq a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQNNB qq b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQIP qi qq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XQIN qi qq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gate-capacitor drivers (each two small plates):
+* gate-capacitor drivers (each two small plates; 1.5x with the switches):
 * fnb = p (nfets of branch b on), fpa = not p (pfets of branch a on while low)
 * fna = q (nfets of branch a on), fpb = not q (pfets of branch b on while low)
-XFNBP fnb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFNBN fnb pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFPAP fpa pi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFPAN fpa pi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFNAP fna qi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFNAN fna qi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFPBP fpb qq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFPBN fpb qq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFNBP fnb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XFNBN fnb pb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFPAP fpa pi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XFPAN fpa pi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFNAP fna qi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XFNAN fna qi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFPBP fpb qq vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XFPBN fpb qq vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * pump stages
-* flying capacitors ~145 ff mim each (8.5 x 8.5 um)
-XC1A a1 pha sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XC1B b1 phb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XC2A a2 pha sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XC2B b2 phb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* flying capacitors ~580 ff mim each (17 x 17 um): four times the charge of an edge, since x
+* toggles every second clock (one edge moves what four half periods at the clock rate moved)
+XC1A a1 pha sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XC1B b1 phb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XC2A a2 pha sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XC2B b2 phb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * stage 1 (vdd -> s1)
-* input nfets (body at vdd, isolated p-well); gates gn1a/gn1b swing vdd .. ~1.8 vdd
-XN1A a1 gn1a vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN1B b1 gn1b vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input nfets (body at vdd, isolated p-well); gates gn1a/gn1b swing vdd .. ~1.8 vdd. w = 6 and
+* the output pfets' w = 12 (1.5x the 145 ff design): ~4 x 145 ff settles within the 4 ns window
+XN1A a1 gn1a vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN1B b1 gn1b vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * output pfets (well at s1); gates gp1a/gp1b swing s1 .. s1 - 0.8 vdd
-XP1A s1 gp1a a1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP1B s1 gp1b b1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* gate capacitors: ~75 ff against ~9 ff of nfet gate, ~130 ff against ~17 ff of pfet gate
+XP1A s1 gp1a a1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP1B s1 gp1b b1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* gate capacitors: ~110 ff against ~13 ff of nfet gate, ~190 ff against ~25 ff of pfet gate
 * (~0.9 vdd of the clock swing reaches the gates)
-XG1NA gn1a fna sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XG1NB gn1b fnb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XG1PA gp1a fpa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XG1PB gp1b fpb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XG1NA gn1a fna sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+XG1NB gn1b fnb sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+XG1PA gp1a fpa sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XG1PB gp1b fpb sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 * gate restore: cross-coupled pairs hold each gate's low (n) or high (p) level
 XR1NA gn1a gn1b vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR1NB gn1b gn1a vdd vdd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR1PA gp1a gp1b s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR1PB gp1b gp1a s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stage 2 (s1 -> vpp): same, nfet p-well at s1, pfet n-well at vpp
-XN2A a2 gn2a s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2B b2 gn2b s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2A vpp gp2a a2 vpp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP2B vpp gp2b b2 vpp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG2NA gn2a fna sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XG2NB gn2b fnb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XG2PA gp2a fpa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XG2PB gp2b fpb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XN2A a2 gn2a s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2B b2 gn2b s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP2A vpp gp2a a2 vpp sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP2B vpp gp2b b2 vpp sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XG2NA gn2a fna sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+XG2NB gn2b fnb sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+XG2PA gp2a fpa sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XG2PB gp2b fpb sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 XR2NA gn2a gn2b s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2NB gn2b gn2a s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2PA gp2a gp2b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,6 +1,7 @@
-.subckt wldrv in pd out vh vdd vss wpo=3 wno=5 wnu=2 wpg=1 wng=1.5
+.subckt wldrv in pd out vh vdd vss wpo=3 wno=5 wnu=2 wpg=1 wng=1.5 wlg=1
 * the output stage scales with the line: wpo, wno, wnu (output devices), wpg, wng (g path);
-* the defaults are for a ~40-60 ff line
+* the defaults are for a ~40-60 ff line; wlg scales the vdd-side logic that drives them (ab, a, off:
+* its gate and junction charge is drawn from vdd at every operation), never below 0.42 um
 * no ratioed fight on a large node: a small cross-coupled shifter (x, y) steers the
 * output pfet's gate g break-before-make, the output pull-down is driven from vdd and
 * turns on only after g has risen, and the first part of a rise comes from vdd (mnu).
@@ -9,25 +10,25 @@
 XI1P pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1N pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ab = nand(in, pdb): first stage of the falling path; drives mn2, the a inverter and the off gate
-XN1PA ab in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1PB ab pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1NA ab in n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1NB n1 pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1PA ab in vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,2*wlg)} l=0.25 ad={0.29*max(0.42,2*wlg)} as={0.29*max(0.42,2*wlg)} pd={2*max(0.42,2*wlg)+0.58} ps={2*max(0.42,2*wlg)+0.58}
+XN1PB ab pdb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,2*wlg)} l=0.25 ad={0.29*max(0.42,2*wlg)} as={0.29*max(0.42,2*wlg)} pd={2*max(0.42,2*wlg)+0.58} ps={2*max(0.42,2*wlg)+0.58}
+XN1NA ab in n1 vss sky130_fd_pr__nfet_01v8 w={max(0.42,2*wlg)} l=0.25 ad={0.29*max(0.42,2*wlg)} as={0.29*max(0.42,2*wlg)} pd={2*max(0.42,2*wlg)+0.58} ps={2*max(0.42,2*wlg)+0.58}
+XN1NB n1 pdb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,2*wlg)} l=0.25 ad={0.29*max(0.42,2*wlg)} as={0.29*max(0.42,2*wlg)} pd={2*max(0.42,2*wlg)+0.58} ps={2*max(0.42,2*wlg)+0.58}
 * a = in and not pd: drives mn1, mng2 and mnu (~15 ff of thick gate)
-XI2P a ab vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI2N a ab vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2P a ab vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,4*wlg)} l=0.25 ad={0.29*max(0.42,4*wlg)} as={0.29*max(0.42,4*wlg)} pd={2*max(0.42,4*wlg)+0.58} ps={2*max(0.42,4*wlg)+0.58}
+XI2N a ab vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,2*wlg)} l=0.25 ad={0.29*max(0.42,2*wlg)} as={0.29*max(0.42,2*wlg)} pd={2*max(0.42,2*wlg)+0.58} ps={2*max(0.42,2*wlg)+0.58}
 * abd = not a: ab delayed by two stages
-XI3P abd a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI3N abd a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI3P abd a vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,1*wlg)} l=0.25 ad={0.29*max(0.42,1*wlg)} as={0.29*max(0.42,1*wlg)} pd={2*max(0.42,1*wlg)+0.58} ps={2*max(0.42,1*wlg)+0.58}
+XI3N abd a vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.5*wlg)} l=0.25 ad={0.29*max(0.42,0.5*wlg)} as={0.29*max(0.42,0.5*wlg)} pd={2*max(0.42,0.5*wlg)+0.58} ps={2*max(0.42,0.5*wlg)+0.58}
 * off = ab and abd: falls two stages after in rises (before g falls), rises four stages
 * after in falls (with g's rise): the output pull-down never meets mpo on
-XO1PA offb ab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XO1PB offb abd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XO1NA offb ab n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XO1NB n2 abd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XO1PA offb ab vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,1*wlg)} l=0.25 ad={0.29*max(0.42,1*wlg)} as={0.29*max(0.42,1*wlg)} pd={2*max(0.42,1*wlg)+0.58} ps={2*max(0.42,1*wlg)+0.58}
+XO1PB offb abd vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,1*wlg)} l=0.25 ad={0.29*max(0.42,1*wlg)} as={0.29*max(0.42,1*wlg)} pd={2*max(0.42,1*wlg)+0.58} ps={2*max(0.42,1*wlg)+0.58}
+XO1NA offb ab n2 vss sky130_fd_pr__nfet_01v8 w={max(0.42,1*wlg)} l=0.25 ad={0.29*max(0.42,1*wlg)} as={0.29*max(0.42,1*wlg)} pd={2*max(0.42,1*wlg)+0.58} ps={2*max(0.42,1*wlg)+0.58}
+XO1NB n2 abd vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,1*wlg)} l=0.25 ad={0.29*max(0.42,1*wlg)} as={0.29*max(0.42,1*wlg)} pd={2*max(0.42,1*wlg)+0.58} ps={2*max(0.42,1*wlg)+0.58}
 * drives mno's gate (~12 ff)
-XO2P off offb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XO2N off offb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XO2P off offb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,4*wlg)} l=0.25 ad={0.29*max(0.42,4*wlg)} as={0.29*max(0.42,4*wlg)} pd={2*max(0.42,4*wlg)+0.58} ps={2*max(0.42,4*wlg)+0.58}
+XO2N off offb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,1*wlg)} l=0.25 ad={0.29*max(0.42,1*wlg)} as={0.29*max(0.42,1*wlg)} pd={2*max(0.42,1*wlg)+0.58} ps={2*max(0.42,1*wlg)+0.58}
 * cross-coupled shifter, small nodes only (x: mp2's gate; y: mp1, mpg, mng1)
 * pull-downs w/l 3 against minimum pull-ups: the fight lasts ~0.1 ns on a few ff
 XMN1 x a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
