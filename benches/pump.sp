@@ -14,7 +14,7 @@ Vmpre vpp vhpre 0
 Vmgen vpp vhgen 0
 Xgen en 0 vblp vpsg vhgen vdd 0 vgen
 * the drivers sized as in the column; the lines keep their upper estimates below
-Xdwl wlc 0 wl vhwl vdd 0 wldrv wpo=1 wno=1.5 wnu=0.7 wpg=0.5 wng=0.7 wlg=0.3
+Xdwl wlc 0 wl vhwl vdd 0 wldrv wpo=1 wno=1.5 wnu=0.7 wpg=0.5 wng=0.7
 Xdpre prec 0 pre vhpre vdd 0 wldrv wpo=1.5 wno=2.5 wnu=1 wpg=0.5 wng=0.7 wlg=0.5
 Xdpsg psgc 0 psg vpsg vdd 0 wldrv
 Cwl wl 0 60f

@@ -14,9 +14,10 @@ Xgen  gen_en gen_fast vblp vpsg vpp vdd vss vgen
 * level-shifting drivers onto vpp and vpsg. res is a vdd line: at vpp the high sa node
 * would share down into its bitline and stall the restore of a 0 at 1.62 v cold
 * wl is one cell's gate and ~2 ff of wire: a third of the default output stage rises and
-* falls as fast, and its gate path and junctions take ~60 fc less from vpp an operation; its
-* vdd-side logic at 0.3 (wlg) drives that smaller stage with ~2/3 less charge from vdd (r27)
-Xdwl  wl_c  pd wl  vpp  vdd vss wldrv wpo=1 wno=1.5 wnu=0.7 wpg=0.5 wng=0.7 wlg=0.3
+* falls as fast, and its gate path and junctions take ~60 fc less from vpp an operation. its
+* vdd-side logic stays full size: at 0.3 (wlg) the written 1 lost 51.6 mv at sf_cold -40 c 1.98 v
+* (45.7 at full size)
+Xdwl  wl_c  pd wl  vpp  vdd vss wldrv wpo=1 wno=1.5 wnu=0.7 wpg=0.5 wng=0.7
 * pre is ~31 ff (four precharge gates, the equaliser and the core's wire): half the default
 * output stage, ~0.2 ns slower edges, ~40 fc less from vpp an operation; its logic at half (wlg).
 * psg keeps the default: a slower rise leaves the boost capacitor less depleted at the transfer
