@@ -581,6 +581,63 @@ Read energy above 3.7 pJ without the sequencer (R27), first attempt
   VDD on its fall and its first volts from VDD on its rise, about 0.13 pC
   est.; the generator's bias of about 2.4 uA from VPP returned to VDD).
   Open.
+  Rebased onto e22f6c0 (no conflict: the branch changes only the pump, the
+  WL driver, the column's driver sizes and the pump deck) and rerun one
+  bench at a time (``signoff sim signoff/taygeta.toml BENCH --corner C``,
+  the read one point a run): energy at tt 4.829 pJ (9.30 operations in the
+  span); pump at the ten points of ``vpp_ceiling``, ``vpp_max_v`` 3.853 to
+  4.417 V (ss_cold -40 C), ``q_ratio`` 3.79 to 4.13, no ``vpp_ok`` drop;
+  the read at the four supply and temperature points of every corner and
+  at tt's own point with its two mismatch samples (23 runs): no bit or
+  sequence error, and every row met on main
+  stays met, each worst figure against the table at b8bd3b8: ``dvsa0_mv``
+  236.8 against 240.5 (ff_hot 85 C 1.62 V), ``dvsa1_mv`` 150.6 against
+  140.1 (fs_hot 85 C 1.62 V), ``t_access_ns`` 11.60 against 11.61,
+  ``v1_loss_mv`` 46.40 against 46.41, ``v1_restore_mv`` 39.22 against 39.59
+  (ff_hot -40 C 1.98 V), ``vpp_head_mv`` 479.6 against 480.4,
+  ``vpsg_droop_mv`` 8.47 against 8.49, ``t_psg_sae_ns`` 0.347 against
+  0.347. Of the pending read rows ``sa_boost`` (301.0 against 293.3 mV) and
+  ``q_saturated`` (+0.7 against -5.7 mV, ss_cold 85 C 1.98 V) are met at
+  every point; ``vpsg_error`` is 5.5 mV worse (145.4 against 139.9 mV,
+  sf_cold 85 C 1.98 V), ``boost_inverted`` 1.2 mV worse (-13.7 against
+  -12.5 mV, fs_hot -40 C 1.62 V); ``bst_level`` 53.1 against 53.1,
+  ``vblp_error`` 48.8 against 48.7, ``boost_depleted`` -160.0 against
+  -164.2 mV (ff_hot 85 C 1.98 V).
+  pd: 11.0 nA at ff_hot, 0.45 nA at ss_cold. Wake: 1407.9 ns at ss_cold
+  (main's deck there 1519.9), 1018.0 ns at ff_hot, no wrong read,
+  ``vpsg_err_mv`` 26.5 and 12.4. pdstep at ff_hot: ``pd_keeps_cell``
+  37.7 mV at pdstep 8 (main's deck 40.5), 37.7 at 6 and 7, 32.4 mV at
+  pdstep 0 to 5, no error at any of the nine.
+  blk_core at tt (its core is main's): no wrong bit, ``core_boost`` 367.2 mV,
+  ``core_restore`` 32.0 mV. blk_pump_trip at tt: trips
+  at 3.713 V (stopped) and 3.673 V (running), ``vpp_ok`` rises at 3.567 V
+  and falls at 3.250 V. What got worse: the pump's power-down draw with
+  VPP at 0 (next note).
+
+Pump in power-down with VPP at 0: more draw with the Johnson-counter pump
+  ``blk_pump_pd`` (the pump and its detector, en low, clock gated low, VPP
+  from 0): ``i_pd_vpp0_na`` 51.5 nA at tt against 39.0 on main at e22f6c0,
+  628.7 against 613.3 nA at ff_hot; with VPP charged 0.15 against 0.10 nA
+  at tt, 0.68 against 0.42 nA at ff_hot. Likely cause (the pending entry
+  ``pump-pd-vpp0``'s mechanism, not traced on this pump): the four times
+  larger flying capacitors and the 1.5 times larger switches and
+  bootstraps take more charge into the reservoir while the floating stage
+  gates sit at mid levels. The slice's ``pd_current``, with VPP
+  decaying from its level, stays met (11.0 nA at ff_hot). Fix: open, as on
+  main (the stage gates held at a defined level in power-down).
+
+Read energy toward 3.7 pJ: PRE's rise from VDD through a wider assist
+  On a scratch copy of this branch, the PRE driver's VDD-side assist
+  (``mnu``, gate at VDD, which lifts the line towards VDD - V_T before the
+  VPP pull-up takes it) three times wider (``wnu`` 1 to 3): energy at tt
+  4.788 pJ against 4.829 (-0.04 pJ, under 1 %). Likely cause (read from
+  the circuit, not measured): the assist stops at VDD less a body-affected
+  threshold, and the pull-up turns on within the same shifter edge, so a
+  wider assist moves little more of PRE's charge onto VDD. Not kept (no
+  read, wake or pdstep run on it). What PRE needs instead: a switch that
+  takes the line all the way to VDD before the pull-up opens (a gate above VDD, break-before-make against
+  the pull-up), and one that returns the line's charge to VDD on its fall;
+  both need a VPP-level pulse in the driver. Open.
 
 CI time (R26): the step control kept, compared with the README's table at b8bd3b8
   Run with the kept decks (``signoff sim signoff/taygeta.toml BENCH`` at the
