@@ -12,7 +12,7 @@ PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv gain0 gain1 t_access_ns bit_errors
 
-.PHONY: all read corners mismatch print-runs wake pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest model \
+.PHONY: all read corners mismatch print-runs wake pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest model model-bench \
         column-layout tau-window readme clean flow flow-bench
 
 all: read
@@ -103,6 +103,11 @@ flow:
 # decks of benches/model/, the model (model/column.sv) under Icarus and the read, one command bench
 model: seq-lib layout-gds
 	signoff sim $(CONFIG) model --corner tt
+
+# the bench `model`'s command (scripts/model_bench.py needs numpy: $(PYTHON), which .ci/run sets to
+# its own environment and which reaches this make through MAKEFLAGS)
+model-bench:
+	$(PYTHON) scripts/model_bench.py
 
 tau-window:
 	@echo "make tau-window: the tau-window sweep on the column model (model/column.sv) is not built yet; see signoff/pending." >&2

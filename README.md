@@ -157,7 +157,7 @@ From `signoff run signoff/taygeta.toml` at commit b8bd3b8:
 Two commands, on a machine with the tools below:
 
     make read          # the main job: write and read a 1 and a 0 at tt, print the figures
-    bash .ci/run       # installs what the tests need (g++, python3-venv, pytest in build/venv) and runs make test
+    bash .ci/run       # installs what the tests need (g++, python3-venv, pytest and numpy in build/venv) and runs make test
 
 ## Make targets
 
