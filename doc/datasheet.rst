@@ -9,8 +9,8 @@ table of the README, which ``scripts/readme_table.py`` writes from
 ``signoff run signoff/taygeta.toml`` and which names the commit it ran on.
 What is not met yet, with its best figure, is ``signoff/pending``.
 
-This is a first cut: the plots, the column model's figures and the τ window
-are not in it yet (see the last section).
+This is a first cut: the plots and the τ window are not in it yet (see the
+last section).
 
 What it is
 ----------
@@ -89,18 +89,28 @@ measured on the slice benches are "on the schematic" in signoff's words
 (its kind models), but the sense core in them is the netlist extracted from
 its layout.
 
-Read energy: 5.75 pJ at tt, pump included, without the sequencer, whose
-current d_cosim does not draw (``energy`` bench; ``make read`` on a clean
-clone at 09c80cc). The sequencer's own share is planned at about 5.2 pJ a
-read from the kit's tt liberty (``doc/failures.rst``, "The sequencer's own
-energy"); it is not simulated yet.
+Read energy: 4.83 pJ at tt, pump included, without the sequencer, whose
+current d_cosim does not draw (``signoff sim signoff/taygeta.toml energy
+--corner tt``, 2026-12-24, the pump clocked through its Johnson counter).
+The sequencer's own share is not simulated yet: by the kit's tt liberty the
+RTL on main, which clocks all its flops on every edge, costs about 14 pJ a
+read, and a step-counter design with clock gates about 5.2 pJ
+(``doc/failures.rst``, "The sequencer's own energy").
+
+The column model (``model/column.sv``, bench ``model``) agrees with the
+transistors' SA-node signal within 10.4 % at tt (``signoff sim
+signoff/taygeta.toml model --corner tt``, 2026-12-24, before the pump's
+change; the whole run's figure is in the README's table). The sequencer
+meets its setup and hold slack and has no routing violation after the stock
+OpenROAD flow (bench ``flow``: 0.103 ns setup at the slow corner, 0.087 ns
+hold at the fast one, 2026-12-24).
 
 Not built yet
 -------------
 
-The column model and its agreement with the transistors, the τ window
-(``make tau-window``), the sequencer's pass through the stock OpenROAD flow,
-the sequencer on the kit's standard-cell transistors in the energy and
+The τ window (``make tau-window``), the sequencer's Icarus bench around
+the column model, the sequencer on the kit's standard-cell transistors in
+the energy and
 power-down benches, and this sheet's plots (read waveforms at tt and at the
 cold low-supply corner, ΔV_SA over supply and temperature, the offset
 distribution, the wake, the τ window, the layout). Each is a row or key of
