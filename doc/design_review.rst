@@ -182,8 +182,9 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
    * - R21
      - The gated clock runs every flop while awake: about 13 pJ an operation.
      - binding
-     - not built yet: a step counter during operations, the rest behind clock
-       gates.
+     - not on main: a step counter during operations with the rest behind
+       clock gates is on the branch ``seq-gated`` (its bench passes; the
+       stock flow misses setup by 2.80 ns there, ``doc/failures.rst``).
      - pending ``seq-energy``
    * - R22
      - The ratioed level shifters' crowbar takes ≥ 0.8 pC from VPP an
@@ -280,8 +281,9 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - the energy in a bench of its own at tt (``benches/energy.sp``, the
        read's pattern through ``benches/readpat.inc``), so that the
        sequencer's transistor netlist costs one run; the slice at 3.7 pJ or
-       less without it; the sequencer's planned energy from the kit's liberty
-       in ``doc/failures.rst``.
+       less without it (4.83 pJ with the pump clocked through a Johnson
+       counter: not there yet); the sequencer's planned energy from the
+       kit's liberty in ``doc/failures.rst``.
      - ``read_energy`` (``energy.energy_pj`` at tt); the pump bench prints
        its VDD charge of an operation against the charge it delivers to VPP
    * - R28
