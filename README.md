@@ -58,98 +58,92 @@ operation, where each figure comes from): `doc/datasheet.rst`.
 ### CI time
 
 Budget: `bash .ci/run` on a clean clone within 30 minutes on 8 cores and 200
-CPU-minutes (user + sys). **Not met.** Before this change the whole run at
-b8bd3b8 took about 64 minutes on 8 cores (the review at 90d68dd: 67 minutes,
-about 530 CPU-minutes, on its machine). This session's machine (8 cores of
-a 2.0 GHz EPYC with 8 MB of shared L3) is slower: the read's deck at tt at
-`tran 20p` took 460 s of CPU alone, where the review's machine took about
-215 s a run inside a whole CI run.
+CPU-minutes (user + sys). **Not met.**
 
-The whole run at 9ed2031 (`bash .ci/run` on a clean clone, empty HOME,
-CI=true, 8 cores, started 19:08 UTC; the energy bench, the new offset bench
-and the step control of this change, but the wake, pdstep and clock-stop
-decks still at trtol 1) had not ended when this was written: its read took
-804 s of CPU a run on average over 21 runs (505 to 1379 s; 8 runs at once,
-and another worker's simulations for its first quarter hour), the energy
-bench 665 s, the offset bench 125 s a run over its first 62 runs (65 to
-191 s). Eight simulations at once here run two to three times slower each
-than one alone (the offset bench: 49 s alone, 125 s in the run), so the 8
-cores give about three cores' worth of these decks. Estimate for the whole
-run from those figures (CPU-minutes): read 308, offset 417, pdstep 150 (with
-`xtrtol=7`, 93292aa), pump 83, wake 50, clock stop 20, pd 17, energy 11,
-the block benches about 35, the drawn core's sign-off about 15: about 1,100
-CPU-minutes, about 140 minutes on 8 cores, over CI's own 2 hours.
+Measured: `bash .ci/run` on a clean clone of aaea05c (empty HOME, CI=true,
+8 cores of a 2.0 GHz EPYC with 8 MB of shared L3, `/usr/bin/time -v`,
+started 01:07 UTC on 2026-12-24, nothing else running): exit 0 in 1 h 47 min
+11 s of wall time, 50,558 s user and 270 s sys, about 847 CPU-minutes.
+`signoff run signoff/taygeta.toml`: SIGNOFF OPEN, spec 36 of 42 items
+passed in 6,370 s, every failure on the pending list, faults 4 of 4
+caught; `signoff/core.toml`: SIGNOFF PASS; pytest 10 passed. CI's own run of
+e22f6c0 passed in 6,677 s.
 
-The speed-ups, per run at tt on this machine (`signoff sim signoff/taygeta.toml
-BENCH --corner tt`, CPU seconds, under like load): pdstep 647 to 357 (trtol
-1) and about 230 (`xtrtol=7`), the clock stop 1010 to 566 (trtol 1) and 340
-(`xtrtol=7`), the wake 668 to 356 (`xtrtol=7`), the pump at 1.98 V 85 C about
-800 to 375, the offset bench 160 to 72 side by side (the coarse search),
-the read about 460 to 340 alone (the 200 ps cap; trtol stays 1, see
-`doc/benches.rst`). What is left is the work itself: 200 offset runs with an
-18-cycle warm-up each, 23 reads of a 1.2 us pattern, 45 pdstep runs each
-with the sequencer's 400 ns settle count.
+Where it goes (this run's per-bench progress, 8 runs at once): the read's
+23 runs took the first 29 minutes, the offset bench's 200 runs the next 46
+or so, then the pump, pd, wake, clock stop and retention, the model (about
+15 CPU-minutes: its block decks and one transistor read), the flow (about
+4 CPU-minutes), and pdstep's 45 runs, about 30 minutes to the end with the
+block benches, the faults and the drawn core's sign-off. Eight simulations
+at once here run two to three times slower each than one alone.
 
-Still to come, estimated from the runs that exist: the gate-level sequencer
-on transistors in the energy and pd benches (about 300 to 600 transistors of
-standard cells beside the slice's: about twice those six runs, +25
-CPU-minutes); the stock OpenROAD flow on the sequencer (built: 208 to 224 s
-wall, 3.5 to 3.8 CPU-minutes on one thread, `doc/benches.rst`); the column
-model's bench (`model`: its block decks and one transistor read at tt, built:
-14.4 to 15.4 CPU-minutes, 447 to 504 s wall, `doc/benches.rst`). With them the run needs about
-1,150 CPU-minutes here: within 30 minutes on 8 cores only with about five
-times less simulation, which keeping every row, point and sample allows
-only through faster decks than step control gives (`doc/failures.rst`,
-section "CI time").
+What was tried for speed, each compared with the finer run (`doc/failures.rst`,
+section "CI time"): the step cap from 20 to 200 ps (kept); spice's own
+trtol in the wake, pdstep and clock-stop decks (kept; in the read it moved
+the window's margins by tens of mV, not kept); the pump bench at 0.2 ns
+(kept); the offset bench's coarse search (kept, about 45 % of the old
+bench's time a run); on the read's deck, the Sparse solver, `itl4`,
+`bypass`, trap and `xtrtol=2` (none kept: none saves time without moving a
+margin by more than 1 mV, and device evaluation is three quarters of the
+time). The pump clocked at half rate (the energy's change) cut the pump's
+edges. What is left is the lock's count of runs (200 offset runs with their
+18-cycle warm-up, 23 reads of a 1.2 us pattern, 45 pdstep runs each with
+the sequencer's 400 ns settle count) times their per-run cost on this
+machine: about four times the budget. Still to come: the gate-level
+sequencer on transistors in the energy and pd benches (about +25
+CPU-minutes est.). How CI is to fit a machine of this kind is for the lead:
+the lock's counts of runs, or the machine.
 
 <!-- results: begin (generated by scripts/readme_table.py; do not edit) -->
-From `signoff run signoff/taygeta.toml` at commit b8bd3b8:
+From `signoff run signoff/taygeta.toml` at commit aaea05c:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | wrong bits on the write/read pattern through the critical cell | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
 | wrong bits on the write/read pattern at typical alone (1.8 V, 27 C) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| SA-node differential for a stored 0, at the SAE edge | at least 120 | 240.51 | mV | ff_hot temp=85 vdd=1.62 | 240.51 | 465.21 | met on the schematic |
-| SA-node differential for a stored 1, at the SAE edge | at least 120 | 140.06 | mV | fs_hot temp=85 vdd=1.62 | 140.06 | 295.5 | met on the schematic |
-| SA-node differential for a stored 0 (stretch) | at least 200 | 240.51 | mV | ff_hot temp=85 vdd=1.62 | 240.51 | 465.21 | met on the schematic (stretch) |
-| SA-node differential for a stored 1 (stretch) | at least 200 | 140.06 | mV | fs_hot temp=85 vdd=1.62 | 140.06 | 295.5 | missed on the schematic (stretch) |
-| wordline command to valid data at DOUT | at most 15 | 11.61 | ns | ss_cold temp=-40 vdd=1.62 | 9.5 | 11.61 | met on the schematic |
-| VDD less the stored level of a written 1, 1 ns after the wordline falls: the wordline supply writes a full VDD | at most 50 | 46.407 | mV | sf_cold temp=-40 vdd=1.98 | 28.822 | 46.407 | met on the schematic |
-| energy per column read, pump included | at most 6 | 5.7503 | pJ | tt | 5.7503 | 5.7503 | met on the schematic |
+| SA-node differential for a stored 0, at the SAE edge | at least 120 | 236.84 | mV | ff_hot temp=85 vdd=1.62 | 236.84 | 470.97 | met on the schematic |
+| SA-node differential for a stored 1, at the SAE edge | at least 120 | 150.62 | mV | fs_hot temp=85 vdd=1.62 | 150.62 | 297.88 | met on the schematic |
+| SA-node differential for a stored 0 (stretch) | at least 200 | 236.84 | mV | ff_hot temp=85 vdd=1.62 | 236.84 | 470.97 | met on the schematic (stretch) |
+| SA-node differential for a stored 1 (stretch) | at least 200 | 150.62 | mV | fs_hot temp=85 vdd=1.62 | 150.62 | 297.88 | missed on the schematic (stretch) |
+| wordline command to valid data at DOUT | at most 15 | 11.603 | ns | ss_cold temp=-40 vdd=1.62 | 9.5036 | 11.603 | met on the schematic |
+| VDD less the stored level of a written 1, 1 ns after the wordline falls: the wordline supply writes a full VDD | at most 50 | 46.401 | mV | sf_cold temp=-40 vdd=1.98 | 30.031 | 46.401 | met on the schematic |
+| energy per column read, pump included | at most 6 | 4.829 | pJ | tt | 4.829 | 4.829 | met on the schematic |
 | latch and Q-pair input-referred offset, untrimmed, short input-ramp bench | at most 8 |  | mV |  |  |  | not measured |
-| power-down release to the first correct write-then-read, pump and precharge included, whole schematic slice | at most 2000 | 1511.9 | ns | ss_cold | 1022 | 1511.9 | met on the schematic |
-| power-down current of the whole slice (largest at ff 85 C) | at most 1 | 0.010687 | uA | ff_hot | 0.00040803 | 0.010687 | met on the schematic |
-| highest wordline supply at 1.98 V, every process corner, both temperature ends | at most 5 | 4.4192 | V | ss_cold temp=-40 vdd=1.98 | 3.8538 | 4.4192 | met on the schematic |
+| power-down release to the first correct write-then-read, pump and precharge included, whole schematic slice | at most 2000 | 1407.9 | ns | ss_cold | 1018 | 1407.9 | met on the schematic |
+| power-down current of the whole slice (largest at ff 85 C) | at most 1 | 0.011033 | uA | ff_hot | 0.0004495 | 0.011033 | met on the schematic |
+| highest wordline supply at 1.98 V, every process corner, both temperature ends | at most 5 | 4.4172 | V | ss_cold temp=-40 vdd=1.98 | 3.8526 | 4.4172 | met on the schematic |
 | cell retention from transistor off-state and junction leakage (smallest at ff 85 C) | at least 1 | 0.089761 | ms | ff_hot | 0.089761 | 8.6711 | missed on the schematic (stretch) |
-| the column model's SA-node signal against the transistors | at most 15 |  | % |  |  |  | not measured |
+| the column model's SA-node signal against the transistors | at most 15 | 9.61 | % | tt | 9.61 | 9.61 | met on the schematic |
 | failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the sequencer after the stock OpenROAD flow, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the sequencer after the stock OpenROAD flow, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| routing DRC violations of the sequencer after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the sequencer after the stock OpenROAD flow, slow and fast corners | at least 0 | 0.1027 | ns | tt | 0.1027 | 0.1027 | met |
+| worst hold slack of the sequencer after the stock OpenROAD flow, slow and fast corners | at least 0 | 0.0869 | ns | tt | 0.0869 | 0.0869 | met |
+| routing DRC violations of the sequencer after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | operations of the read pattern not run, or delayed by RDY | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
-| VDD/2 less BST at the end of c1: BST on its level within c1 | at most 20 | 53.073 | mV | sf_cold temp=85 vdd=1.98 | 35.003 | 53.073 | missed on the schematic |
-| boosted SA level less VDD as PSG rises, lowest over the reads | at least 300 | 293.32 | mV | fs_hot temp=85 vdd=1.62 | 293.32 | 467.3 | missed on the schematic |
-| VBLP off VDD/2 at the start of an operation | at most 20 | 48.691 | mV | sf_cold temp=85 vdd=1.98 | 31.04 | 48.691 | missed on the schematic |
-| VPSG off VBLP + V_GS of a replica of Q as PSG rises | at most 50 | 139.88 | mV | sf_cold temp=85 vdd=1.98 | 41.142 | 139.88 | missed on the schematic |
-| VPSG droop at a PSG edge | at most 20 | 8.491 | mV | ff_hot temp=-40 vdd=1.98 | 6.021 | 8.491 | met on the schematic |
-| both SA nodes above BST + the boost capacitor's threshold as PSG rises, both data | at least 0 | -12.453 | mV | fs_hot temp=-40 vdd=1.62 | -12.453 | 505.4 | missed on the schematic |
-| both SA nodes above V_PSG - V_T,Q through the PSG pulse, both data | at least 0 | -5.6744 | mV | ss_cold temp=85 vdd=1.98 | -5.6744 | 432.53 | missed on the schematic |
-| the signal-carrying (lower) SA node below BST + the boost capacitor's threshold before the PSG line leaves VPSG, both data | at least 0 | -164.16 | mV | ff_hot temp=85 vdd=1.98 | -164.16 | 137.85 | missed on the schematic |
-| VDD less the stored level 1 ns after the wordline falls, after every read of 1 | at most 50 | 39.587 | mV | ff_hot temp=-40 vdd=1.98 | 25.322 | 39.587 | met on the schematic |
-| SAE rises only after the PSG line has fallen through VDD/2 | at least 0 | 0.3473 | ns | ff_hot temp=-40 vdd=1.98 | 0.3473 | 0.8 | met on the schematic |
-| VPP less VDD less the access device's threshold at V_SB = VDD, lowest over the pattern | at least 300 | 480.42 | mV | fs_hot temp=85 vdd=1.62 | 480.42 | 895.29 | met on the schematic |
+| VDD/2 less BST at the end of c1: BST on its level within c1 | at most 20 | 53.133 | mV | sf_cold temp=85 vdd=1.98 | 34.762 | 53.133 | missed on the schematic |
+| boosted SA level less VDD as PSG rises, lowest over the reads | at least 300 | 301.05 | mV | fs_hot temp=85 vdd=1.62 | 301.05 | 467.33 | met on the schematic |
+| VBLP off VDD/2 at the start of an operation | at most 20 | 48.755 | mV | sf_cold temp=85 vdd=1.98 | 30.841 | 48.755 | missed on the schematic |
+| VPSG off VBLP + V_GS of a replica of Q as PSG rises | at most 50 | 145.42 | mV | sf_cold temp=85 vdd=1.98 | 35.475 | 145.42 | missed on the schematic |
+| VPSG droop at a PSG edge | at most 20 | 8.465 | mV | ff_hot temp=-40 vdd=1.98 | 6.158 | 8.465 | met on the schematic |
+| both SA nodes above BST + the boost capacitor's threshold as PSG rises, both data | at least 0 | -13.659 | mV | fs_hot temp=-40 vdd=1.62 | -13.659 | 510.86 | missed on the schematic |
+| both SA nodes above V_PSG - V_T,Q through the PSG pulse, both data | at least 0 | 0.71603 | mV | ss_cold temp=85 vdd=1.98 | 0.71603 | 415.01 | met on the schematic |
+| the signal-carrying (lower) SA node below BST + the boost capacitor's threshold before the PSG line leaves VPSG, both data | at least 0 | -160.04 | mV | ff_hot temp=85 vdd=1.98 | -160.04 | 169.23 | missed on the schematic |
+| VDD less the stored level 1 ns after the wordline falls, after every read of 1 | at most 50 | 39.222 | mV | ff_hot temp=-40 vdd=1.98 | 25.416 | 39.222 | met on the schematic |
+| SAE rises only after the PSG line has fallen through VDD/2 | at least 0 | 0.347 | ns | ff_hot temp=-40 vdd=1.98 | 0.347 | 0.801 | met on the schematic |
+| VPP less VDD less the access device's threshold at V_SB = VDD, lowest over the pattern | at least 300 | 479.58 | mV | fs_hot temp=85 vdd=1.98 | 479.58 | 897.88 | met on the schematic |
 | wrong bits on the write/read pattern with mismatch drawn | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | wrong reads after RDY on the wake from power-down (every read counts) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| VPSG off VBLP + V_GS of a replica of Q at the first PSG edge after the wake (R23) | at most 50 | 28.701 | mV | ss_cold | 5.437 | 28.701 | met on the schematic |
+| VPSG off VBLP + V_GS of a replica of Q at the first PSG edge after the wake (R23) | at most 50 | 26.491 | mV | ss_cold | 5.226 | 26.491 | met on the schematic |
 | CLK stopped in idle until vpp_ok falls, restarted with REQ high: the read waits for vpp_ok, then reads and restores the 1 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PD raised in each step of a read and in idle: the read ends whole, every line ends low, no wordline pulse follows | at most 0 | 0 |  | tt pdstep=0 | 0 | 0 | met on the schematic |
-| VDD less the stored 1, 40 ns after power-down entry, PD raised in each step of its read | at most 50 | 41.948 | mV | ff_hot pdstep=8 | 25.169 | 41.948 | met on the schematic |
+| VDD less the stored 1, 40 ns after power-down entry, PD raised in each step of its read | at most 50 | 37.723 | mV | ff_hot pdstep=8 | 25.287 | 37.723 | met on the schematic |
 | wrong bits of the core alone on write 1, read, read, write 0, read, read | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met |
 | the core's lower SA node less VDD as PSG rises (R1: SA precharged to VDD and boosted) | at least 300 | 355.63 | mV | fs_hot temp=85 vdd=1.62 | 355.63 | 478.87 | met |
 | VDD less the core's stored level 1 ns after WL falls, after each read of 1 (R2: the p-pair restores the bitline) | at most 50 | 38.937 | mV | ff_hot temp=85 vdd=1.98 | 24.722 | 38.937 | met |
 | en rising to vgen's self-biased V_GS/R reference within 2 % of its settled value (start-up from all nodes at 0) | at most 1500 | 878.41 | ns | ss_cold temp=85 vdd=1.62 | 410.93 | 878.41 | met on the schematic |
 | overshoot of the VBLP n-side replica loop after a 20 mV step of its VDD/2 reference | at most 30 | 0.31467 | % | ff_hot temp=85 vdd=1.62 | 0 | 0.31467 | met on the schematic |
 | overshoot of the VBLP p-side replica loop after a 20 mV step of its VDD/2 reference | at most 30 | 25.027 | % | ss_cold temp=-40 vdd=1.62 | 10.753 | 25.027 | met on the schematic |
+| the column model's V_/SA - V_SA for a stored 0, lowest over the reads of the 128-row patterns | at least 120 | 378.34 | mV | tt | 378.34 | 378.34 | met on the schematic |
+| the column model's V_SA - V_/SA for a stored 1, lowest over the reads of the 128-row patterns | at least 120 | 219.72 | mV | tt | 219.72 | 219.72 | met on the schematic |
 <!-- results: end -->
 
 ## Set-up
