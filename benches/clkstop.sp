@@ -116,7 +116,7 @@ if twl > 0
   let nhead = v(xcol.vpp) - v(gat)
   meas tran hd find nhead at=$&twl
 end
-let tq = t1 + 22e-9
+let tq = t1 + 26e-9
 meas tran qk find v(dout_q) at=$&tq
 meas tran twf when v(wl)=$&vh fall=1 td=$&t1
 if twf > 0

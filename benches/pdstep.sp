@@ -110,7 +110,7 @@ let tend1 = t1 + 32e-9
 if te1 < 0
   echo "pdstep: pre did not rise after the read (power-down taken at its end, or the read cut)"
 end
-let tq = t1 + 22e-9
+let tq = t1 + 26e-9
 let qk = -1
 meas tran qk find v(dout_q) at=$&tq
 if qk < vh

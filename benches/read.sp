@@ -16,6 +16,9 @@ taygeta-sense read: the slice with its sequencer writes and reads the critical c
 *                     datum (r24)
 *   t_access_ns       wl command to dout at vdd/2 on a read of 1, to the low sa node at vdd/2
 *                     on a read of 0 (dout does not move then)
+*   t_dout_capture_ns the sequencer's capture edge less dout's last rise through vdd/2 before it,
+*                     the lowest over the reads of 1 (dout is loaded by the sequencer's input gate
+*                     and the controls come through its output buffers: benches/seq.inc)
 *   v1_loss_mv        vdd less the storage node 1 ns after wl has fallen, after the write of 1
 *   v1_restore_mv     the same after each read of 1; v0_restore_mv: the highest storage node
 *                     after each read of 0; v0_write_mv after the write of 0
@@ -57,7 +60,7 @@ Iat vdd gat {100n*0.42/0.5}
 Xat gat gat vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 
 .options method=gear
-.save v(vdd) v(req) v(run) v(pre_c) v(wl_c) v(psg_c) v(dout) v(dout_q)
+.save v(vdd) v(clk) v(req) v(run) v(pre_c) v(wl_c) v(psg_c) v(sae_c) v(dout) v(dout_q)
 + v(bl) v(blb) v(xcore.sa) v(xcore.sab) v(bst) v(psg) v(sae)
 + v(wl) v(xcol.vpp) v(vblp) v(xcol.vpsg) v(xcore.xcell.sn)
 + v(gbc) v(gqt) v(gqr) v(blpc) v(gat)
@@ -70,6 +73,7 @@ stop when v(run) < 0.1
 tran 200p 2500n
 * a failed meas keeps a vector's old value: each is preset to a value it cannot take and checked
 let nfail = 0
+let tck = 4e-9
 let vd = v(vdd)[0]
 let vh = vd/2
 let tk = 36e-9
@@ -144,6 +148,7 @@ let tacc = 0
 let vboost = 1e4
 let droop = 0
 let gap = 1e4
+let tcapm = 1e4
 let nread = 0
 let minv = 1e4
 let msat = 1e4
@@ -183,14 +188,40 @@ foreach k 1 2 4 5 6 7 8 9 10 11 12 13 14 15 16 17
       else
         meas tran tdo when v(xcore.sa)=$&vh fall=1 td=$&twl
       end
-      if ( tpsgf < 0 ) | ( tsae < 0 )
-        echo "read: op $k has no psg fall or sae edge"
+      * the sequencer's capture edge (doc/sequencer.rst): clk's rise that starts c5, one period
+      * after the rise that starts c4, which the sae command follows by its clock-to-output
+      let tsaec = -1
+      let te4 = -1
+      let tcap = -1
+      meas tran tsaec when v(sae_c)=$&vh rise=1 td=$&tpsg
+      let tw = tsaec - tck
+      meas tran te4 when v(clk)=$&vh rise=1 td=$&tw
+      let tw = te4 + tck/2
+      meas tran tcap when v(clk)=$&vh rise=1 td=$&tw
+      if ( tpsgf < 0 ) | ( tsae < 0 ) | ( tsaec < 0 ) | ( te4 < 0 ) | ( tcap < 0 )
+        echo "read: op $k has no psg fall, sae edge or capture edge"
         let nfail = nfail + 1
       else
-        if ( tdo < 0 ) | ( tdo > t0 + 24e-9 )
-          echo "read: op $k: data not valid by the capture edge"
+        * a read of 1: dout's last rise through vdd/2 before the capture edge, against that edge
+        if bit = 1
+          let tdl = -1
+          meas tran tdl when v(dout)=$&vh rise=last from=$&twl to=$&tcap
+          let mk = -tck
+          if tdl > 0
+            let mk = tcap - tdl
+          else
+            if tdo > 0
+              let mk = tcap - tdo
+            end
+          end
+          if mk*1e9 < tcapm
+            let tcapm = mk*1e9
+          end
+        end
+        if tdo < 0
+          echo "read: op $k: dout never became valid"
           let berr = berr + 1
-          let tdo = t0 + 20e-9
+          let tdo = tcap
         end
         let dsak = 1e4
         let dblk = 1e4
@@ -241,7 +272,7 @@ foreach k 1 2 4 5 6 7 8 9 10 11 12 13 14 15 16 17
         if -md*1e3 < mdep
           let mdep = -md*1e3
         end
-        let tq = t0 + 22e-9
+        let tq = tcap + 3e-9
         let qk = -1
         meas tran qk find v(dout_q) at=$&tq
         if qk < -0.5
@@ -386,6 +417,7 @@ echo "sequence_errors = $&seqerr"
 echo "dvsa0_mv = $&dvsa0"
 echo "dvsa1_mv = $&dvsa1"
 echo "t_access_ns = $&tacc"
+echo "t_dout_capture_ns = $&tcapm"
 echo "v1_loss_mv = $&v1loss"
 echo "bit_errors = $&bit_errors"
 .endc

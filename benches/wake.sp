@@ -171,8 +171,8 @@ if tdo < 0
   echo "wake: DOUT never rose in the read (wrong bit)"
   let berr = berr + 1
 end
-* c5 is the 6th edge of the operation (tr + 5 periods); look 2 ns after it
-let tq = tr + 22e-9
+* dout_q once the capture in c5 is done (doc/sequencer.rst): 26 ns after pre's command fell
+let tq = tr + 26e-9
 if tq > tend
   echo "wake: the run ended before the read's capture edge"
   quit 1
@@ -191,7 +191,7 @@ end
 * the second read (op 3, a stored 0): it counts as well
 let tr2 = -1
 meas tran tr2 when v(pre_c)=$&vh fall=4
-let tq2 = tr2 + 22e-9
+let tq2 = tr2 + 26e-9
 if ( tr2 < 0 ) | ( tq2 > tend )
   echo "wake: the read of 0 never ran"
   let berr = berr + 1
