@@ -188,7 +188,7 @@ foreach k 1 2 4 5 6 7 8 9 10 11 12 13 14 15 16 17
       else
         meas tran tdo when v(xcore.sa)=$&vh fall=1 td=$&twl
       end
-      * the sequencer's capture edge (doc/sequencer.rst): clk's rise that starts c5, one period
+      * the sequencer's capture edge (doc/sequencer.rst): clk's rise that starts c6, two periods
       * after the rise that starts c4, which the sae command follows by its clock-to-output
       let tsaec = -1
       let te4 = -1
@@ -196,7 +196,7 @@ foreach k 1 2 4 5 6 7 8 9 10 11 12 13 14 15 16 17
       meas tran tsaec when v(sae_c)=$&vh rise=1 td=$&tpsg
       let tw = tsaec - tck
       meas tran te4 when v(clk)=$&vh rise=1 td=$&tw
-      let tw = te4 + tck/2
+      let tw = te4 + 1.5*tck
       meas tran tcap when v(clk)=$&vh rise=1 td=$&tw
       if ( tpsgf < 0 ) | ( tsae < 0 ) | ( tsaec < 0 ) | ( te4 < 0 ) | ( tcap < 0 )
         echo "read: op $k has no psg fall, sae edge or capture edge"

@@ -24,7 +24,7 @@ adac [rdy_d doutq_d pumpen_d genen_d genfast_d pre_d res_d bst_d wl_d psg_d sae_
 * sky130_fd_sc_hd__inv_1 (the sequencer's input gate). vdds is the same vdd on a source of its
 * own, so that the slice's energy and power-down current stay the slice's (the sequencer's
 * share: signoff/pending). tcq = 750 ps: the kit's dfrtp_1 clock-to-Q into a buf_2's input at
-* ss -40 C 1.60 V (its liberty; 0.66 ns rising, 0.75 falling), at every corner: the
+* ss -40 C 1.60 V (its liberty, into about 2 fF: 0.66 ns rising, 0.75 falling), at every corner: the
 * controls come no earlier than from the slowest register, which is the safe side of DOUT's
 * margin to its capture edge (the clock's latency moves the controls and the capture alike).
 * rdy and dout_q go to the deck, unbuffered

@@ -52,9 +52,16 @@ The slice's benches
 
 The slice is ``cells/column.spice`` (pump, generator, drivers, the other 127
 rows lumped, the bitline wire) with the sense core, placed by
-``benches/slice.inc`` together with the sequencer (``benches/seq.inc``,
-d_cosim, built by ``make seq-lib``). The decks give VDD, CLK (250 MHz), PD,
-REQ, WE and DIN.
+``benches/slice.inc`` together with the sequencer at its pins
+(``benches/seq.inc``, subcircuit ``seqp``): the RTL through d_cosim (built by
+``make seq-lib``) with an output delay of 750 ps, the kit's ``dfrtp_1``
+clock-to-Q at ss -40 C 1.60 V by its liberty, at every corner; each control
+that goes to the column through the kit's ``sky130_fd_sc_hd__buf_2`` on
+transistors; DOUT and VPP_OK each loaded by one ``sky130_fd_sc_hd__inv_1``
+(the sequencer's input gate). These cells sit on a supply of their own at
+VDD, so that the slice's energy and power-down current stay the slice's (the
+sequencer's share is pending). The decks give VDD, CLK (250 MHz), PD, REQ,
+WE and DIN.
 
 ``read`` (``benches/read.sp``)
   The read's pattern (``benches/readpat.inc``): the rails start at their
@@ -63,7 +70,10 @@ REQ, WE and DIN.
   36 ns. The run stops 40 ns after REQ falls. Figures: bit errors, sequence
   errors, the SA-node and bitline signals of each datum, the BCTP's gain of
   each datum (``gain0``, ``gain1``: SA-node signal at the SAE edge over the
-  bitline signal as PSG rises, the lowest over the reads), access time, the
+  bitline signal as PSG rises, the lowest over the reads), access time,
+  DOUT's margin to the sequencer's capture edge on the reads of 1
+  (``t_dout_capture_ns``: the c6 edge less DOUT's last rise through VDD/2
+  before it; row ``dout_capture``, at least 1.5 ns), the
   written and restored levels, and the letter's window and the rails'
   errors as the project's rows. Runs at every corner at 1.62 and 1.98 V and
   at -40 and 85 C.
@@ -175,12 +185,14 @@ The sequencer's flow
   budgets count from the built tree's mean arrival (``/opt/signoff/sdc.tcl``):
 
   - REQ, WE, DIN from the SoC's registers on the same CLK: max 1.5 ns, min 0.
-  - DOUT from the sense amplifier, taken on the c5 edge one period after SAE
-    rose: max 2.5 ns (SAE's register and driver, then the latch and DOUT's
-    1.5 ns), min 0.
+  - DOUT from the sense amplifier, taken on the c6 edge two periods after
+    SAE's c4 edge: max 2.5 ns counted from the c5 edge (DOUT valid within
+    6.5 ns of the c4 edge, which the read bench's row ``dout_capture``
+    checks), min 0.
   - PD and VPP_OK, asynchronous and synchronised inside: a bound of 2 ns
     from the pin, no hold.
-  - RDY, DOUT_Q to the SoC's registers: max 2.0 ns, min 0.
+  - RDY, DOUT_Q to the SoC's registers on the next edge (DOUT_Q: the edge
+    that starts c7): max 2.0 ns, min 0.
   - The column's controls (PRE, BST, WL, PSG, SAE, SAP, RES, WE_COL,
     PUMP_EN, GEN_EN, GEN_FAST): max 2.5 ns (valid 1.5 ns after the edge),
     min 0. PD_INT, a level: a bound of 4 ns from its register or latch. GCLK,
@@ -195,14 +207,10 @@ The sequencer's flow
   router's last count in its log). A failed step, a missing report or an
   unread line fails the bench.
 
-  The runs that made the rows' figures: ``signoff sim signoff/taygeta.toml
-  flow`` on 2026-12-24 at 00:07 and 00:12 UTC (branch h-flow, the second on
-  these files), both: setup 0.103 ns (slow; 0.932 at fast), hold 0.087 ns
-  (fast; 0.287 at slow), 0 violations. 208 s and 224 s wall, 209 s and
-  225 s of CPU (user and sys, one thread; the machine shared); 145 cells,
-  1663 um2 of them in a 3771 um2 core. About 100 to 110 s of it is the
-  routers' pin access, done once by the global and once by the detailed
-  router (48 to 56 s each).
+  The run that made the rows' figures: ``signoff sim signoff/taygeta.toml
+  flow`` on 2026-12-24 at 16:44 UTC (DOUT_Q taken on the c6 edge): setup
+  0.094 ns (slow), hold 0.077 ns (fast), 0 violations; 138 s wall, 139 s of
+  CPU (user and sys, one thread; the machine shared).
 
 The column model
 ----------------

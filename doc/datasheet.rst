@@ -39,8 +39,9 @@ PD          in      power-down request, asynchronous
 REQ         in      operation request, taken on an idle edge with RDY high
 WE          in      1: write, 0: read; captured with REQ
 DIN         in      write data; captured with REQ
-DOUT_Q      out     read data, valid from the edge that starts c5 until the next
-                    capture; 0 in power-down
+DOUT_Q      out     read data (DIN on a write), taken on the edge that starts
+                    c6; the SoC takes it on the edge that starts c7 or on a
+                    later one, until the next operation's c6; 0 in power-down
 RDY         out     the macro takes a REQ on the next idle edge; low during an
                     operation, while VPP is low and in power-down
 VDD, VSS    supply  1.62 to 1.98 V
@@ -71,8 +72,8 @@ A read or a write is eight CLK periods, c0 to c7, followed by one idle
 falls; c1 BST rises and lifts the SA nodes above VDD; c2 WL rises and the
 cell shares its charge with the bitline; c3 PSG pulses to VPSG for one
 period and Q moves the bitline signal onto the SA nodes; c4 PSG falls and
-SAE fires the latch (a write drives its data here); c5 DOUT is captured
-into DOUT_Q, RES and SAP restore the cell; c7 WL and BST fall; then SAE,
+SAE fires the latch (a write drives its data here); c5 RES and SAP restore
+the cell; c6 DOUT is captured into DOUT_Q; c7 WL and BST fall; then SAE,
 SAP and RES fall and PRE rises. Wake: PD falls, the generator and the pump
 start, RDY rises once VPP is up and a count of 100 periods has let VBLP and
 VPSG settle. Power-down: PD is taken at the end of a running operation or
@@ -89,21 +90,35 @@ measured on the slice benches are "on the schematic" in signoff's words
 (its kind models), but the sense core in them is the netlist extracted from
 its layout.
 
-Read energy: 4.83 pJ at tt, pump included, without the sequencer, whose
-current d_cosim does not draw (``signoff sim signoff/taygeta.toml energy
---corner tt``, 2026-12-24, the pump clocked through its Johnson counter).
+Read energy: 4.80 pJ at tt, pump included, without the sequencer, whose
+current d_cosim does not draw and whose output buffers and input gates sit
+on a supply of their own in the bench (``signoff sim signoff/taygeta.toml
+energy --corner tt``, 2026-12-24, the pump clocked through its Johnson
+counter).
 The sequencer's own share is not simulated yet: by the kit's tt liberty the
 RTL on main, which clocks all its flops on every edge, costs about 14 pJ a
 read, and a step-counter design with clock gates about 5.2 pJ
 (``doc/failures.rst``, "The sequencer's own energy").
 
 The column model (``model/column.sv``, bench ``model``) agrees with the
-transistors' SA-node signal within 10.4 % at tt (``signoff sim
-signoff/taygeta.toml model --corner tt``, 2026-12-24, before the pump's
-change; the whole run's figure is in the README's table). The sequencer
+transistors' SA-node signal within 9.2 % at tt (``signoff sim
+signoff/taygeta.toml model --corner tt``, 2026-12-24). The sequencer
 meets its setup and hold slack and has no routing violation after the stock
-OpenROAD flow (bench ``flow``: 0.103 ns setup at the slow corner, 0.087 ns
-hold at the fast one, 2026-12-24).
+OpenROAD flow (``signoff sim signoff/taygeta.toml flow``, 2026-12-24, DOUT_Q
+taken on the c6 edge: 0.094 ns setup at the slow corner, 0.077 ns hold at
+the fast one).
+
+Timing at the pins: DOUT_Q takes the column's DOUT on the edge that starts
+c6, and the SoC takes DOUT_Q on the edge that starts c7 or on a later one.
+DOUT reaches VDD/2 2.83 ns or more before the c6 edge at every read point,
+with the sequencer's pins driven as the flow builds them (its registers'
+clock-to-output, the kit's buf_2 on each control, the kit's inv_1 on DOUT):
+``signoff sim signoff/taygeta.toml read --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.62,1.98 --at temp=-40,85``,
+2026-12-24, least at sf_cold 1.62 V -40 C (row ``dout_capture``, at least
+1.5 ns). The wordline command to DOUT at VDD/2 (the specification's access
+time) is 12.13 ns or less in that run; DOUT_Q changes one clock-to-output
+after the c6 edge, which comes 16 ns after the wordline command's edge.
 
 Not built yet
 -------------

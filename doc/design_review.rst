@@ -3,8 +3,10 @@ Design review table
 
 Each finding of the design review of the plan (R1 to R10), of the review of
 the first slice (R11 to R23), of the review of the drawn core and the corners
-(R24 to R28) and each case of the second review of the plan (S1 to S5): the failing case in brief, its severity, the fix or the reason for
-none, and the row, test, fault or run that guards it. Rows named here are
+(R24 to R28), each case of the second review of the plan (S1 to S5) and
+each defect filed as an issue (I19: the issue on DOUT's capture edge): the
+failing case in brief, its severity, the fix or the reason for none, and the
+row, test, fault or run that guards it. Rows named here are
 ``signoff/taygeta.toml``'s (the project's own) or the lock's; a row listed in
 ``signoff/pending`` is not met yet, with its figure there.
 
@@ -281,7 +283,7 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - the energy in a bench of its own at tt (``benches/energy.sp``, the
        read's pattern through ``benches/readpat.inc``), so that the
        sequencer's transistor netlist costs one run; the slice at 3.7 pJ or
-       less without it (4.83 pJ with the pump clocked through a Johnson
+       less without it (4.80 pJ with the pump clocked through a Johnson
        counter: not there yet); the sequencer's planned energy from the
        kit's liberty in ``doc/failures.rst``.
      - ``read_energy`` (``energy.energy_pj`` at tt); the pump bench prints
@@ -295,3 +297,10 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
        sources keep labels; the README says under its table where its
        figures come from.
      - read at the next review
+   * - I19
+     - At 1.62 V on slow corners DOUT crossed VDD/2 after the c5 capture
+       edge: reads of 1 returned 0.
+     - fatal
+     - DOUT_Q takes DOUT on the c6 edge.
+     - row ``dout_capture`` (1.5 ns before the capture edge, every read
+       point); ``sequencer_bench``

@@ -739,8 +739,7 @@ The sequencer's own energy (R21): the clocking rebuilt, first attempt (branch se
   liberty figures (dfrtp_1 47 fJ, dlclkp_1 about 40 fJ a clocked period
   with its pin):
 
-  ==============================================  ===
-
+  ==============================================  ==========
   part                                            pJ a read
   ==============================================  ==========
   step counter, 4 flops on 8 edges                1.50
@@ -853,7 +852,10 @@ Seen in the netlist, not simulated (open)
   latch may take the 1 and open GCLK inside a high phase (a short first
   pulse), which the RTL's latch with reset does not do. To check on the
   gate-level netlist or to map the latch to ``dlrtp``.
-=======
+
+The column model
+----------------
+
 The column model against the transistors (model bench, tt), first cut
   ``signoff sim signoff/taygeta.toml model --corner tt`` (2026-12-24, run
   folder /tmp/hm_model): ``dvsa_error_pct`` 25.7 (limit 15). The model
@@ -882,3 +884,67 @@ The column model against the transistors (model bench, tt), second attempt: met
   alone gives about 136 mV for both: about +11 mV on BL, which lowers a 0's
   signal), PSG's coupling into the SA nodes through Q's overlap at its edges,
   and VBLP's load of the latch's restore (the rails block has no latch).
+
+DOUT's capture edge
+-------------------
+
+Reads of a 1 return 0 at 1.62 V cold once the sequencer's pins have a real drive and load (read bench, ss_cold 1.62 V -40 C)
+  The slice decks drove the column's controls from ideal bridges 100 ps
+  after the clock edge and left DOUT unloaded. With the sequencer at its
+  pins (``benches/seq.inc``, ``seqp``: d_cosim's output delay 750 ps, the kit's
+  ``dfrtp_1`` clock-to-Q at ss -40 C 1.60 V; every control through
+  ``sky130_fd_sc_hd__buf_2``; DOUT and VPP_OK each loaded by
+  ``sky130_fd_sc_hd__inv_1``) and DOUT taken on the c5 edge, ``signoff sim
+  signoff/taygeta.toml read --corner ss_cold --at vdd=1.62 --at temp=-40``
+  (2026-12-24) gave ``t_dout_capture_ns`` -1.013 and ``bit_errors`` 2: both
+  reads of 1 returned 0. A read of 1 at that point, from the c4 edge (the
+  same deck with its waveforms written): the SAE command 1.04 ns, the PSG
+  line at VDD/2 1.92 ns, SAE at VDD/2 2.71 ns, SAB at VDD/2 3.18 ns and at 0
+  by 3.6 ns, DOUT at VDD/2 5.00 ns. The DOUT gate (NOR of SAB and PD, its
+  SAB pfet 0.42/0.5 thick with at most 0.57 V of overdrive at 1.62 V cold)
+  takes 1.4 ns to lift DOUT, about 9 fF with its 7.6 fF of drawn wire and the
+  input gate, to VDD/2. Cause: the capture came one period after the c4
+  edge, while the column's path to DOUT needs about 5 ns there; the port
+  budget (DOUT 2.5 ns after the c4 edge) had been read off ideal drives.
+
+First attempt: DOUT_Q taken on CLK's fall in c5 (not kept)
+  Six nanoseconds from the c4 edge. At ss_cold 1.62 V -40 C DOUT came
+  1.00 ns before that edge (the same bench), where the sequencer needs
+  about 1.3 ns for its input buffer, the capture mux and enable, the
+  ``dfrtn_1``'s setup (0.38 ns), the clock's uncertainty and skew (OpenSTA on
+  the flow's routed design, slow corner: -0.34 ns with 1.0 ns left to it). Widening the DOUT gate's SA and
+  SAB pfets (and the dummy's) from 0.42 to 1.0 and 1.5 um gave 1.58 and
+  1.69 ns there, but their gates on the SA nodes took 4 to 5 mV of the
+  boost: ``sa_boost`` 299.2 mV at fs_hot 85 C 1.62 V with 1.0 um (limit 300;
+  the read at every point, 2026-12-24) and sf_cold 1.62 V -40 C gave 1.40
+  ns. A wider PD pfet (3.0 um) broke the drawn row (DRC and LVS of
+  ``signoff/core.toml``). DOUT_Q launched on a falling edge also left the
+  SoC's register at c6 less than the half period (OpenSTA on the routed
+  design: -0.17 ns on DOUT_Q's path with 0.8 ns left to the SoC, without the
+  flow's derate), so the SoC would have taken it at c7 anyway.
+
+Fix: DOUT_Q takes DOUT on the c6 edge
+  Eight nanoseconds from the c4 edge, no change to the column; DOUT holds
+  through c7 (the latch holds until SAE falls). The SoC takes DOUT_Q on the
+  edge that starts c7, as it would have with the falling-edge capture. The
+  read at every point (``signoff sim signoff/taygeta.toml read --corner
+  tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.62,1.98 --at temp=-40,85``,
+  2026-12-24): ``t_dout_capture_ns`` 2.83 ns or more (least at sf_cold 1.62 V
+  -40 C), no bit error, access 12.13 ns or less. The flow
+  (``make flow-bench``, 2026-12-24): setup 0.094 ns, hold 0.077 ns, no
+  routing violation.
+
+The stored 1 after the wake's restart of the generator, with the sequencer at its pins (read bench, sf_cold 1.62 V -40 C; open)
+  With the sequencer's pins driven as above, the read at sf_cold 1.62 V
+  -40 C gives 35.0 mV for the stored 1 (``sa_signal_1``, limit 120; 197 mV
+  with the ideal drives) and ss_cold 1.98 V 85 C gives -23.4 mV for
+  ``q_saturated`` (+0.7 mV before). Both are the generator's restart in the
+  read's wake: at sf_cold VPP_OK rose at 276 ns (511 ns with the ideal
+  drives), the settle count ran out at 679 ns, and VPSG dipped from 2.11 V
+  to 1.93 V between 450 and 700 ns while its target rose to 2.14 V, so the
+  two reads of 1 ran with VPSG 161 mV low (``vpsg_err_mv``). With the ideal
+  drives the generator's dip came before VPP_OK and the count started after
+  it. The outcome of this race moves with a fraction of a nanosecond on the
+  controls: it is the issue on RDY rising before VPSG has settled after a
+  wake (the count starts at the first VPP_OK whatever the generator does),
+  not the capture. Both rows are pending with these figures.

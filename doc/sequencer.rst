@@ -27,12 +27,23 @@ c2          WL rises
 c3          PSG high for TAU periods
 c4          PSG falls, SAE rises (the slice gates SAE on the PSG line, R9);
             on a write WE_COL rises (c4 to c6)
-c5          DOUT (read) or DIN (write) is captured into DOUT_Q; RES and SAP
-            rise
-c6          the restore goes on (two periods of restore, R14)
+c5          RES and SAP rise
+c6          the restore goes on (two periods of restore, R14); DOUT (read) or
+            DIN (write) is captured into DOUT_Q
 c7          WL and BST fall while the latch holds; WE_COL is already low
 end of c7   SAE, SAP and RES fall and PRE rises (idle)
 ==========  =================================================================
+
+SAE rises one clock-to-output after the c4 edge and only once the PSG line
+has fallen (R9); the latch then resolves and the DOUT gate rises, which at
+1.62 V on the slow corners takes most of the next period. So DOUT_Q takes
+DOUT on the c6 edge, two periods after the c4 edge. The flow's constraint
+keeps the last 1.5 ns before that edge for the sequencer's input path and
+the capture flop (DOUT valid within 6.5 ns of the c4 edge), and the read
+bench's row ``dout_capture`` measures DOUT's margin to the c6 edge at every
+read point. DOUT stays valid through c7: the latch holds until SAE falls.
+DOUT_Q changes one clock-to-output after the c6 edge; the SoC takes it on
+the edge that starts c7 or on a later one, up to the next operation's c6.
 
 A REQ is taken on an idle edge with RDY high. RDY is low during an
 operation, so a REQ held high starts the next operation after one idle
@@ -49,7 +60,7 @@ TAU = 1).
     PSG    ______________|~~~|___________________
     SAE    __________________|~~~~~~~~~~~~~~~~~~~|___
     RES/SAP______________________|~~~~~~~~~~~~~~~|___
-    DOUT_Q                       X captured at c5
+    DOUT_Q                           X captured at c6
 
 Wake
 ----

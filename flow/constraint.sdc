@@ -38,11 +38,15 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 1.5 $soc_in
 set_input_delay {*}$outside -min 0.0 $soc_in
 
-# DOUT comes from the slice's sense amplifier: SAE rises on the c4 edge, the
-# latch and the DOUT gate settle within 1.5 ns of SAE (architecture budget)
-# after about 0.5 ns of SAE's register and driver, and DOUT_Q takes it on the
-# c5 edge: 2.5 ns max, counted from the c4 edge. It holds until SAE falls after
-# c7, but min 0 is kept as the safe side
+# DOUT comes from the slice's sense amplifier: SAE rises after the c4 edge (its
+# register, buffer and gate wait for the PSG line to fall), the latch resolves
+# and the DOUT gate rises, and DOUT_Q takes it on the c6 edge, two periods
+# after the c4 edge (doc/sequencer.rst). DOUT is valid within 6.5 ns of the c4
+# edge: 2.5 ns max counted from the c5 edge, which leaves 1.5 ns to the capture
+# for the input path, the flop's setup and the uncertainty (the read bench's
+# row dout_capture holds DOUT at VDD/2 1.5 ns or more before the c6 edge at
+# every read point). It holds until SAE falls after c7, but min 0 is kept as
+# the safe side
 set_input_delay {*}$outside -max 2.5 [get_ports dout]
 set_input_delay {*}$outside -min 0.0 [get_ports dout]
 

@@ -206,11 +206,13 @@ module seq_tb;
       check({tag, ": pd_int"}, pd_int, 1'b0);
       check({tag, ": gen_en"}, gen_en, 1'b1);
       check({tag, ": pump_en"}, pump_en, 1'b1);
-      if (k >= C5) check({tag, ": dout_q"}, dout_q, exp_q);
-      // column model: DOUT valid 0.5 ns after the SAE edge (read; a write
-      // keeps DOUT wrong to prove dout_q takes DIN), wrong again after capture
-      if (k == C4 && !w) begin #0.5 dout = exp_q; end
-      if (k == C5) dout = ~exp_q;       // (now 1 ns after the capture edge)
+      if (k >= C6) check({tag, ": dout_q"}, dout_q, exp_q);
+      // column model: a read's DOUT is valid only from 0.5 ns after the c5
+      // edge, so a capture on that edge would take the wrong value (a write
+      // keeps DOUT wrong to prove dout_q takes DIN); wrong again after the c6
+      // edge, the capture edge (now 1 ns after it)
+      if (k == C5 && !w) begin #0.5 dout = exp_q; end
+      if (k == C6) dout = ~exp_q;
       if (k == 0 && !hold_req) begin @(negedge clk); req = 1'b0; end
       else @(negedge clk);
       if (k == pd_rise) pd = 1'b1;
