@@ -937,8 +937,10 @@ Fix: DOUT_Q takes DOUT on the c6 edge
 The stored 1 after the wake's restart of the generator, with the sequencer at its pins (read bench, sf_cold 1.62 V -40 C; open)
   With the sequencer's pins driven as above, the read at sf_cold 1.62 V
   -40 C gives 35.0 mV for the stored 1 (``sa_signal_1``, limit 120; 197 mV
-  with the ideal drives) and ss_cold 1.98 V 85 C gives -23.4 mV for
-  ``q_saturated`` (+0.7 mV before). Both are the generator's restart in the
+  with the ideal drives), ss_cold 1.98 V 85 C gives -23.4 mV for
+  ``q_saturated`` (+0.7 mV before), and the wake at ss_cold finds VPSG
+  168.9 mV off its target at the first PSG edge (``wake_vpsg``, limit 50;
+  26.5 mV before; the whole CI run at 81d8a00), though no read is wrong. Both are the generator's restart in the
   read's wake: at sf_cold VPP_OK rose at 276 ns (511 ns with the ideal
   drives), the settle count ran out at 679 ns, and VPSG dipped from 2.11 V
   to 1.93 V between 450 and 700 ns while its target rose to 2.14 V, so the
@@ -947,4 +949,4 @@ The stored 1 after the wake's restart of the generator, with the sequencer at it
   it. The outcome of this race moves with a fraction of a nanosecond on the
   controls: it is the issue on RDY rising before VPSG has settled after a
   wake (the count starts at the first VPP_OK whatever the generator does),
-  not the capture. Both rows are pending with these figures.
+  not the capture. The three rows are pending with these figures.
