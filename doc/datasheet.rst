@@ -111,8 +111,8 @@ the fast one).
 Timing at the pins: DOUT_Q takes the column's DOUT on the edge that starts
 c6, and the SoC takes DOUT_Q on the edge that starts c7 or on a later one.
 DOUT reaches VDD/2 2.83 ns or more before the c6 edge at every read point,
-with the sequencer's pins driven as the flow builds them (its registers'
-clock-to-output, the kit's buf_2 on each control, the kit's inv_1 on DOUT):
+with the sequencer's pins driven through the kit's cells (its registers'
+clock-to-output at the slow corner, buf_2 on each control, inv_1 on DOUT):
 ``signoff sim signoff/taygeta.toml read --corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.62,1.98 --at temp=-40,85``,
 2026-12-24, least at sf_cold 1.62 V -40 C (row ``dout_capture``, at least

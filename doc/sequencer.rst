@@ -36,12 +36,14 @@ end of c7   SAE, SAP and RES fall and PRE rises (idle)
 
 SAE rises one clock-to-output after the c4 edge and only once the PSG line
 has fallen (R9); the latch then resolves and the DOUT gate rises, which at
-1.62 V on the slow corners takes most of the next period. So DOUT_Q takes
+1.62 V on the slow corners ends about 5 ns after the c4 edge (5.0 ns at
+ss_cold 1.62 V -40 C, ``doc/failures.rst``). So DOUT_Q takes
 DOUT on the c6 edge, two periods after the c4 edge. The flow's constraint
 keeps the last 1.5 ns before that edge for the sequencer's input path and
 the capture flop (DOUT valid within 6.5 ns of the c4 edge), and the read
 bench's row ``dout_capture`` measures DOUT's margin to the c6 edge at every
-read point. DOUT stays valid through c7: the latch holds until SAE falls.
+read point. DOUT holds at the c6 edge: the latch holds until SAE falls
+after c7.
 DOUT_Q changes one clock-to-output after the c6 edge; the SoC takes it on
 the edge that starts c7 or on a later one, up to the next operation's c6.
 
