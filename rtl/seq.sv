@@ -170,8 +170,7 @@ module seq #(
         din_r <= din;
       end
       // DOUT (read) or DIN (write) is taken on the c6 edge, two periods after
-      // SAE's c4 edge: the latch and the DOUT gate take most of a period at
-      // 1.62 V on the slow corners (doc/sequencer.rst)
+      // SAE's c4 edge (timing: doc/sequencer.rst)
       if (take_pd)
         dout_q <= 1'b0;
       else if (busy_n && p_n == PW'(C6))
