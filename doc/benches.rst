@@ -37,6 +37,7 @@ deck         step control                    length
 read         trtol 1, ``tran 200p``          stops 40 ns after REQ falls
 energy       trtol 1, ``tran 200p``          as read
 wake         ``xtrtol=7``, ``tran 200p``     stops once REQ falls
+wakedc       as wake                         as wake
 pd           trtol 1, ``tran 200p``          2 us
 pdstep       ``xtrtol=7``, ``tran 200p``     ends 150 ns after REQ falls (the read's end); it ran to 1.6 us
 clkstop      ``xtrtol=7``, ``tran 200p``     stops 40 ns after REQ falls
@@ -83,9 +84,19 @@ WE and DIN.
   pump cycles, VPP at the same level at both ends), times VDD, per
   operation. At tt alone (the lock's ``read_energy``). The sequencer's
   transistor netlist is to join this deck, not the read's 21 points.
-``wake`` (``benches/wake.sp``)
-  Power-down release with every internal rail at 0 V, then write 1, read,
-  write 0, read; every read after RDY counts.
+``wake`` (``benches/wake.sp``) and ``wakedc`` (``benches/wakedc.sp``)
+  Power-down release, then W1 R R W0 R R W1 R and six more reads, one
+  operation every 36 ns from RDY (``benches/wake.inc``): ``wake`` starts with
+  every internal rail at 0 V, ``wakedc`` from the slice's DC state with PD
+  high (a long power-down: the rails where the disabled blocks hold them).
+  Every read after RDY counts. Figures: the wake time (PD to the first
+  read's DOUT), wrong bits (DOUT_Q as each operation ends), the SA-node
+  signal of each datum at the SAE edge, the lowest over its reads
+  (``dvsa1_mv`` over nine reads of 1, ``dvsa0_mv`` over two of 0), VPSG
+  against its target at the first PSG edge, and the times of GEN_EN,
+  VPP_OK (with its rises before RDY) and RDY. ``wake`` runs at each
+  corner's own supply and temperature, ``wakedc`` at 1.62 V and each
+  corner's own temperature.
 ``pd`` (``benches/pd.sp``)
   PD held high with CLK running at the pin; the mean supply current over
   1 us to 2 us.

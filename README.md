@@ -160,7 +160,7 @@ Two commands, on a machine with the tools below:
 | `make read CORNER=tt` | the slice with its sequencer writes and reads a 1 and a 0 through the critical cell at the corner's own supply and temperature (`read`), then runs the same pattern for its energy (`energy`); prints the bitline signal, the SA-node signal, the BCTP's gain of each datum, the access time and the energy from the two runs' logs, and exits 0 when the read works (its figures and no bit error); rows that signoff finds missed at that point are printed |
 | `make corners` | the read at every process corner, at 1.62 and 1.98 V and at -40 and 85 C, with its figures at each point |
 | `make mismatch SEED=1` | the same with mismatch drawn from seed SEED (two samples, the least that signoff draws) |
-| `make wake` | power-down release to the first correct write-then-read |
+| `make wake`, `make wakedc` | power-down release, from every rail at 0 V or from the power-down DC state, then W1 R R W0 R R W1 R and six more reads (`benches/wake.inc`) |
 | `make energy`, `make pd`, `make pdstep`, `make pump`, `make offset`, `make retention` | one bench at `CORNER` (the benches: `doc/benches.rst`) |
 | `make test` | the README's test command: `signoff run signoff/taygeta.toml` (the slice, on the extracted core), `signoff run signoff/core.toml` (the drawn core), then pytest on the project's scripts |
 | `make readme` | puts signoff's table of the last `signoff run` above, headed by the command and the commit |
