@@ -218,10 +218,10 @@ The sequencer's flow
   router's last count in its log). A failed step, a missing report or an
   unread line fails the bench.
 
-  The run that made the rows' figures: ``signoff sim signoff/taygeta.toml
-  flow`` on 2026-12-24 at 16:44 UTC (DOUT_Q taken on the c6 edge): setup
-  0.094 ns (slow), hold 0.077 ns (fast), 0 violations; 138 s wall, 139 s of
-  CPU (user and sys, one thread; the machine shared).
+  The run that made the rows' figures: ``make flow-bench`` (the bench's
+  command) on 2026-12-24 at 20:57 UTC (the wake's generator and settle
+  counts): setup 0.109 ns (slow), hold 0.090 ns (fast), 0 violations; 177 s
+  wall, 144 s of CPU (user and sys, one thread; the machine shared).
 
 The column model
 ----------------

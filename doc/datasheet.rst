@@ -75,8 +75,9 @@ period and Q moves the bitline signal onto the SA nodes; c4 PSG falls and
 SAE fires the latch (a write drives its data here); c5 RES and SAP restore
 the cell; c6 DOUT is captured into DOUT_Q; c7 WL and BST fall; then SAE,
 SAP and RES fall and PRE rises. Wake: PD falls, the generator and the pump
-start, RDY rises once VPP is up and a count of 100 periods has let VBLP and
-VPSG settle. Power-down: PD is taken at the end of a running operation or
+start, and RDY rises once the generator has had 250 periods (1 us) to start
+and VPP_OK has stayed high for 100 periods in a row to let VBLP and VPSG
+settle (that count starts again if VPP_OK falls before RDY). Power-down: PD is taken at the end of a running operation or
 in idle; every line goes low and the clock is gated. Edge by edge, with a
 diagram: ``doc/sequencer.rst``.
 
@@ -96,17 +97,18 @@ on a supply of their own in the bench (``signoff sim signoff/taygeta.toml
 energy --corner tt``, 2026-12-24, the pump clocked through its Johnson
 counter).
 The sequencer's own share is not simulated yet: by the kit's tt liberty the
-RTL on main, which clocks all its flops on every edge, costs about 14 pJ a
-read, and a step-counter design with clock gates about 5.2 pJ
+RTL on main, which clocks all its flops on every edge, cost about 14 pJ a
+read with 33 flops (it has 38 since the wake's generator count; not
+recomputed), and a step-counter design with clock gates about 5.2 pJ
 (``doc/failures.rst``, "The sequencer's own energy").
 
 The column model (``model/column.sv``, bench ``model``) agrees with the
 transistors' SA-node signal within 9.2 % at tt (``signoff sim
 signoff/taygeta.toml model --corner tt``, 2026-12-24). The sequencer
 meets its setup and hold slack and has no routing violation after the stock
-OpenROAD flow (``signoff sim signoff/taygeta.toml flow``, 2026-12-24, DOUT_Q
-taken on the c6 edge: 0.094 ns setup at the slow corner, 0.077 ns hold at
-the fast one).
+OpenROAD flow (``make flow-bench``, the flow bench's command, 2026-12-24,
+with the wake's two counts: 0.109 ns setup at the slow corner, 0.090 ns hold
+at the fast one).
 
 Timing at the pins: DOUT_Q takes the column's DOUT on the edge that starts
 c6, and the SoC takes DOUT_Q on the edge that starts c7 or on a later one.

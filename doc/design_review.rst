@@ -4,7 +4,8 @@ Design review table
 Each finding of the design review of the plan (R1 to R10), of the review of
 the first slice (R11 to R23), of the review of the drawn core and the corners
 (R24 to R28), each case of the second review of the plan (S1 to S5) and
-each defect filed as an issue (I19: the issue on DOUT's capture edge): the
+each defect filed as an issue (I19: the issue on DOUT's capture edge; I20:
+the issue on the first reads after a wake): the
 failing case in brief, its severity, the fix or the reason for none, and the
 row, test, fault or run that guards it. Rows named here are
 ``signoff/taygeta.toml``'s (the project's own) or the lock's; a row listed in
@@ -202,9 +203,9 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - VPSG follows VPP, yet the settle count ran from wake: RDY rose with
        VPSG low.
      - binding
-     - the settle count starts at the first ``vpp_ok`` and ``gen_fast`` holds
-       until it ends (``rtl/seq.sv``).
-     - ``sequencer_bench`` (RDY and ``gen_fast`` timed from the first
+     - the settle count needs ``vpp_ok`` high for 100 periods in a row, and
+       ``gen_fast`` holds until it ends (``rtl/seq.sv``; see I20).
+     - ``sequencer_bench`` (RDY and ``gen_fast`` timed from the last rise of
        ``vpp_ok``); ``wake_time`` counts every wrong read after RDY
    * - S1
      - Boost capacitor out of inversion before transfer with BST at VDD.
@@ -304,3 +305,11 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - DOUT_Q takes DOUT on the c6 edge.
      - row ``dout_capture`` (1.5 ns before the capture edge, every read
        point); ``sequencer_bench``
+   * - I20
+     - After a wake RDY rose with VPSG 150 to 215 mV low; stored 1 gave
+       35 to 45 mV.
+     - binding
+     - the settle count restarts when VPP_OK falls; RDY also waits 250
+       periods for the generator.
+     - rows ``wake_signal_1``, ``wake_dc_signal_1``, ``sa_signal_1``;
+       faults ``settle_runs_on``, ``gen_count_ignored``

@@ -934,19 +934,69 @@ Fix: DOUT_Q takes DOUT on the c6 edge
   (``make flow-bench``, 2026-12-24): setup 0.094 ns, hold 0.077 ns, no
   routing violation.
 
-The stored 1 after the wake's restart of the generator, with the sequencer at its pins (read bench, sf_cold 1.62 V -40 C; open)
-  With the sequencer's pins driven as above, the read at sf_cold 1.62 V
-  -40 C gives 35.0 mV for the stored 1 (``sa_signal_1``, limit 120; 197 mV
-  with the ideal drives), ss_cold 1.98 V 85 C gives -23.4 mV for
-  ``q_saturated`` (+0.7 mV before), and the wake at ss_cold finds VPSG
-  168.9 mV off its target at the first PSG edge (``wake_vpsg``, limit 50;
-  26.5 mV before; the whole CI run at 81d8a00), though no read is wrong. Both are the generator's restart in the
-  read's wake: at sf_cold VPP_OK rose at 276 ns (511 ns with the ideal
-  drives), the settle count ran out at 679 ns, and VPSG dipped from 2.11 V
-  to 1.93 V between 450 and 700 ns while its target rose to 2.14 V, so the
-  two reads of 1 ran with VPSG 161 mV low (``vpsg_err_mv``). With the ideal
-  drives the generator's dip came before VPP_OK and the count started after
-  it. The outcome of this race moves with a fraction of a nanosecond on the
-  controls: it is the issue on RDY rising before VPSG has settled after a
-  wake (the count starts at the first VPP_OK whatever the generator does),
-  not the capture. The three rows are pending with these figures.
+RDY before VPSG has settled after a wake (the wake decks and the read at sf_cold 1.62 V -40 C; fixed)
+  With the sequencer's pins driven, the read at sf_cold 1.62 V -40 C gave
+  35.0 mV for the stored 1 (``sa_signal_1``, limit 120), ss_cold 1.98 V 85 C
+  gave -23.4 mV for ``q_saturated``, and the wake at ss_cold found VPSG
+  168.9 mV off its target at the first PSG edge (``wake_vpsg``; the whole CI
+  run at 81d8a00). The wake deck then read only one 1, and no row looked at
+  its SA-node signal.
+
+  Bench first: the wake decks now run W1 R R W0 R R W1 R and six more reads
+  (``benches/wake.inc``), from every rail at 0 V (``wake``) and from the
+  slice's power-down DC state (``wakedc``), and print the SA-node signal of
+  each datum (rows ``wake_signal_1``, ``wake_dc_signal_1`` and their
+  stored-0 rows). On the RTL of b99717d (``signoff sim
+  signoff/taygeta.toml wake --corner tt,ss_cold`` and ``wakedc --corner
+  tt,ss_cold --at vdd=1.62,1.98``, 2026-12-24): ``wake`` at ss_cold 36.9 mV
+  at the first read (VPSG 153 mV below its target, VPP_OK rising twice
+  before RDY); ``wakedc`` at tt 1.62 V 27 C 46.6 mV (VPSG 182 mV low) and at
+  ss_cold 1.62 V 35.7 mV, both at the first read; 147.6 mV or more at
+  1.98 V. The stored 0 gave 227 mV or more.
+
+  Cause, two ways to the same fault. (1) The settle count started at the
+  first VPP_OK and then ran whatever VPP_OK did. From decayed rails the pump
+  reaches the detector's trip before the generator loads VPP; VPSG's
+  follower then charges its 15 pF from VPP, VPP_OK falls, the count runs out
+  meanwhile, and RDY rises two edges after VPP_OK is back, with VPSG still
+  rising. (2) After a short power-down (the read's preset rails) VPP_OK
+  stays high from about 276 ns, but the generator's reference starts only at
+  200 to 400 ns (up to about 0.9 us to settle, ``blk_vgen``), and while the
+  follower's gate ``gf`` charges from 0 V (about 0.2 pF at two units of the
+  reference current), the sinks, which follow the reference at once, pull
+  VPSG down: from 2.12 V to 1.92 V between 400 and 650 ns at sf_cold, with
+  the count ending at 679 ns (waveforms of the read's run at that point).
+
+  First attempt: the settle count back to 0 whenever VPP_OK falls before it
+  has run out. The wake decks then passed at every corner (``wake`` at ss_cold:
+  RDY at 1525 ns, 152.9 mV at the first read; ``wakedc`` at 30 points, the
+  five corners at 1.62 and 1.98 V and -40, 27 and 85 C, 119.7 mV or more
+  over the whole burst, 150 mV or more at the first two reads), but the read
+  at sf_cold 1.62 V -40 C still gave 35.0 mV: VPP_OK never fell there (way 2).
+
+  Fix (``rtl/seq.sv``): RDY, and the end of GEN_FAST, wait for two counts:
+  250 periods (1 us) from the wake edge for the generator's own start, and
+  100 periods with VPP_OK high in a row, the latter going back to 0 whenever
+  VPP_OK falls before RDY; RDY rises on the edge after both have run out
+  (both compares from the registers: with the compare on the next state,
+  ``cnt_n`` and ``gcnt_n``, the flow missed setup by 1.08 ns at the slow
+  corner; now 0.109 ns setup, 0.090 ns hold, ``make flow-bench``). The read
+  at every point (``signoff sim signoff/taygeta.toml read --corner
+  tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.62,1.98 --at temp=-40,85``,
+  2026-12-24): ``sa_signal_1`` 168.8 mV worst (sf_cold 1.62 V -40 C),
+  ``q_saturated`` 121.2 mV worst, ``vpsg_error`` 69.4 mV worst (it was
+  161.0), no bit error, access 11.98 ns or less. The figures that the
+  restart's overshoot had lifted fall back to what VPSG at its target gives:
+  at 1.98 V ``sa_signal_1`` drops from 259-296 to 202-273 mV and
+  ``boost_depleted`` from -158.8 to -303.7 mV worst (sf_cold 1.98 V 85 C;
+  still pending). ``wake`` at the five corners: 126.9 mV or more for the
+  stored 1 (ss_cold, the last read of the burst), wake 1589 ns or less,
+  VPSG 24.8 mV or less off its target at the first PSG edge. ``wakedc`` at
+  the 30 points above (five corners, 1.62 and 1.98 V, -40, 27 and 85 C): no
+  wrong bit, the stored 1 121.2 mV or more (fs 1.62 V -40 C, the last read;
+  its first reads 150 mV or more), wake 1585 ns or less; VPSG off its
+  target at the first PSG edge 55.9 mV at ss 1.62 V 85 C (limit 50 in
+  ``wake_dc_vpsg``, whose points are 1.62 V at each corner's own
+  temperature, so CI does not run it there), 44.8 mV or less elsewhere. The
+  stored 1 falls read by read through the burst as VPSG sags 5 to 7 mV an
+  operation: the issue on VPSG under back-to-back operations.

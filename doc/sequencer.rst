@@ -2,8 +2,10 @@ The access sequencer: timing
 ============================
 
 Reference manual, ``rtl/seq.sv`` (module ``seq``, parameters ``TAU``, the PSG
-width in CLK periods, default 1, and ``SETTLE``, the periods from the first
-VPP_OK that VBLP and VPSG are given to settle, default 100: 0.4 us at 4 ns).
+width in CLK periods, default 1; ``SETTLE``, the periods with VPP_OK high in
+a row that VBLP and VPSG are given to settle, default 100: 0.4 us at 4 ns;
+``GEN``, the periods from the wake edge that the generator is given to
+start, default 250: 1 us).
 In the benches it runs inside ngspice through d_cosim (``rtl/seq_cosim.sv``
 behind ``benches/seq.inc``); its self-checking bench is ``tb/seq_tb.sv``
 (``make seq-test``).
@@ -70,10 +72,20 @@ Wake
 PD falls, then PD_INT falls and the clock gate opens on the next low phase
 of CLK; the reset is released on the second gated edge; on the next edge
 GEN_EN, GEN_FAST, PUMP_EN and PRE rise together. VPSG is fed from VPP and
-can settle only after it (R23), so the SETTLE count starts on the first edge
-after VPP_OK has been seen high (awake), and GEN_FAST stays high until it
-ends. RDY rises with the end of the count (VPP_OK high on two edges by
-then); afterwards RDY follows VPP_OK at every idle edge. RDY and the VPP_OK
+can settle only after it (R23). Two counts start at the wake edge: the
+generator count runs GEN periods, the time the generator's reference and
+its VPSG follower take to start (the reference alone took up to 878 ns to
+come within 2 % of its level, ``blk_vgen`` at ss 85 C 1.62 V in the whole
+CI run at 31ada47), and the settle count runs on the edges after VPP_OK
+has been seen high and needs SETTLE periods with VPP_OK high in a row. If
+VPP_OK falls before RDY, as it does when the generator's start loads VPP
+after the pump has reached its trip, the settle count goes back to 0 and
+starts again once VPP_OK is back. GEN_FAST falls and RDY rises on the edge
+after both counts have run out (RDY also needs VPP_OK on two edges, which
+the settle count implies); afterwards both counts hold until power-down and
+RDY follows VPP_OK at every idle edge. After a short power-down, with VPP still
+up, VPP_OK comes early and the generator count sets RDY; from rails that
+have decayed, the pump and the settle count do. RDY and the VPP_OK
 synchroniser are cleared asynchronously while VPP_OK is low, so a CLK
 stopped in idle with a decaying VPP cannot leave a stale RDY (R10).
 

@@ -16,8 +16,8 @@ SEQ_DIR     ?= build/seq
 SEQ_LIB     := $(SEQ_DIR)/seq_cosim.so
 SEQ_RTL     := rtl/seq.sv rtl/seq_cosim.sv
 SEQ_TB      := tb/seq_tb.sv
-# parameter sets of the bench: TAU:SETTLE (the default, and a wide PSG pulse)
-SEQ_TB_SETS ?= 1:100 3:37
+# parameter sets of the bench: TAU:SETTLE:GEN (the default, and a wide PSG pulse with short counts)
+SEQ_TB_SETS ?= 1:100:250 3:37:90
 
 .PHONY: seq-lib seq-bench seq-test
 
@@ -40,9 +40,9 @@ seq-bench: $(SEQ_RTL) $(SEQ_TB)
 	@mkdir -p $(SEQ_DIR)
 	@total=0; bad=0; \
 	for set in $(SEQ_TB_SETS); do \
-	  tau=$${set%%:*}; settle=$${set##*:}; \
+	  tau=$$(echo $$set | cut -d: -f1); settle=$$(echo $$set | cut -d: -f2); gen=$$(echo $$set | cut -d: -f3); \
 	  log=$(SEQ_DIR)/seq_tb_tau$$tau.log; \
-	  if iverilog -g2012 -P seq_tb.TAU=$$tau -P seq_tb.SETTLE=$$settle \
+	  if iverilog -g2012 -P seq_tb.TAU=$$tau -P seq_tb.SETTLE=$$settle -P seq_tb.GEN=$$gen \
 	       -o $(SEQ_DIR)/seq_tb_tau$$tau $(SEQ_TB) rtl/seq.sv > $$log 2>&1 \
 	     && vvp -n $(SEQ_DIR)/seq_tb_tau$$tau >> $$log 2>&1; then :; fi; \
 	  n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log | tail -1); \

@@ -3,7 +3,8 @@
 
 module seq #(
   parameter int TAU    = 1,    // PSG width, CLK periods
-  parameter int SETTLE = 100   // periods from the first VPP_OK for VBLP/VPSG (0.4 us at 4 ns)
+  parameter int SETTLE = 100,  // periods for VBLP/VPSG with VPP_OK high throughout (0.4 us at 4 ns)
+  parameter int GEN    = 250   // periods from the wake edge for the generator's own start (1 us)
 ) (
   input  logic clk,
   input  logic pd,
@@ -35,6 +36,7 @@ module seq #(
   localparam int C7 = 6 + TAU;
   localparam int PW = $clog2(C7 + 1);
   localparam int SW = $clog2(SETTLE + 1);
+  localparam int GW = $clog2(GEN + 1);
 
   logic take_pd;   // PD is taken on this edge
 
@@ -113,12 +115,16 @@ module seq #(
   logic [PW-1:0] p;        // period index within the operation
   logic          we_r, din_r;
   logic          awake;    // out of reset, not in power-down
-  logic [SW-1:0] cnt;      // settle count, from the first VPP_OK
+  logic [SW-1:0] cnt;      // settle count: periods with VPP_OK high in a row
+  logic [GW-1:0] gcnt;     // generator count: periods since the wake edge
+  logic          cnt_done, gcnt_done;
+  logic          settled;  // both counts have run out (from the registers: RDY one edge later)
 
   logic          last, start;
-  logic          busy_n, awake_n, we_n, settled_n;
+  logic          busy_n, awake_n, we_n;
   logic [PW-1:0] p_n;
   logic [SW-1:0] cnt_n;
+  logic [GW-1:0] gcnt_n;
 
   assign last    = busy && (p == PW'(C7));
   assign take_pd = pd_s2 && (!busy || last);
@@ -133,11 +139,18 @@ module seq #(
     if (busy && !last) p_n = p + 1'b1;
     else               p_n = '0;
     we_n = start ? we : we_r;
+    // RDY waits for both counts: GEN periods from the wake edge, and SETTLE periods with VPP_OK
+    // high in a row. Until both have run out, a fall of VPP_OK (the generator's start loads VPP)
+    // sends the settle count back to 0; afterwards both hold until power-down
+    cnt_done  = (cnt == SW'(SETTLE));
+    gcnt_done = (gcnt == GW'(GEN));
+    settled   = cnt_done && gcnt_done;
+    if (take_pd)                           gcnt_n = '0;
+    else if (awake && !gcnt_done)          gcnt_n = gcnt + 1'b1;
+    else                                   gcnt_n = gcnt;
     if (take_pd)                           cnt_n = '0;
-    else if (awake && (vok_s1 || cnt != '0) && cnt != SW'(SETTLE))
-                                           cnt_n = cnt + 1'b1;
+    else if (awake && !settled)            cnt_n = !vok_s1 ? '0 : cnt_done ? cnt : cnt + 1'b1;
     else                                   cnt_n = cnt;
-    settled_n = (cnt_n == SW'(SETTLE));
   end
 
   always_ff @(posedge gclk or negedge rst_n) begin
@@ -148,6 +161,7 @@ module seq #(
       din_r    <= 1'b0;
       awake    <= 1'b0;
       cnt      <= '0;
+      gcnt     <= '0;
       dout_q   <= 1'b0;
       pump_en  <= 1'b0;
       gen_en   <= 1'b0;
@@ -165,6 +179,7 @@ module seq #(
       p        <= p_n;
       awake    <= awake_n;
       cnt      <= cnt_n;
+      gcnt     <= gcnt_n;
       if (start) begin
         we_r  <= we;
         din_r <= din;
@@ -177,7 +192,7 @@ module seq #(
         dout_q <= we_r ? din_r : dout;
       pump_en  <= awake_n;
       gen_en   <= awake_n;
-      gen_fast <= awake_n && !settled_n;
+      gen_fast <= awake_n && !settled;
       pre      <= awake_n && !busy_n;
       bst      <= busy_n && p_n >= PW'(1)  && p_n <= PW'(C6);
       wl       <= busy_n && p_n >= PW'(2)  && p_n <= PW'(C6);
@@ -192,7 +207,7 @@ module seq #(
   // RDY: second stage of the VPP_OK synchroniser; low during an operation.
   always_ff @(posedge gclk or posedge vok_clr) begin
     if (vok_clr) rdy <= 1'b0;
-    else         rdy <= awake_n && !busy_n && settled_n && vok_s1 && !pd_s1;
+    else         rdy <= awake_n && !busy_n && settled && vok_s1 && !pd_s1;
   end
 
 endmodule

@@ -9,13 +9,14 @@
 
 module seq_cosim #(
   parameter int TAU    = 1,
-  parameter int SETTLE = 100
+  parameter int SETTLE = 100,
+  parameter int GEN    = 250
 ) (
   input  logic [6:0]  din_v,
   output logic [14:0] dout_v
 );
 
-  seq #(.TAU(TAU), .SETTLE(SETTLE)) u_seq (
+  seq #(.TAU(TAU), .SETTLE(SETTLE), .GEN(GEN)) u_seq (
     .clk      (din_v[6]),
     .pd       (din_v[5]),
     .req      (din_v[4]),

@@ -16,6 +16,7 @@
 module seq_tb;
   parameter int TAU    = 1;
   parameter int SETTLE = 100;
+  parameter int GEN    = 250;
 
   localparam int C4 = 3 + TAU;
   localparam int C5 = 4 + TAU;
@@ -27,7 +28,7 @@ module seq_tb;
   logic vpp_ok;
   logic rdy, dout_q, pump_en, gen_en, gen_fast, pre, res, bst, wl, psg, sae, sap, we_col, pd_int, gclk;
 
-  seq #(.TAU(TAU), .SETTLE(SETTLE)) dut (.*);
+  seq #(.TAU(TAU), .SETTLE(SETTLE), .GEN(GEN)) dut (.*);
 
   int failures = 0;
   int checks   = 0;
@@ -245,12 +246,15 @@ module seq_tb;
   // Wake from power-down: PD falls 1 ns after a rising CLK edge (inside the
   // high phase, to exercise the gate), and the wake order and RDY timing are
   // checked edge by edge. REQ is held high from the start (it must wait).
-  // Leaves the sequencer with the first operation (a write of wbit) started
-  // and checked by op().
-  task automatic wake_and_write(input string name, input bit wbit, input int vok_edges);
-    int e_pd, e_gen, e_vok2, e_rdy, e_fast;
+  // With dip_at > 0, VPP_OK falls dip_at edges after it was first seen high
+  // and stays low for dip_len periods (the generator's start loading VPP):
+  // the settle count starts again when it is back. Leaves the sequencer with
+  // the first operation (a write of wbit) started and checked by op().
+  task automatic wake_and_write(input string name, input bit wbit, input int vok_edges,
+                                input int dip_at = 0, input int dip_len = 0);
+    int e_pd, e_gen, e_vok2, e_vok_last, e_rdy, e_fast;
     int e, g0;
-    bit seen_gen, seen_rdy, seen_fast_fall;
+    bit seen_gen, seen_rdy, seen_fast_fall, vok_prev;
     realtime t_pd, t_g;
     VOK_EDGES = vok_edges;
     @(posedge clk); #1;
@@ -262,10 +266,10 @@ module seq_tb;
     check_true({name, ": no GCLK edge inside the high phase in which PD fell"}, gedges == g0);
     @(negedge clk); #0.2;
     check({name, ": pd_int falls in the first low phase after PD"}, pd_int, 1'b0);
-    seen_gen = 0; seen_rdy = 0; seen_fast_fall = 0; e_vok2 = -1;
+    seen_gen = 0; seen_rdy = 0; seen_fast_fall = 0; e_vok2 = -1; e_vok_last = -1; vok_prev = 0;
     e_gen = -1; e_rdy = -1; e_fast = -1;
     e = 0;
-    while (!seen_rdy && e < SETTLE + VOK_EDGES + 20) begin
+    while (!seen_rdy && e < GEN + SETTLE + VOK_EDGES + dip_at + dip_len + 20) begin
       bit vok_at_edge;
       @(posedge clk);
       e++;
@@ -273,6 +277,16 @@ module seq_tb;
       #1;
       if (e == 1) check_true({name, ": first gated edge is the first CLK edge after PD fell"}, gedges == g0 + 1);
       if (vok_at_edge && e_vok2 < 0) e_vok2 = e + 1;   // RDY may rise on the next edge
+      if (vok_at_edge && !vok_prev) e_vok_last = e;    // VPP_OK (back) high at this edge
+      vok_prev = vok_at_edge;
+      if (dip_at > 0 && e_vok2 > 0 && e == e_vok2 - 1 + dip_at)
+        fork
+          begin
+            @(negedge clk) vok_kill = 1'b1;
+            repeat (dip_len) @(negedge clk);
+            vok_kill = 1'b0;
+          end
+        join_none
       if (!seen_gen && gen_en) begin
         seen_gen = 1; e_gen = e;
         check({name, ": gen_fast rises with gen_en"}, gen_fast, 1'b1);
@@ -290,14 +304,17 @@ module seq_tb;
     end
     check_true($sformatf("%s: wake edge is the 3rd gated edge (got %0d)", name, e_gen), e_gen == 3);
     // the settle count starts on the first edge after VPP_OK was sampled high
-    // with the sequencer awake (R23); GEN_FAST falls and RDY rises as it ends
+    // with the sequencer awake (R23), again after each fall of VPP_OK before
+    // RDY; the generator count runs GEN periods from the wake edge. GEN_FAST
+    // falls and RDY rises on the edge after the later of the two has run out
     begin
-      int e_cnt0;
-      e_cnt0 = (e_gen > e_vok2 - 1) ? e_gen : e_vok2 - 1;
-      check_true($sformatf("%s: gen_fast falls SETTLE=%0d periods after the count starts at edge %0d (got edge %0d)",
-                           name, SETTLE, e_cnt0, e_fast), seen_fast_fall && e_fast == e_cnt0 + SETTLE);
-      check_true($sformatf("%s: RDY rises at edge %0d (count from %0d), got %0d",
-                           name, e_cnt0 + SETTLE, e_cnt0, e_rdy), e_rdy == e_cnt0 + SETTLE);
+      int e_cnt0, e_end;
+      e_cnt0 = (e_gen > e_vok_last) ? e_gen : e_vok_last;
+      e_end  = 1 + ((e_cnt0 + SETTLE > e_gen + GEN) ? e_cnt0 + SETTLE : e_gen + GEN);
+      check_true($sformatf("%s: gen_fast falls at edge %0d (settle count from %0d, generator count from %0d), got %0d",
+                           name, e_end, e_cnt0, e_gen, e_fast), seen_fast_fall && e_fast == e_end);
+      check_true($sformatf("%s: RDY rises at edge %0d (settle count from %0d, generator count from %0d), got %0d",
+                           name, e_end, e_cnt0, e_gen, e_rdy), e_rdy == e_end);
     end
     @(negedge clk);
     op({name, " first write"}, 1'b1, wbit);
@@ -324,7 +341,7 @@ module seq_tb;
     gmon = 1;
     check_gate_closed("power-up", 10);
 
-    // ---- 1. wake with VPP_OK early (RDY waits for SETTLE); REQ held while RDY low
+    // ---- 1. wake with VPP_OK early (RDY waits for the generator count); REQ held while RDY low
     @(negedge clk);
     wake_and_write("wake1", 1'b1, 40);
     op("read after write 1", 1'b0, 1'b0);
@@ -413,7 +430,7 @@ module seq_tb;
     check_gate_closed("PD in idle with REQ", 10);
     req = 1'b0;
     @(negedge clk);
-    wake_and_write("wake2 (vpp_ok late)", 1'b0, SETTLE + 30);
+    wake_and_write("wake2 (vpp_ok late: RDY waits for the settle count)", 1'b0, GEN - SETTLE + 30);
     op("read 0 after wake2", 1'b0, 1'b0);
 
     // ---- 6. case A: PD rising in each period c0..c7 of a read
@@ -464,6 +481,23 @@ module seq_tb;
     req = 1'b0;
     @(negedge clk);
     wake_and_write("wake3", 1'b1, 40);
+    op("read 1 after wake3", 1'b0, 1'b0);
+
+    // ---- 9. VPP_OK falls during the settle count (the generator's start loads VPP): the
+    // count starts again when VPP_OK is back, mid-count, one edge before it runs out, and
+    // after it has run out while the generator count still runs
+    pd = 1'b1;
+    expect_pd("PD before the dips", 4);
+    wake_and_write("wake4 (VPP_OK low for 60 periods mid-count)", 1'b0, GEN - SETTLE + 30, SETTLE / 2, 60);
+    op("read 0 after wake4", 1'b0, 1'b0);
+    pd = 1'b1;
+    expect_pd("PD after wake4", 4);
+    wake_and_write("wake5 (VPP_OK low for 1 period at the count's end)", 1'b1, GEN - SETTLE + 30, SETTLE - 2, 1);
+    op("read 1 after wake5", 1'b0, 1'b0);
+    pd = 1'b1;
+    expect_pd("PD after wake5", 4);
+    wake_and_write("wake6 (VPP_OK low for 5 periods after the settle count, before the generator count)",
+                   1'b1, 40, SETTLE + 10, 5);
     op("final read 1", 1'b0, 1'b0);
 
     $display("checks = %0d", checks);
