@@ -261,7 +261,7 @@ The column model
     the read's pattern does (rails from the read's levels, PD falling at
     10 ns, REQ high); the drivers drive the BCTP and one cell's gate, the
     bitlines are C_BL and C_BLB. VPSG and VBLP as each operation's PSG
-    command rises (19 operations in 1.2 us).
+    command rises (20 operations in 1.75 us).
   - ``boost.sp``: the column's drivers and the core on the read's phases with
     the wordline and SAE low, rails on sources at the pump block's levels:
     the boosted SA level V_SA0 as the PSG line passes VBLP rising, the SA
@@ -279,7 +279,7 @@ The column model
   on BL, odd rows on BLB, which hold the complement):
 
   - rails: V_PSG,n and V_BLP,n from ``rails.sp`` (the last row after its
-    19 operations); BST's high level is V_BLP,n.
+    20 operations); BST's high level is V_BLP,n.
   - charge sharing: V_X = V_BLP,n + C_s/(C_s + C_X)·(V_sn - V_BLP,n) on the
     cell's line X; the other line stays at V_BLP,n.
   - boost: both SA nodes at V_SA0,n = VDD + (V_SA0 - VDD)·V_BLP,n/V_BLP.

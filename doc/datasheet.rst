@@ -91,11 +91,11 @@ measured on the slice benches are "on the schematic" in signoff's words
 (its kind models), but the sense core in them is the netlist extracted from
 its layout.
 
-Read energy: 4.80 pJ at tt, pump included, without the sequencer, whose
+Read energy: 4.93 pJ at tt, pump included, without the sequencer, whose
 current d_cosim does not draw and whose output buffers and input gates sit
-on a supply of their own in the bench (``signoff sim signoff/taygeta.toml
-energy --corner tt``, 2026-12-24, the pump clocked through its Johnson
-counter).
+on a supply of their own in the bench (bench ``energy`` at tt in the whole
+CI run at 41e92f5, 2026-12-24, RDY after the wake's two counts; 4.80 pJ
+before them).
 The sequencer's own share is not simulated yet: by the kit's tt liberty the
 RTL on main, which clocks all its flops on every edge, cost about 14 pJ a
 read with 33 flops (it has 38 since the wake's generator count; not
@@ -103,8 +103,9 @@ recomputed), and a step-counter design with clock gates about 5.2 pJ
 (``doc/failures.rst``, "The sequencer's own energy").
 
 The column model (``model/column.sv``, bench ``model``) agrees with the
-transistors' SA-node signal within 9.2 % at tt (``signoff sim
-signoff/taygeta.toml model --corner tt``, 2026-12-24). The sequencer
+transistors' SA-node signal within 10.6 % at tt (``signoff sim
+signoff/taygeta.toml model --corner tt``, 2026-12-24, with the wake's two
+counts). The sequencer
 meets its setup and hold slack and has no routing violation after the stock
 OpenROAD flow (``make flow-bench``, the flow bench's command, 2026-12-24,
 with the wake's two counts: 0.109 ns setup at the slow corner, 0.090 ns hold

@@ -284,7 +284,7 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - the energy in a bench of its own at tt (``benches/energy.sp``, the
        read's pattern through ``benches/readpat.inc``), so that the
        sequencer's transistor netlist costs one run; the slice at 3.7 pJ or
-       less without it (4.80 pJ with the pump clocked through a Johnson
+       less without it (4.93 pJ with the pump clocked through a Johnson
        counter: not there yet); the sequencer's planned energy from the
        kit's liberty in ``doc/failures.rst``.
      - ``read_energy`` (``energy.energy_pj`` at tt); the pump bench prints

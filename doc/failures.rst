@@ -885,6 +885,14 @@ The column model against the transistors (model bench, tt), second attempt: met
   signal), PSG's coupling into the SA nodes through Q's overlap at its edges,
   and VBLP's load of the latch's restore (the rails block has no latch).
 
+The model bench ends in an error after the wake's two counts (model bench, tt)
+  In the whole CI run at 41e92f5 the bench ``model`` exited 1 with "rails:
+  only 5 operations": RDY now rises about 1.02 us after PD falls, so
+  ``benches/model/rails.sp``, 1.2 us long, held five operations where the
+  model needs the read's twenty. Fix: ``.tran 200p 1750n`` (20 operations).
+  ``make model`` (2026-12-24): ``model_agreement`` 10.64 % (limit 15),
+  ``model_sa_signal_1`` 207.5 mV, ``model_sa_signal_0`` 337.0 mV.
+
 DOUT's capture edge
 -------------------
 

@@ -30,7 +30,7 @@ Cbl bl 0 {cbl}
 Cblb blb 0 {cblb}
 .ic v(vpp)={vdd+2.0} v(vblp)={vdd/2} v(vpsg)={vdd/2+1.3}
 .save v(psg_c) v(vpsg) v(vblp) v(vdd)
-.tran 200p 1200n
+.tran 200p 1750n
 .control
 set num_threads=1
 run
