@@ -256,12 +256,10 @@ let tp1 = -1
 meas tran tp1 when v(psg_c)=$&vh rise=1
 let verr = -1
 if tp1 > 0
-  let vp1 = -1
-  let vt1 = -1
-  meas tran vp1 find v(xcol.vpsg) at=$&tp1
-  meas tran vt1 find v(gqr) at=$&tp1
-  if ( vp1 > 0 ) & ( vt1 > 0 )
-    let verr = abs(vp1 - vt1)*1e3
+  let vpe = 1e4
+  meas tran vpe find vperr at=$&tp1
+  if abs(vpe) < 1e3
+    let verr = abs(vpe)*1e3
   end
 end
 if verr < 0
