@@ -12,7 +12,7 @@ PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv gain0 gain1 t_access_ns bit_errors
 
-.PHONY: all read corners mismatch print-runs wake wakedc pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest model model-bench \
+.PHONY: all read corners mismatch print-runs wake wakedc burst burst-points pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest model model-bench \
         column-layout tau-window readme clean flow flow-bench
 
 all: read
@@ -66,6 +66,19 @@ print-runs:
 
 wake wakedc pd pdstep energy: seq-lib layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# a written 1 read back-to-back 48 times (benches/burst.sp): at CORNER (burst), and at the 1.62 V
+# points of fs, sf and ff at both temperature ends (burst-points), where burst_signal_1_low's
+# point was found
+BURST_FIGS := dvsa1_mv dvsa1_first_mv dvsa1_last_mv vpsg_low_mv vblp_low_mv bit_errors
+burst: seq-lib layout-gds
+	signoff sim $(CONFIG) burst --corner $(CORNER)
+
+burst-points: seq-lib layout-gds
+	@mkdir -p build
+	@st=0; signoff sim $(CONFIG) burst --corner fs_hot,sf_cold,ff_hot --at vdd=1.62 --at temp=-40,85 \
+	  --samples 0 | tee build/burst-points.log || st=$$?; [ $$st -le 1 ] || exit $$st
+	@$(MAKE) -s print-runs BENCH=burst FIGS="$(BURST_FIGS)"
 
 pump offset retention: layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
