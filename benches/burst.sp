@@ -16,6 +16,8 @@ taygeta-sense burst: a written 1 read back-to-back 48 times, with REQ held high
 *   nreads          reads that ran
 *   bit_errors      wrong DOUT_Q as a read ends (PRE rising), a read with no SAE edge, or a read
 *                   not run
+* The deck exits non-zero (quit 1) on a wrong bit, a read that gave no signal, or a measure that
+* failed.
 
 .include benches/slice.inc
 
@@ -168,5 +170,9 @@ echo "dvsa1_last_mv = $&dlast"
 echo "vpsg_low_mv = $&vplow"
 echo "vblp_low_mv = $&vblow"
 echo "dvsa1_mv = $&dvsa1"
+if berr > 0
+  echo "burst: a read returned the wrong bit"
+  quit 1
+end
 .endc
 .end

@@ -4,8 +4,10 @@
 * the output's drain rail, so the outputs copy their replicas at vblp = r (no dead band, no
 * current injected into the divider). vpsg: vblp + v_gs of a ten-high series stack of q at
 * ~iqref/18 (a stack reads ~30 mv above one q at the same density), fed from vpp and buffered
-* by a follower whose replica tops the stack. every bias from one v_gs/r reference.
-* fast raises the vblp bias, speeds r and adds follower and sink to vpsg while waking.
+* by a flipped voltage follower whose replica tops the stack: its follower runs at a fixed
+* current and a pfet fed back from its drain carries the psg line's load (~4 ua at one operation
+* every 36 ns), so vpsg holds its level through back-to-back operations. every bias from one
+* v_gs/r reference. fast raises the vblp bias, speeds r and adds sink to vpsg while waking.
 * en low cuts every bias; the outputs float.
 * control (thin gate, l = 0.25 for off-leakage)
 XIENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
@@ -39,11 +41,16 @@ XSUO su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * the m1-m2 loop relax
 XRP3 nr pb vdl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XRN nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-* off: pb to vdd, x, nb and nr to vss (every nfet mirror is off, m2 off)
+* a second diode nx, the same copy of pb, for the mirrors that fast switches: their channel
+* charge, given back as fast falls, lifted nr by ~40 mv for ~0.5 us, and i_u and vpsg with it
+XRP4 nx pb vdl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+XRNX nx nx vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+* off: pb to vdd, x, nb, nr and nx to vss (every nfet mirror is off, m2 off)
 XRPU pb en vdl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XNBO nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XRXD x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XNRO nr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XNXO nx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * vblp
 * r = vdd/2: 2 x 2.7 mohm, switched at both ends (wide switches: < 1 mv of drop)
 XPDIV d1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25
@@ -69,11 +76,11 @@ XBPD pp pp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 XBP1 sp pp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 XBP2 tp pp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 XBPU pp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
-* fast: 3 i more into each replica (4x the output bias) and each ota tail
-XBN1FA sn nr b4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
-XBN1FB b4 nr nsf vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
-XBN2FA tn nr b5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
-XBN2FB b5 nr nsf vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+* fast: 3 i more into each replica (4x the output bias) and each ota tail, mirrored from nx
+XBN1FA sn nx b4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+XBN1FB b4 nx nsf vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+XBN2FA tn nx b5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
+XBN2FB b5 nx nsf vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3
 XBN1S nsf fe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 XBP1F sp pp psf vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=3
 XBP2F tp pp psf vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=3
@@ -108,15 +115,15 @@ XCBLP vblp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * iqref: i_u = iu units of nr sets the stack current i_s = 2 i_u ~ 0.8 ua at iu = 3, which
 * reads as q at iqref = 15 ua (10 ua, iu = 2, left the reference node's fall, and with it the
 * stored-1 signal, too small on the drawn core); iqref moves with iu alone: xncan (2 iu), xnf
-* (3 iu) and xnfx (6 iu) follow it. i_u goes through a g5 cascode (gate vdd) into a vpp-domain
-* 1:2 pfet mirror
+* (3 iu) and xnfx (12 iu) follow it. i_u goes through a g5 cascode (gate vdd) into a vpp-domain
+* pfet mirror: 2 i_u to the replica stack (xps), 2 i_u to the follower (xpx)
 .param iu=3
 XIQ ciq nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m={iu}
 XIQC pv vdd ciq vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XPD pv pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 XPS gf pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2
-* follower replica mfr: gf = qt + v_gs,f. l = 4: mf sees 1 to 2.5 v more v_ds than mfr, and
-* dibl moved vpsg 40 mv a volt at l = 1
+* follower replica mfr: gf = qt + v_gs,f. l = 4: mf's v_ds moves with the load (its drain is
+* xf), and dibl moved vpsg 40 mv a volt at l = 1
 XMFR gf gf qt qt sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=2
 * replica of q: ten of q (w=4.2 l=1.3, body on vss) in series from qt down to vblp
 XQ1 qt qt q1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
@@ -129,21 +136,33 @@ XQ7 q6 qt q7 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 XQ8 q7 qt q8 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 XQ9 q8 qt q9 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
 XQ10 q9 qt vblp vss sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=1.3
-* output follower mf: 3 units of mfr's 2 at i_f = 3 i_u ~ 1.3 ua (same density), body on vpsg;
-* its current sets how fast vpsg recovers from a psg edge (~0.5 us)
-XMF vpp gf vpsg vpsg sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=3 ad=0.81 as=0.81 pd=6.18 ps=6.18
+* flipped voltage follower. mf (gate gf, source vpsg, drain xf) carries the fixed 2 i_u of xpx
+* plus xmpd's small share, so its v_gs, and vpsg = gf - v_gs,f, stay put under load; when vpsg
+* falls, mf pulls xf down and xmpp (15 units of xmpd, gate xf) sources the load into vpsg.
+* mf: 4 units of mfr's 2 at ~2.1 i_u (half mfr's density, for mf's smaller v_ds: its drain is
+* xf, not vpp): vpsg within 16 mv of its target at typical's four supply and temperature points,
+* 32 mv over the corners (blk_vgen). body on vpsg
+XMF xf gf vpsg vpsg sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=4 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XPX xf pv vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2
+* xmpd: xf's diode (1/g_m ~ 1.3 mohm at its ~30 na idle share), which holds xf's pole above
+* the loop's crossover (~15 g_m,f / 15 pf); it returns 1/16 of the load through mf (10 to 17 mv
+* at 4 ua over the corners, blk_vgen). 15 units of xmpp overshoot by 5 % or less there; 30
+* overshot by 36 % at ff -40 c
+XMPD xf xf vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+XMPP vpsg xf vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=15
+* sink 3 i_u: mf's 2 i_u and ~1 i_u through xmpp at idle, so that xmpp conducts between
+* operations (4 i_u held vpsg no better under load, for one i_u more from vpp)
 XNF cf nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m={3*iu}
 XNFC vpsg vdd cf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-* fast: 6 units more of each, the follower switched onto vpsg through a g5 pfet (on with
-* ya low), so that vpsg settles 3x faster while waking
-XMFX vpp gf fx fx sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=4 m=6
-XSFX vpsg ya fx fx sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
-* its gate ya swings 0 to vpp (a vdd-level gate leaves it leaking at fs and ff hot)
-XLN1 ya fe vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XLN2 yb fastb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XLP1 ya yb vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
-XLP2 yb ya vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
-XNFX cfx nr nfx vss sky130_fd_pr__nfet_01v8 w=1 l=2 m={6*iu}
+* off: xf to vpp through xxfo, whose gate zb is en shifted to vpp (low with en low)
+XLN3 za en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XLN4 zb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XLP3 za zb vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
+XLP4 zb za vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
+XXFO xf zb vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+* fast: 12 i_u more sink while waking (from nx), so that vpsg comes down from the start-up's
+* overshoot by rdy; xmpp sources what the sink takes. the follower needs no fast path of its own
+XNFX cfx nx nfx vss sky130_fd_pr__nfet_01v8 w=1 l=2 m={12*iu}
 XNFXS nfx fe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 XNFXC vpsg vdd cfx vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 * off: gf to vss, so mf cannot lift a floating vpsg towards vpp

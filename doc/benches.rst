@@ -97,6 +97,15 @@ WE and DIN.
   VPP_OK (with its rises before RDY) and RDY. ``wake`` runs at each
   corner's own supply and temperature, ``wakedc`` at 1.62 V and each
   corner's own temperature.
+``burst`` (``benches/burst.sp``)
+  The read's preset rails and wake order, then a write of 1 and 48
+  back-to-back reads of it with REQ held high (one operation every 36 ns):
+  the SA-node signal at each SAE edge, the lowest over the 48 reads
+  (``dvsa1_mv``, rows ``burst_signal_1`` at tt and ``burst_signal_1_low``
+  at fs 1.62 V -40 C), with the first and the last, VPSG against its target
+  at each PSG edge and VBLP against VDD/2 at each start (the largest shortfall
+  of each), and the wrong bits. ``make burst-points`` runs it at the six
+  1.62 V points of fs, sf and ff.
 ``pd`` (``benches/pd.sp``)
   PD held high with CLK running at the pin; the mean supply current over
   1 us to 2 us.
@@ -168,7 +177,11 @@ The blocks' benches
   77.8 fF and 9.15 fF; kept so that the old and the new bench compare on the
   same seeds (open).
 ``blk_vgen``, ``blk_vgen_restart``, ``blk_wldrv``, ``blk_pump_pd``, ``blk_pump_trip``, ``blk_seq_cosim``
-  One block each, while designing; ``blk_vgen`` carries the generator's rows.
+  One block each, while designing; ``blk_vgen`` carries the generator's rows:
+  the reference's start-up, the VBLP replica loops' step and the VPSG loop's
+  step (a 4 uA load on VPSG for 250 ns, about the PSG line's average at one
+  operation every 36 ns: ``vpsg_load_mv``, the sag under it, and
+  ``loop_psg_os_pct``, the overshoot once it has gone).
 
 The sequencer's flow
 --------------------

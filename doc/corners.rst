@@ -17,11 +17,13 @@ read row in CI.
   0.53 pC from VH for a WL and PRE rise and fall; idle and power-down current
   below 11 nA. Met.
 
-``blk_vgen`` (the 16 points)
-  VBLP within 8.0 mV of VDD/2 (7.9 mV with ``fast`` high); VPSG within
-  20.3 mV of its replica target (ff, high resistors, 85 C, 1.98 V). Rows
-  ``vgen_ref_startup`` 383 to 916 ns (at most 1500), ``vgen_loop_n_step``
-  at most 0.26 %, ``vgen_loop_p_step`` 13 to 21 % (at most 30). Met.
+``blk_vgen`` (the 16 points; ``signoff sim signoff/crossings.toml blk_vgen``, 2026-12-25, with VPSG's flipped follower)
+  VBLP within 8.2 mV of VDD/2 (6.9 mV with ``fast`` high); VPSG within
+  38.1 mV of its replica target (ss, low resistors, -40 C, 1.98 V; 46.2 mV
+  with ``fast`` high, ff, high resistors, 85 C, 1.62 V), and 16.7 mV lower
+  under a 4 uA load. Rows ``vgen_ref_startup`` 359 to 897 ns (at most
+  1500), ``vgen_loop_n_step`` at most 0.26 %, ``vgen_loop_p_step`` 13 to
+  21 % and ``vgen_loop_psg_step`` at most 5.7 % (each at most 30). Met.
 
 ``blk_pump_pd`` (one run a corner)
   Pump and detector in power-down with VPP charged: 0.08 to 0.33 nA. With

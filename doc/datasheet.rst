@@ -91,21 +91,27 @@ measured on the slice benches are "on the schematic" in signoff's words
 (its kind models), but the sense core in them is the netlist extracted from
 its layout.
 
-Read energy: 4.93 pJ at tt, pump included, without the sequencer, whose
+Read energy: 5.30 pJ at tt, pump included, without the sequencer, whose
 current d_cosim does not draw and whose output buffers and input gates sit
-on a supply of their own in the bench (bench ``energy`` at tt in the whole
-CI run at 41e92f5, 2026-12-24, RDY after the wake's two counts; 4.80 pJ
-before them).
+on a supply of their own in the bench (``signoff sim signoff/taygeta.toml
+energy --corner tt``, 2026-12-25, with VPSG's flipped follower, which puts
+back the PSG line's charge at every operation).
 The sequencer's own share is not simulated yet: by the kit's tt liberty the
 RTL on main, which clocks all its flops on every edge, cost about 14 pJ a
 read with 33 flops (it has 38 since the wake's generator count; not
 recomputed), and a step-counter design with clock gates about 5.2 pJ
 (``doc/failures.rst``, "The sequencer's own energy").
 
+In a burst the stored 1 keeps its signal: over 48 back-to-back reads of it
+the SA-node signal is 189.9 mV or more at tt and 164.2 mV or more at the
+six 1.62 V points of fs, sf and ff, with VPSG within 12 mV of its target at tt
+(``signoff sim signoff/taygeta.toml burst --corner tt`` and ``make
+burst-points``, 2026-12-25).
+
 The column model (``model/column.sv``, bench ``model``) agrees with the
-transistors' SA-node signal within 10.6 % at tt (``signoff sim
-signoff/taygeta.toml model --corner tt``, 2026-12-24, with the wake's two
-counts). The sequencer
+transistors' SA-node signal within 13.7 % at tt (``signoff sim
+signoff/taygeta.toml model --corner tt``, 2026-12-25, with VPSG's flipped
+follower). The sequencer
 meets its setup and hold slack and has no routing violation after the stock
 OpenROAD flow (``make flow-bench``, the flow bench's command, 2026-12-24,
 with the wake's two counts: 0.109 ns setup at the slow corner, 0.090 ns hold

@@ -5,7 +5,8 @@ Each finding of the design review of the plan (R1 to R10), of the review of
 the first slice (R11 to R23), of the review of the drawn core and the corners
 (R24 to R28), each case of the second review of the plan (S1 to S5) and
 each defect filed as an issue (I19: the issue on DOUT's capture edge; I20:
-the issue on the first reads after a wake): the
+the issue on the first reads after a wake; I21: the issue on VPSG under
+back-to-back operations): the
 failing case in brief, its severity, the fix or the reason for none, and the
 row, test, fault or run that guards it. Rows named here are
 ``signoff/taygeta.toml``'s (the project's own) or the lock's; a row listed in
@@ -313,3 +314,11 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
        periods for the generator.
      - rows ``wake_signal_1``, ``wake_dc_signal_1``, ``sa_signal_1``;
        faults ``settle_runs_on``, ``gen_count_ignored``
+   * - I21
+     - 48 back-to-back reads of a 1: VPSG sagged 125 mV; the stored 1 fell
+       to 84.7 mV at tt.
+     - binding
+     - flipped voltage follower: fixed-current follower, a pfet from its
+       drain sources the load.
+     - rows ``burst_signal_1``, ``burst_signal_1_low``,
+       ``vgen_loop_psg_step``

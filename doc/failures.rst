@@ -1008,3 +1008,70 @@ RDY before VPSG has settled after a wake (the wake decks and the read at sf_cold
   temperature, so CI does not run it there), 44.8 mV or less elsewhere. The
   stored 1 falls read by read through the burst as VPSG sags 5 to 7 mV an
   operation: the issue on VPSG under back-to-back operations.
+
+VPSG under back-to-back operations
+----------------------------------
+
+The stored 1 falls below 120 mV in a burst of reads (the burst bench; fixed)
+  A written 1 read back-to-back 48 times with REQ held high (``benches/burst.sp``,
+  rows ``burst_signal_1`` and ``burst_signal_1_low``; ``signoff sim
+  signoff/taygeta.toml burst --corner tt`` and ``make burst-points`` at
+  8ff0227's generator, 2026-12-25): at tt 210.8 mV at the first read, 122.8
+  at the 25th and 84.7 at the 48th, with VPSG 125 mV below its target and
+  VBLP 45 mV below VDD/2; at the six 1.62 V points of fs, sf and ff 64.8 mV
+  (fs -40 C, VPSG 105 mV low) to 94.6 mV. No bit was wrong. The read bench
+  had not shown it: its two reads of 1 came right after the generator's
+  restart, with VPSG above its target, and its back-to-back reads were of 0.
+
+  Cause: each PSG edge takes about 0.14 pC from VPSG, about 4 uA at one
+  operation every 36 ns, and VPSG's source follower was biased at about
+  1.3 uA; under that load its V_GS grew until VPSG sat about 0.1 V low. The
+  stored 1's signal follows VPSG at about 0.8 mV a mV. On ``blk_vgen`` the
+  follower sagged 60.7 mV under a 4 uA step at tt 1.8 V 27 C.
+
+  First attempt, a flipped follower compensated by a series RC (0.57 MOhm,
+  1.8 pF to VPP) at the follower's drain: the capacitor's charge had to move
+  through the follower, so its drain came down from VPP over microseconds.
+  The tt burst gave 125.1 mV at worst, VPSG 79 mV low. Not kept.
+
+  Second attempt, the drain node's diode (a pfet mirror of 10 to 30 units
+  into VPSG): VPSG held under load, but after RDY it stood 120 mV above its
+  target at the tt burst's fourth read (258 mV for the stored 1, VPSG's error
+  above ``vpsg_error``'s 50 mV). Two kicks into the replica, which the slow
+  follower had hidden: the fast follower's switch, its gate swinging 0 to
+  VPP as fast falls, lifted the follower's gate by 256 mV through the fast
+  follower's gate capacitance; and the fast mode's mirrors on the bias diode
+  nr, as they switched off, gave back their channel charge and lifted nr by
+  37 mV for about 0.5 us (``blk_vgen``, tt 1.8 V 27 C). Over the corners 30
+  units overshot the load step by 36 % at ff -40 C 1.98 V.
+
+  Fix (``cells/vgen.spice``): a flipped voltage follower. The follower runs
+  at a fixed 2 i_u from a VPP mirror into its drain, whose diode (one unit)
+  drives 15 units of pfet from VPP into VPSG; the fast follower and its
+  switch are gone (the pfet sources what the fast sink takes); the
+  switched fast mirrors hang on a diode of their own, nx; the follower is
+  4 units at half its replica's density, and the sink is 3 i_u as before.
+  ``blk_vgen`` at every point: VPSG 10 to 17 mV lower under the 4 uA load,
+  overshoot 5 % or less (new row ``vgen_loop_psg_step``), within 32 mV of
+  its target unloaded. The tt burst: 189.9 mV or more over the 48 reads,
+  VPSG within 12 mV of its target; at the six 1.62 V points of fs, sf and ff
+  164.2 mV (sf 85 C, VPSG 39 mV low) to 178.4 mV, 170.5 mV at fs -40 C
+  (``make burst-points``), no wrong bit. The read at tt (1.8 V 27 C): 193.1 mV for
+  the stored 1 (210.7 before, when VPSG stood about 25 mV above its target
+  at the first reads after RDY), 348.4 mV for the stored 0 (320.2), VPSG within
+  11.7 mV. The read at its 20 other points (``signoff sim signoff/taygeta.toml read
+  --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.62,1.98 --at
+  temp=-40,85``, 2026-12-25): ``vpsg_error`` 40.0 mV worst (69.4 before;
+  met), ``sa_signal_1`` 171.5 mV worst (168.8), ``q_saturated`` 243.5 mV
+  (121.2), no bit error; ``sa_boost`` 302.8 mV (305.6; at least 300) and
+  ``boost_depleted`` -364.6 mV (-303.7; pending) moved the other way. The
+  wake decks at their points (``signoff sim signoff/taygeta.toml wake`` and
+  ``wakedc`` at the five corners): ``wake_signal_1`` 162.7 mV worst (126.9),
+  ``wake_dc_signal_1`` 162.5 mV (128.3), ``wake_vpsg`` 17.4 mV (24.8),
+  ``wake_dc_vpsg`` 18.4 mV (37.8), ``wake_time`` 1545 ns (1589). The
+  read energy at tt rose from 4.93 to 5.30 pJ: through the
+  read's back-to-back reads the old VPSG decoupling gave up about 0.1 pC an
+  operation that the pump never put back, and now the pump does. The column model's
+  agreement with the transistors at tt moved from 10.6 to 13.7 % (limit 15;
+  ``make model``). VBLP still sags about 44 mV through the burst
+  (``vblp_error``, pending); the stored 1 does not need more.

@@ -1,6 +1,7 @@
 vgen block bench: start-up, settled VBLP and VPSG against their targets, replica-loop step, PSG droop, supply currents
 * en rises at 10 ns with every node at 0 and fast high; fast falls at 1.5 us; a psg edge at
-* 2.5 us; vdd steps up by 40 mv at 3 us (r steps 20 mv: the replica loops' step response);
+* 2.5 us; a 4 ua load on vpsg from 2.6 to 2.85 us (its loop's step response); vdd steps up by
+* 40 mv at 3 us (r steps 20 mv: the replica loops' step response);
 * en falls at 4 us (vpp charged), vpp falls to 0 at 5 us (power-down with vpp at 0).
 * figures
 *   t_ref_ns           en rising to the reference node within 2 % of its settled value (start-up)
@@ -8,6 +9,9 @@ vgen block bench: start-up, settled VBLP and VPSG against their targets, replica
 *   vpsg_err_fast_mv   |vpsg - (vblp + v_gs of q at iqref)|, fast high; vpsg_err_mv fast low
 *   t_settle_vblp_ns t_settle_vpsg_ns   en rising to each within 10 mv of its 1.45 us value
 *   vpsg_droop_mv      vpsg before the psg edge less its lowest value in the pulse
+*   vpsg_load_mv       vpsg's error under the 4 ua load (2.85 us) less its error before it (2.59 us)
+*   loop_psg_os_pct    peak of vpsg past its 2.99 us value after the load has gone, in % of its
+*                      recovery from 2.85 us
 *   loop_n_os_pct loop_p_os_pct   peak overshoot of each replica source past its settled
 *                      value after the 20 mv step of r, in % of the step
 *   idd_on_ua ipp_on_ua idd_fast_ua ipp_fast_ua   supply currents, fast low and high
@@ -25,6 +29,8 @@ Vpsgin psgin 0 pwl(0 0 2.5u 0 2.5001u {vdd} 2.504u {vdd} 2.5041u 0)
 Vpd pdrv 0 0
 Xdrv psgin pdrv psg vpsg vdd 0 wldrv
 Cpsg psg 0 45f
+* a 4 uA load on vpsg from 2.6 to 2.85 us (about the psg line's average at one operation every 36 ns)
+Ild vpsg 0 pwl(0 0 2.6u 0 2.601u 4u 2.85u 4u 2.851u 0)
 * the target: q (w=4.2 l=1.3) at iqref, source at vblp through an ideal buffer
 Eblp blpc 0 vblp 0 1
 Iqr 0 gqr {iqref}
@@ -89,6 +95,26 @@ if vpsgmin > 0
 else
   let fail = 1
 end
+* vpsg under the 4 uA load: its error at 2.85 us against that before the load (2.59 us), and its
+* overshoot past its 2.99 us value after the load has gone, in % of the recovery
+let dv0 = 1e4
+let dv1 = 1e4
+let dv2 = 1e4
+let dvm = 1e4
+let dvpsg = v(vpsg) - v(gqr)
+meas tran dv0 find dvpsg at=2.59u
+meas tran dv1 find dvpsg at=2.85u
+meas tran dv2 find dvpsg at=2.99u
+meas tran dvm max dvpsg from=2.85u to=2.99u
+if ( abs(dv0) < 1e3 ) & ( abs(dv1) < 1e3 ) & ( abs(dv2) < 1e3 ) & ( abs(dvm) < 1e3 )
+  let lsag = (dv0 - dv1)*1e3
+  let ospg = (dvm - dv2)/(dv2 - dv1)*100
+  let ospg = ospg*(ospg gt 0)
+  echo "vpsg_load_mv = $&lsag"
+  echo "loop_psg_os_pct = $&ospg"
+else
+  let fail = 1
+end
 * replica loops: r steps 20 mv at 3 us; overshoot of sn and sp past their 3.9 us values
 let sn0 = -1
 let sp0 = -1
@@ -150,6 +176,8 @@ echo "idd_fast_ua = $&a3"
 echo "ipp_fast_ua = $&a4"
 echo "ioff_na = $&a5"
 echo "ioff_vpp0_na = $&a6"
+
+
 if fail > 0
   quit 1
 end
