@@ -1073,5 +1073,9 @@ The stored 1 falls below 120 mV in a burst of reads (the burst bench; fixed)
   read's back-to-back reads the old VPSG decoupling gave up about 0.1 pC an
   operation that the pump never put back, and now the pump does. The column model's
   agreement with the transistors at tt moved from 10.6 to 13.7 % (limit 15;
-  ``make model``). VBLP still sags about 44 mV through the burst
+  ``make model``). In the whole CI run at e0d57bf the offset bench's sigma
+  fell to 10.8 to 14.3 mV (18.8 at tt before; limit 8, pending), and 28 of
+  its 200 runs gave no value, each stopping at a cycle where DOUT reads 0
+  while the latch holds 1 (not traced); ``pd_keeps_cell`` rose from 37.5 to
+  42.1 mV (limit 50, ff_hot, PD raised in the idle period). VBLP still sags about 44 mV through the burst
   (``vblp_error``, pending); the stored 1 does not need more.
