@@ -176,8 +176,6 @@ echo "idd_fast_ua = $&a3"
 echo "ipp_fast_ua = $&a4"
 echo "ioff_na = $&a5"
 echo "ioff_vpp0_na = $&a6"
-
-
 if fail > 0
   quit 1
 end
