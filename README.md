@@ -60,19 +60,20 @@ operation, where each figure comes from): `doc/datasheet.rst`.
 Budget: `bash .ci/run` on a clean clone within 30 minutes on 8 cores and 200
 CPU-minutes (user + sys). **Not met.**
 
-Measured: `bash .ci/run` on a clean clone of e0d57bf (empty HOME, CI=true,
+Measured: `bash .ci/run` on a clean clone of 44aa867 (empty HOME, CI=true,
 8 cores of an Intel Xeon at 2.6 GHz with 48 MiB of L3, `/usr/bin/time -v`,
-started 04:41 UTC on 2026-12-25, nothing else running after its first four
-minutes): exit 0 in 1 h 7 min 12 s of wall time, 31,466 s user and 142 s
-sys, about 527 CPU-minutes. `signoff run signoff/taygeta.toml`: SIGNOFF
-OPEN, spec 48 of 53 items passed in 3,982 s, every failure on the pending
-list, faults 6 of 6 caught; `signoff/core.toml`: SIGNOFF PASS; pytest 10
-passed. `make read` on the same clone then exited 0 in 531 s (tt: 193.1 mV
-for the stored 1, 348.4 mV for the stored 0, 5.30 pJ). The run before it, at d6028b5 on the same
-machine, took 55 min 4 s and about 434 CPU-minutes; between them came the
-burst's two runs (49 operations each, about 10 CPU-minutes each alone at
-tt) and the generator's change; the cause of the rest of the difference was
-not traced.
+started 06:01 UTC on 2026-12-25, nothing else running): exit 0 in 54 min
+58 s of wall time, 25,880 s user and 116 s sys, about 433 CPU-minutes.
+`signoff run signoff/taygeta.toml`: SIGNOFF OPEN, spec 48 of 53 items
+passed in 3,258 s, every failure on the pending list, faults 6 of 6 caught;
+`signoff/core.toml`: SIGNOFF PASS; pytest 10 passed. Its results table is
+the same as the one below, from the run at e0d57bf (44aa867 only drops two
+blank lines from a block deck). `make read` on the same clone then exited 0
+in 477 s (193.1 mV for the stored 1, 348.4 mV for the stored 0, 5.30 pJ). The
+run at e0d57bf an hour
+earlier, whose first four minutes shared the machine with other
+simulations, took 1 h 7 min 12 s and about 527 CPU-minutes for the same
+runs and figures; the cause of the difference was not traced.
 
 What it runs: the read's 23 runs, the offset bench's 200 runs (each with
 its 18-cycle warm-up), pdstep's 45 runs, the pump's 10, the wake (5 runs,
