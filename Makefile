@@ -12,7 +12,7 @@ PYTHON     ?= python3
 RUNS       = build/signoff/taygeta.sim.$(1)/spec/$(1)
 READ_FIGS  := dvbl0_mv dvbl1_mv dvsa0_mv dvsa1_mv gain0 gain1 t_access_ns bit_errors
 
-.PHONY: all read corners mismatch print-runs wake wakedc burst burst-points pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest model model-bench \
+.PHONY: all read corners mismatch print-runs wake wakedc burst burst-points rows pd pdstep energy pump offset retention core-rows core-typ crossings test signoff pytest model model-bench \
         column-layout tau-window readme clean flow flow-bench
 
 all: read
@@ -64,7 +64,7 @@ print-runs:
 	  $(PYTHON) scripts/figures.py "$$log" $(FIGS) || bad=1; \
 	done; exit $$bad
 
-wake wakedc pd pdstep energy: seq-lib layout-gds
+wake wakedc pd pdstep energy rows: seq-lib layout-gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # a written 1 read back-to-back 48 times (benches/burst.sp): at CORNER (burst), and at the 1.62 V

@@ -106,6 +106,23 @@ WE and DIN.
   at each PSG edge and VBLP against VDD/2 at each start (the largest shortfall
   of each), and the wrong bits. ``make burst-points`` runs it at the six
   1.62 V points of fs, sf and ff.
+``rows`` (``benches/rows.sp``)
+  Two rows on BL: the core's critical cell (row A) and a second
+  ``cell1t1c`` (row B) on a wordline driver of WL's sizes on VPP. The SoC's
+  row decode, a kit ``sky130_fd_sc_hd__and2_1`` a row on the sequencer's
+  supply, gates the sequencer's WL command into each row's driver (the slice
+  of ``benches/slice.inc`` otherwise, placed in the deck). From the slice's
+  DC state with PD high (as ``wakedc``), REQ held high from the wake: W1 A,
+  W0 B, R B, R A, R B, R A, W1 A, R A, one operation every 36 ns. A read of
+  A's 1 right after a read of B's 0 starts from the SA nodes that the read
+  of the 0 left. Figures: the SA-node signal at the SAE edge of the two
+  reads of A's 1 after a read of B's 0 (``dvsa1_mv``, the lower; row
+  ``rows_signal_1``), of the read of A's 1 after its write
+  (``dvsa1_w_mv``), of B's two reads of 0 (``dvsa0_mv``; row
+  ``rows_signal_0``), V_SA - V_/SA as PRE falls (``sa_residue_mv``, the
+  largest over the operations: what the precharge left of the operation
+  before) and the wrong bits (row ``rows_reads``). Runs at every corner at
+  1.62 and 1.98 V and at -40 and 85 C.
 ``pd`` (``benches/pd.sp``)
   PD held high with CLK running at the pin; the mean supply current over
   1 us to 2 us.

@@ -176,6 +176,7 @@ Two commands, on a machine with the tools below:
 | `make mismatch SEED=1` | the same with mismatch drawn from seed SEED (two samples, the least that signoff draws) |
 | `make wake`, `make wakedc` | power-down release, from every rail at 0 V or from the power-down DC state, then W1 R R W0 R R W1 R and six more reads (`benches/wake.inc`) |
 | `make burst`, `make burst-points` | a written 1 read back-to-back 48 times with REQ held high (`benches/burst.sp`): at `CORNER`, or at the six 1.62 V points of fs, sf and ff with its figures at each |
+| `make rows` | reads that alternate between two rows of BL, from the power-down DC state (`benches/rows.sp`: W1 A, W0 B, R B, R A, R B, R A, W1 A, R A with REQ held high), at `CORNER` at 1.62 and 1.98 V and at -40 and 85 C |
 | `make energy`, `make pd`, `make pdstep`, `make pump`, `make offset`, `make retention` | one bench at `CORNER` (the benches: `doc/benches.rst`) |
 | `make test` | the README's test command: `signoff run signoff/taygeta.toml` (the slice, on the extracted core), `signoff run signoff/core.toml` (the drawn core), then pytest on the project's scripts |
 | `make readme` | puts signoff's table of the last `signoff run` above, headed by the command and the commit |
