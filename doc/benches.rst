@@ -119,7 +119,7 @@ WE and DIN.
   reads of A's 1 after a read of B's 0 (``dvsa1_mv``, the lower; row
   ``rows_signal_1``), of the read of A's 1 after its write
   (``dvsa1_w_mv``), of B's two reads of 0 (``dvsa0_mv``; row
-  ``rows_signal_0``), V_SA - V_/SA as PRE falls (``sa_residue_mv``, the
+  ``rows_signal_0``), ``V_SA - V_/SA`` as PRE falls (``sa_residue_mv``, the
   largest over the operations: what the precharge left of the operation
   before) and the wrong bits (row ``rows_reads``). Runs at every corner at
   1.62 and 1.98 V and at -40 and 85 C.

@@ -91,11 +91,11 @@ measured on the slice benches are "on the schematic" in signoff's words
 (its kind models), but the sense core in them is the netlist extracted from
 its layout.
 
-Read energy: 5.30 pJ at tt, pump included, without the sequencer, whose
+Read energy: 5.41 pJ at tt, pump included, without the sequencer, whose
 current d_cosim does not draw and whose output buffers and input gates sit
-on a supply of their own in the bench (``signoff sim signoff/taygeta.toml
-energy --corner tt``, 2026-12-25, with VPSG's flipped follower, which puts
-back the PSG line's charge at every operation).
+on a supply of their own in the bench (``make read CORNER=tt``, its energy
+run, 2026-12-25, with the SA/SAB equaliser and the 6 x 2 boost
+capacitors).
 The sequencer's own share is not simulated yet: by the kit's tt liberty the
 RTL on main, which clocks all its flops on every edge, cost about 14 pJ a
 read with 33 flops (it has 38 since the wake's generator count; not
@@ -103,15 +103,22 @@ recomputed), and a step-counter design with clock gates about 5.2 pJ
 (``doc/failures.rst``, "The sequencer's own energy").
 
 In a burst the stored 1 keeps its signal: over 48 back-to-back reads of it
-the SA-node signal is 189.9 mV or more at tt and 164.2 mV or more at the
-six 1.62 V points of fs, sf and ff, with VPSG within 12 mV of its target at tt
-(``signoff sim signoff/taygeta.toml burst --corner tt`` and ``make
+the SA-node signal is 172.9 mV or more at tt and 145.1 mV or more at the
+six 1.62 V points of fs, sf and ff, with VPSG within 9.1 mV of its target at
+tt (``signoff sim signoff/taygeta.toml burst`` at its two points and ``make
 burst-points``, 2026-12-25).
 
+Reads that alternate between rows of one bitline keep their signal: a read
+of a 1 right after a read of a 0 in another row gives 152.3 mV or more at
+every read point, and SA and SAB stand within 1.3 mV of each other as PRE
+falls (the rows bench, from power-down's DC state, W1 A, W0 B, R B, R A,
+R B, R A, W1 A, R A: ``signoff sim signoff/taygeta.toml rows``,
+2026-12-25).
+
 The column model (``model/column.sv``, bench ``model``) agrees with the
-transistors' SA-node signal within 13.7 % at tt (``signoff sim
-signoff/taygeta.toml model --corner tt``, 2026-12-25, with VPSG's flipped
-follower). The sequencer
+transistors' SA-node signal within 13.1 % at tt (``signoff sim
+signoff/taygeta.toml model --corner tt``, 2026-12-25, with the SA/SAB
+equaliser and the 6 x 2 boost capacitors). The sequencer
 meets its setup and hold slack and has no routing violation after the stock
 OpenROAD flow (``make flow-bench``, the flow bench's command, 2026-12-24,
 with the wake's two counts: 0.109 ns setup at the slow corner, 0.090 ns hold
@@ -119,14 +126,14 @@ at the fast one).
 
 Timing at the pins: DOUT_Q takes the column's DOUT on the edge that starts
 c6, and the SoC takes DOUT_Q on the edge that starts c7 or on a later one.
-DOUT reaches VDD/2 2.83 ns or more before the c6 edge at every read point,
+DOUT reaches VDD/2 2.98 ns or more before the c6 edge at every read point,
 with the sequencer's pins driven through the kit's cells (its registers'
 clock-to-output at the slow corner, buf_2 on each control, inv_1 on DOUT):
 ``signoff sim signoff/taygeta.toml read --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.62,1.98 --at temp=-40,85``,
-2026-12-24, least at sf_cold 1.62 V -40 C (row ``dout_capture``, at least
+tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.62 --at temp=-40,85`` and the
+same at 1.98 V, 2026-12-25, least at sf_cold 1.62 V -40 C (row ``dout_capture``, at least
 1.5 ns). The wordline command to DOUT at VDD/2 (the specification's access
-time) is 12.13 ns or less in that run; DOUT_Q changes one clock-to-output
+time) is 11.98 ns or less in that run; DOUT_Q changes one clock-to-output
 after the c6 edge, which comes 16 ns after the wordline command's edge.
 
 Not built yet

@@ -6,7 +6,8 @@ the first slice (R11 to R23), of the review of the drawn core and the corners
 (R24 to R28), each case of the second review of the plan (S1 to S5) and
 each defect filed as an issue (I19: the issue on DOUT's capture edge; I20:
 the issue on the first reads after a wake; I21: the issue on VPSG under
-back-to-back operations): the
+back-to-back operations; I22: the issue on a read of a 1 right after a read
+of a 0 in another row): the
 failing case in brief, its severity, the fix or the reason for none, and the
 row, test, fault or run that guards it. Rows named here are
 ``signoff/taygeta.toml``'s (the project's own) or the lock's; a row listed in
@@ -322,3 +323,9 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
        drain sources the load.
      - rows ``burst_signal_1``, ``burst_signal_1_low``,
        ``vgen_loop_psg_step``
+   * - I22
+     - Read of 1 right after a read of 0 in another row: SA started
+       38.6 mV below SAB; 115.7 mV at fs 1.62 V 85 C.
+     - binding
+     - SA/SAB equaliser (W 0.42); boost capacitors 6 x 2.
+     - rows ``rows_signal_1``, ``rows_signal_0``, ``rows_reads``

@@ -1079,3 +1079,81 @@ The stored 1 falls below 120 mV in a burst of reads (the burst bench; fixed)
   while the latch holds 1 (not traced); ``pd_keeps_cell`` rose from 37.5 to
   42.1 mV (limit 50, ff_hot, PD raised in the idle period). VBLP still sags about 44 mV through the burst
   (``vblp_error``, pending); the stored 1 does not need more.
+
+The SA precharge residue
+------------------------
+
+A read of a 1 right after a read of a 0 in another row falls below 120 mV (the rows bench; fixed)
+  Two rows on BL (``benches/rows.sp``: the critical cell as row A, a second
+  ``cell1t1c`` as row B on a wordline driver of WL's sizes, each selected
+  through the SoC's decode), from power-down's DC state, W1 A, W0 B, R B, R A,
+  R B, R A, W1 A, R A with REQ held high. On a8b2883's circuit (``signoff sim
+  signoff/taygeta.toml rows`` at its 20 points, 2026-12-25) ``rows_signal_1``
+  missed at fs 1.62 V 85 C: 115.7 mV for A's 1 after B's 0, 193.7 mV for A's 1
+  after its write; SA stood 38.6 mV below SAB as that read's PRE fell, and SA
+  and SAB stood up to 45.8 mV apart at the 85 C points (ss 1.62 V), under 1 mV
+  at -40 C. 124.4 mV at fs 1.98 V 85 C. No bit was wrong. With the rails
+  preset as in the read's pattern the same read gave 129.8 mV (residue 48.6
+  mV): since VPSG holds through back-to-back operations that start no longer
+  fails, and the bench starts from power-down's DC state, as ``wakedc`` does.
+
+  Cause: a read leaves one SA node at 0 V, and the precharge has one idle
+  period to lift it, with its inverted boost capacitor, to VDD through a W 0.7
+  nfet whose gate PRE is at VPP. At 85 C and 1.62 V, with VPP at the bottom of
+  its ripple (VPP - VDD about 1.6 V at fs), the device's drive near VDD is
+  small and the node's time constant about 1 ns: it ends tens of millivolts
+  short while the other node is within about 10 mV, and that difference adds
+  to the next read's SA-node signal. The read, wake and burst patterns never
+  showed it: each read of a 1 there follows an operation that left SA high (a
+  write or a read of the same 1), and each read of a 0 one that left SA low,
+  so the residue helped every read.
+
+  First attempt, the precharge devices at W 2: SA and SAB within 0.6 mV of
+  each other as PRE fell at fs 1.62 V 85 C (the rows pattern on preset rails,
+  161.3 mV there), but as PRE
+  falls the wider devices kick both nodes down through their overlap and
+  channel charge. The read at its 20 points (2026-12-25): the boosted SA level
+  35 to 45 mV lower at every point but fs 1.62 V 85 C (where the residue had
+  cost more), ``boost_inverted`` at ss 1.62 V -40 C from 2.7 to -32.4 mV (a
+  point where it held) and at fs 1.62 V -40 C from -14.7 to -48.3 mV. Not
+  kept. The core alone on ideal drives with VPP at VDD + 1.6 V (runs outside
+  the project's benches): the kick is about 25 mV at W 0.7 and 26 mV more for
+  each further micron; a PRE fall of 2 ns instead of 0.15 ns takes back 2 to
+  11 mV of it, so it is mostly overlap.
+
+  Second attempt, an SA/SAB equaliser on PRE (W 0.42, kick about 12 mV on both
+  nodes) with the boost capacitors at 5.8 x 2 to give the lift back:
+  ``boost_inverted`` at ss 1.62 V -40 C fell to -1.7 mV (the read at the ten
+  1.62 V points). Not kept.
+
+  Fix (``cells/bctp.spice``, ``layout/core.tcl``): the SA/SAB equaliser XMES
+  (W 0.42, gate PRE at VPP) on the axis between the Q_r pair, and the boost
+  capacitors at 6 x 2 (from 5.4 x 2). What the precharge leaves is then common
+  to both nodes. The drawn core passes DRC, LVS and extraction (``make
+  layout-signoff``: 2565.1 um^2); where a drop's via pad came within the
+  metal-2 spacing of the SA vertical's on a narrow SA track, the script now
+  fills the gap. The rows bench at its 20 points (2026-12-25):
+  ``rows_signal_1`` 152.3 mV worst (fs 1.62 V 85 C; 115.7 before),
+  ``rows_signal_0`` 216.2 mV (ff 1.62 V 85 C; 201.0), no wrong bit, SA and SAB
+  within 1.3 mV of each other as PRE falls (45.8 before). The read at its 21
+  points (the 1.62 V and 1.98 V points of the five corners, 2026-12-25, and tt
+  below): ``boost_inverted`` holds where it held (6.0 mV at ss 1.62 V -40 C,
+  2.7 before) and stays below zero only at fs 1.62 V -40 C (-11.2 mV, -14.7
+  before; pending); ``boost_depleted`` holds at the same six points (8.5 mV at
+  sf 1.62 V -40 C, 19.8 before; 12.3 mV at fs 1.62 V 85 C, 34.9 before) and
+  falls to -383.0 mV at sf 1.98 V 85 C (-364.6; pending); ``sa_boost`` 319.3
+  mV (302.8), ``q_saturated`` 292.9 mV (243.5), ``sa_signal_1`` 147.7 mV
+  (171.5) and ``sa_signal_0`` 230.8 mV (261.2), both at ff 1.62 V 85 C,
+  ``full_vdd_write`` 47.6 mV (47.2; at most 50), ``dout_capture`` 2.98 ns,
+  ``access_time`` 11.98 ns, no bit error; ``bst_level`` 62.9 mV (59.1) and
+  ``vblp_error`` 58.4 mV (54.7) grew with the BST line's load (both pending).
+  The stored 1's signal in the read falls because its reads follow a write or
+  a read of the same 1, whose residue used to add to it. The read at tt
+  (``make read``): 177.4 mV for the stored 1 (193.1 before), 316.6 mV for the
+  stored 0 (348.4), access 10.48 ns, read energy 5.41 pJ (5.30 before; the
+  equaliser's gate on PRE and the larger plates on BST). The burst: 172.9 mV
+  at tt (189.9 before) and 159.1 mV at fs 1.62 V -40 C (170.5), the same loss
+  of the residue's help; at the six 1.62 V points of fs, sf and ff 145.1 mV
+  (fs 85 C) to 166.8 mV (164.2 to 178.4 before; ``make burst-points``), no
+  wrong bit. The column model's agreement with the transistors at tt: 13.1 %
+  (13.7; ``make model``).

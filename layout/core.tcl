@@ -12,9 +12,10 @@ set cs  3.4                 ;# storage mim, square
 set wpb 0.7                 ;# bitline precharge
 set weq 1.0                 ;# equalise
 set wps 0.7                 ;# sa/sab precharge
+set wes 0.42                ;# sa/sab equalise
 set wq  4.2;  set lq  1.3   ;# q pair
 set wr  2.0                 ;# q_r pair
-set wbc 5.4;  set lbc 2.0   ;# boost capacitors
+set wbc 6.0;  set lbc 2.0   ;# boost capacitors
 set wn  4.0                 ;# n-pair
 set wnt 8.0                 ;# tail
 set wp  4.0;  set lp  0.35  ;# p-pair, pfet_01v8_lvt
@@ -57,7 +58,7 @@ set xmax 0.0
 
 # a track of net (kind g: gates from below, s: s/d and ties from above) in the current channel
 proc reach {net kind x {ch 0}} {
-    global trk span chn
+    global trk span chn pads
     if {$ch == 0} { set ch $chn }
     set key $ch/$net/$kind
     # a net listed once in a channel: gates and s/d share its track
@@ -65,6 +66,7 @@ proc reach {net kind x {ch 0}} {
     if {![info exists span($key)]} { set span($key) [list $x $x] }
     lassign $span($key) a b
     set span($key) [list [expr min($a,$x)] [expr max($b,$x)]]
+    lappend pads($key) $x
     return $trk($key)
 }
 
@@ -208,10 +210,12 @@ chan {vdd pd din sap vss} {vdd ndm doutd sapb dinb no dout}
 row [list [list MPI p $wpi $lhv {sapb sap vdd}] [list MD1 p $wo $lhv {vdd pd ndm}] \
           [list MD2 p $wos $lhv {ndm sa doutd}] [list MO2 p $wos $lhv {dout sab no}] \
           [list MO1 p $wo $lhv {no pd vdd}] [list MPD p $wpd $lhv {vdd din dinb}]]
-# sa/sab precharge and the q_r pair, mirrored, the nors' sa/sab nfets at the ends
+# sa/sab precharge and the q_r pair, mirrored, the sa/sab equaliser on the axis, the nors' sa/sab
+# nfets at the ends
 chan {pd din sap vss sa sab} {vss doutd dout vdd bl sa sab blb}
 row [list [list MD3 n $wno $lhv {doutd sa vss}] [list MPS n $wps $lhv {vdd pre sa}] \
-          [list MR n $wr $lhv {sa res bl}] [list MRB n $wr $lhv {blb res sab}] \
+          [list MR n $wr $lhv {sa res bl}] [list MES n $wes $lhv {sa pre sab}] \
+          [list MRB n $wr $lhv {blb res sab}] \
           [list MPSB n $wps $lhv {sab pre vdd}] [list MO3 n $wno $lhv {vss sab dout}]]
 # q pair in common centroid, dummies at the ends
 chan {sa sab - pre res} {vss bl blb sa - sab}
@@ -305,9 +309,17 @@ foreach key [array names span] {
         label $net c m2
         port make [expr [lsearch $ports $net] + 1]
     }
-    # sa/sab: narrow tracks, less load on the signal nodes
+    # sa/sab: narrow tracks, less load on the signal nodes; where two via pads on one stand closer
+    # than the m2 spacing, the gap between them is filled to the pads' height
     set hw [expr {$net eq "sa" || $net eq "sab" ? 0.07 : 0.15}]
     rect m2 [expr $a-0.3] [expr $ty-$hw] [expr $b+0.3] [expr $ty+$hw]
+    if {$hw < 0.14 && [info exists pads($key)]} {
+        set xs [lsort -real [concat $pads($key) [expr {[info exists vx($net)] ? $vx($net) : {}}]]]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set x1 [lindex $xs [expr $i-1]]; set x2 [lindex $xs $i]
+            if {$x2 - $x1 < 0.185 + 0.185 + 0.14} { rect m2 $x1 [expr $ty-0.14] $x2 [expr $ty+0.14] }
+        }
+    }
 }
 # bl and blb: equal length
 set ylo [expr min([tcl::mathfunc::min {*}$vy(bl)], [tcl::mathfunc::min {*}$vy(blb)])]

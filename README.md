@@ -34,8 +34,9 @@ a half-VDD generator and a SystemVerilog access sequencer complete the slice.
    +------------------------------------------------------------+
    | core: cell1t1c (critical row) + bctp + sa                  |
    |   BL/BLB precharge to VBLP, SA/SAB precharge to VDD,       |
-   |   Q pair (PSG), Q_r pair (RES), boost caps (BST, 0..VDD/2),|
-   |   n-pair on SA/SAB, p-pair on BL/BLB, column write, DOUT   |
+   |   SA/SAB equalise, Q pair (PSG), Q_r pair (RES),           |
+   |   boost caps (BST, 0..VDD/2), n-pair on SA/SAB,            |
+   |   p-pair on BL/BLB, column write, DOUT                     |
    +------------------------------------------------------------+
    | column: 127 lumped rows on BL/BLB, estimated wire loads    |
    +------------------------------------------------------------+
