@@ -33,9 +33,8 @@ read row in CI.
   (``pump-pd-vpp0``); the slice's own ``pd_current`` (VPP decaying from its
   level) is met.
 
-``blk_core`` (ss_cold_rlow and ff_hot_rhigh, 8 points, extracted core)
-  No wrong bit, restore within 35.5 mV. The boost above VDD is 288 mV at
-  ss, low resistors, 85 C, 1.62 V (at least 300), as on the lock's corners
-  at 1.62 V, from the SA-node wiring (``core_boost`` in
-  ``signoff/pending``). ss_hot_rlow and ff_cold_rhigh differ from these two
-  only in the corner's own temperature, which the bench's points override.
+``blk_core`` (the 16 points, extracted core; ``signoff sim signoff/crossings.toml blk_core``, 2026-12-25, with the SA/SAB equaliser and the 6 x 2 boost capacitors)
+  No wrong bit, restore within 35.5 mV, the boost above VDD 361.2 mV or
+  more (ss, low resistors, 85 C, 1.62 V; ``core_boost`` at least 300). The
+  bench's points set the temperature, so ss_hot_rlow and ff_cold_rhigh give
+  the same figures as ss_cold_rlow and ff_hot_rhigh. Met.
