@@ -226,6 +226,9 @@ The sequencer's flow
   budgets count from the built tree's mean arrival (``/opt/signoff/sdc.tcl``):
 
   - REQ, WE, DIN from the SoC's registers on the same CLK: max 1.5 ns, min 0.
+    The min 0 is the hold at the capture flops alone: DIN must be held from
+    the edge that takes REQ until the end of c6, because the column write
+    takes it from the pin during c4 to c6.
   - DOUT from the sense amplifier, taken on the c6 edge two periods after
     SAE's c4 edge: max 2.5 ns counted from the c5 edge (DOUT valid within
     6.5 ns of the c4 edge, which the read bench's row ``dout_capture``

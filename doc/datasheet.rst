@@ -38,7 +38,10 @@ CLK         in      clock, 4 ns nominal (250 MHz); must run through an operation
 PD          in      power-down request, asynchronous
 REQ         in      operation request, taken on an idle edge with RDY high
 WE          in      1: write, 0: read; captured with REQ
-DIN         in      write data; captured with REQ
+DIN         in      write data; must be held from the edge that takes REQ
+                    until the end of c6: the column write takes it from the
+                    pin during c4 to c6 (the sequencer's capture with REQ
+                    feeds DOUT_Q only)
 DOUT_Q      out     read data (DIN on a write), taken on the edge that starts
                     c6; the SoC takes it on the edge that starts c7 or on a
                     later one, until the next operation's c6; 0 in power-down
@@ -62,6 +65,8 @@ process             SKY130 corners tt, ss, ff, sf, fs (the sign-off's five:
                     tt, ss_cold, ff_hot, sf_cold, fs_hot, each at both
                     supply ends and both temperature ends where a row asks)
 clock               4 ns period
+power-up            PD held high while VDD ramps up; the wake starts when
+                    PD falls
 ==================  ======================================================
 
 Operation
@@ -91,16 +96,18 @@ measured on the slice benches are "on the schematic" in signoff's words
 (its kind models), but the sense core in them is the netlist extracted from
 its layout.
 
-Read energy: 5.41 pJ at tt, pump included, without the sequencer, whose
-current d_cosim does not draw and whose output buffers and input gates sit
-on a supply of their own in the bench (``make read CORNER=tt``, its energy
-run, 2026-12-25, with the SA/SAB equaliser and the 6 x 2 boost
-capacitors).
-The sequencer's own share is not simulated yet: by the kit's tt liberty the
-RTL on main, which clocks all its flops on every edge, cost about 14 pJ a
-read with 33 flops (it has 38 since the wake's generator count; not
-recomputed), and a step-counter design with clock gates about 5.2 pJ
-(``doc/failures.rst``, "The sequencer's own energy").
+Read energy: with the sequencer on main a read misses the
+specification's 6 pJ: about 14 pJ a read for the sequencer, by the kit's tt
+liberty, on top of the slice's 5.41 pJ. The slice's 5.41 pJ is at tt, pump
+included, without the sequencer, whose d_cosim draws no current and whose
+output buffers and input gates sit on a supply of their own in the bench
+(``make read CORNER=tt``, its energy run, 2026-12-25, with the SA/SAB
+equaliser and the 6 x 2 boost capacitors); it is the row
+``read_energy`` of the results table. The sequencer's share is not
+simulated yet: the 14 pJ is the RTL on main, which clocks all its flops on
+every edge, with 33 flops (it has 38 since the wake's generator count; not
+recomputed); a step-counter design with clock gates would take about
+5.2 pJ (``doc/failures.rst``, "The sequencer's own energy").
 
 In a burst the stored 1 keeps its signal: over 48 back-to-back reads of it
 the SA-node signal is 172.9 mV or more at tt and 145.1 mV or more at the

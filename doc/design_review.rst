@@ -7,7 +7,8 @@ the first slice (R11 to R23), of the review of the drawn core and the corners
 each defect filed as an issue (I19: the issue on DOUT's capture edge; I20:
 the issue on the first reads after a wake; I21: the issue on VPSG under
 back-to-back operations; I22: the issue on a read of a 1 right after a read
-of a 0 in another row): the
+of a 0 in another row; I23: the issue on the documents' DIN hold, PD through
+power-up and the read energy with the sequencer): the
 failing case in brief, its severity, the fix or the reason for none, and the
 row, test, fault or run that guards it. Rows named here are
 ``signoff/taygeta.toml``'s (the project's own) or the lock's; a row listed in
@@ -329,3 +330,10 @@ fails), *margin* (a row passes with too little room, or a figure is wrong).
      - binding
      - SA/SAB equaliser (W 0.42); boost capacitors 6 x 2.
      - rows ``rows_signal_1``, ``rows_signal_0``, ``rows_reads``
+   * - I23
+     - DIN moved after REQ's edge: wrong data written. PD low through
+       power-up: reset skipped. With the sequencer a read misses 6 pJ.
+     - binding
+     - documents: DIN held to c6's end; PD high through the ramp; energy
+       stated.
+     - ``seq-energy`` (pending)

@@ -23,12 +23,13 @@ c5 = 4 + TAU, c6 = 5 + TAU, c7 = 6 + TAU.
 step        what happens on its first edge
 ==========  =================================================================
 c0          PRE falls, on the edge that samples REQ (WE and DIN are captured
-            with it)
+            with it; the captured DIN feeds DOUT_Q only)
 c1          BST rises
 c2          WL rises
 c3          PSG high for TAU periods
 c4          PSG falls, SAE rises (the slice gates SAE on the PSG line, R9);
-            on a write WE_COL rises (c4 to c6)
+            on a write WE_COL rises (c4 to c6) and the column write takes
+            DIN from the pin, which must hold until the end of c6
 c5          RES and SAP rise
 c6          the restore goes on (two periods of restore, R14); DOUT (read) or
             DIN (write) is captured into DOUT_Q
@@ -120,7 +121,11 @@ Supply power-up
 
 If cg_en comes up low, the sequencer is held in reset with PD_INT high until
 PD falls; if it comes up high, the state runs to idle (at most 2^PW periods,
-PW the width of the step counter) and then takes PD if PD is high.
+PW the width of the step counter) and then takes PD if PD is high. PD must
+be held high while VDD ramps up, and the wake starts when PD falls: with PD
+low through the ramp the reset flops can come up released, the reset is
+skipped and the settle count starts from its power-up value, so RDY can rise
+before VPSG has settled.
 
 CLK must run through an operation; a clock stopped in idle is covered above
 (the ``clk_stop_idle`` row, ``benches/clkstop.sp``).

@@ -165,6 +165,11 @@ From `signoff run signoff/taygeta.toml` at commit 031744e:
 | the column model's V_SA - V_/SA for a stored 1, lowest over the reads of the 128-row patterns | at least 120 | 208.06 | mV | tt | 208.06 | 208.06 | met on the schematic |
 <!-- results: end -->
 
+The row `energy per column read` counts the slice without the sequencer:
+with the sequencer on main the read energy misses 6 pJ (about 14 pJ a read
+for the sequencer, by the kit's tt liberty, on top of the slice's 5.41 pJ;
+`signoff/pending`, `seq-energy`).
+
 ## Set-up
 
 Two commands, on a machine with the tools below:
