@@ -98,16 +98,16 @@ its layout.
 
 Read energy: with the sequencer on main a read misses the
 specification's 6 pJ: about 14 pJ a read for the sequencer, by the kit's tt
-liberty, on top of the slice's 5.41 pJ. The slice's 5.41 pJ is at tt, pump
-included, without the sequencer, whose d_cosim draws no current and whose
-output buffers and input gates sit on a supply of their own in the bench
-(``make read CORNER=tt``, its energy run, 2026-12-25, with the SA/SAB
-equaliser and the 6 x 2 boost capacitors); it is the row
-``read_energy`` of the results table. The sequencer's share is not
-simulated yet: the 14 pJ is the RTL on main, which clocks all its flops on
-every edge, with 33 flops (it has 38 since the wake's generator count; not
-recomputed); a step-counter design with clock gates would take about
-5.2 pJ (``doc/failures.rst``, "The sequencer's own energy").
+liberty, on top of the slice's 5.41 pJ. The slice's figure is the row
+``read_energy`` of the results table: at tt, pump included, without the
+sequencer, whose d_cosim draws no current and whose output buffers and input
+gates sit on a supply of their own in the bench (``make read CORNER=tt``,
+its energy run, 2026-12-25, with the SA/SAB equaliser and the 6 x 2 boost
+capacitors). The sequencer's share is not simulated yet: the 14 pJ is the
+RTL on main, which clocks all its flops on every edge, with 33 flops (it has
+38 since the wake's generator count; not recomputed); a step-counter design
+with clock gates would take about 5.2 pJ (``doc/failures.rst``, "The
+sequencer's own energy").
 
 In a burst the stored 1 keeps its signal: over 48 back-to-back reads of it
 the SA-node signal is 172.9 mV or more at tt and 145.1 mV or more at the

@@ -29,7 +29,7 @@ c2          WL rises
 c3          PSG high for TAU periods
 c4          PSG falls, SAE rises (the slice gates SAE on the PSG line, R9);
             on a write WE_COL rises (c4 to c6) and the column write takes
-            DIN from the pin, which must hold until the end of c6
+            DIN from the pin (the datasheet's DIN row: its hold)
 c5          RES and SAP rise
 c6          the restore goes on (two periods of restore, R14); DOUT (read) or
             DIN (write) is captured into DOUT_Q
